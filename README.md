@@ -1,0 +1,46 @@
+# ESCAL
+
+ESCAL is a library of up-converting level shifters and row cells for IHP SG13G2. It carries signals from a near-threshold front-end supply (VDDL, 50 to 500 mV) up to 1.2 V or 3.3 V control logic. Rival shifter topologies are drawn, extracted and compared on one bench, and the winners are delivered as cells that a block flow places and routes.
+
+Every cell starts as an xschem schematic (cells/CELL/CELL.sch). A Magic Tcl script (cells/CELL/CELL.tcl) draws its layout from the template in layout/template.tcl, and the kit's KLayout LVS deck checks each cell abutted to tap_1. Sign-off is the command `signoff`.
+
+## Commands
+
+On a fresh machine, from the repository root:
+
+| command | what it does |
+|---|---|
+| `make` | builds the library from source: schematic netlists, layouts, GDS and LEF under build/ |
+| `make check` | runs the KLayout LVS, the project's tests and `signoff run signoff/escal.toml`, then prints the open items |
+
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make gds CELL=NAME` | redraws one cell's GDS and nothing else |
+| `make views` | copies the built LEF into lef/, which is committed |
+| `make lvs-klayout` | the kit's KLayout LVS on every cell with devices, abutted to tap_1 |
+| `make test` | the project's tests (tests/all.tcl), which end with a line "N passed, N failed" |
+
+CI (.ci/run) installs what the flow needs, runs the same steps on a clean clone and prints the wall time of each.
+
+## Tools
+
+The flow needs the kit ihp-sg13g2 under `$PDK_ROOT`, Magic, Netgen, KLayout (with its Python module in `$PYTHON_EXE`), xschem, ngspice, Tcl 8.6 with tcllib, and `signoff`.
+
+`signoff` is the project's sign-off tool. Its last line is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+## Open items
+
+signoff/pending lists every figure not yet met, with its reason, and every cell, bench, view and planted fault of the plan that is not built yet. No release is cut while it holds a row.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| cells/CELL | schematic, symbol and Magic layout script of each cell |
+| layout | the template and drawing procedures, the LEF writer, the KLayout LVS runner |
+| lef | the committed LEF, copied from build/ by `make views` |
+| signoff | escal.toml, escal.limits.toml (the specification's corners and limits) and pending |
+| tests | tcltest files, with inputs written by the project in tests/cases |
+| doc | the reference manual |
