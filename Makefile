@@ -3,7 +3,9 @@ CELLS := tap_1 ls_cc_1
 LVS_CELLS := ls_cc_1
 CELL ?= $(CELLS)
 
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
+endif
 KIT := $(PDK_ROOT)/ihp-sg13g2
 PYTHON := $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -20,7 +22,7 @@ all: netlist gds lef
 
 # schematics
 
-netlist: $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%.lvs.spice)
+netlist: $(CELLS:%=build/netlist/%.spice)
 
 # xschem exits 0 on a schematic it cannot parse, so an empty port list fails here
 XSCHEM = HOME=$(abspath $(XSCHEM_HOME)) xschem -q -x -r -n -s \
@@ -29,12 +31,6 @@ XSCHEM = HOME=$(abspath $(XSCHEM_HOME)) xschem -q -x -r -n -s \
 build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
 	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -N $*.spice $<
-	@grep -Eq '^\.subckt $* [^ ]' $@ || { echo "$@: no ports, $< did not parse"; rm -f $@; exit 1; }
-
-# the kit's KLayout deck reads MOS devices as M lines only
-build/netlist/%.lvs.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
-	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
-	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' -N $*.lvs.spice $<
 	@grep -Eq '^\.subckt $* [^ ]' $@ || { echo "$@: no ports, $< did not parse"; rm -f $@; exit 1; }
 
 # layouts, redrawn on every call so that a patched script always counts

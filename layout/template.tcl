@@ -220,6 +220,27 @@ proc escal::via1 {x y} {
 
 # transistors
 
+proc escal::device_layers {type} {
+    switch -- $type {
+        nmos {return {ndiff nfet ndc}}
+        pmos {return {pdiff pfet pdc}}
+        default {error "unknown device type $type"}
+    }
+}
+
+# the contact pad, whether the finger is narrower than it, and the contact's
+# distance from the gate
+proc escal::contact_gap {w} {
+    variable contact
+    variable diff_contact_enclosure
+    variable gate_contact_space
+    variable poly_diff_space
+    set pad [expr {$contact + 2 * $diff_contact_enclosure}]
+    set narrow [expr {$w < $pad - 1e-6}]
+    set gap [expr {$narrow ? $poly_diff_space + $diff_contact_enclosure : $gate_contact_space}]
+    return [list $pad $narrow $gap]
+}
+
 # A MOS with vertical gate fingers. (x, y) is the lower left corner of its
 # channel and w the width of one finger. A finger narrower than a contact
 # gets dog-bone pads at its columns, set back from the gate so the poly
@@ -229,16 +250,8 @@ proc escal::via1 {x y} {
 proc escal::mos {type x y w l fingers {cut_top ""}} {
     variable contact
     variable diff_contact_enclosure
-    variable gate_contact_space
-    variable poly_diff_space
-    switch -- $type {
-        nmos {set diff ndiff; set fet nfet; set cut ndc}
-        pmos {set diff pdiff; set fet pfet; set cut pdc}
-        default {error "unknown device type $type"}
-    }
-    set pad [expr {$contact + 2 * $diff_contact_enclosure}]
-    set narrow [expr {$w < $pad - 1e-6}]
-    set gap [expr {$narrow ? $poly_diff_space + $diff_contact_enclosure : $gate_contact_space}]
+    lassign [device_layers $type] diff fet cut
+    lassign [contact_gap $w] pad narrow gap
     set end [expr {$diff_contact_enclosure + $contact + $gap}]
     set inner [expr {$contact + 2 * $gap}]
     set length [expr {2 * $end + $fingers * $l + ($fingers - 1) * $inner}]
@@ -288,17 +301,9 @@ proc escal::mos {type x y w l fingers {cut_top ""}} {
 proc escal::mos_across {type x y w l} {
     variable contact
     variable diff_contact_enclosure
-    variable gate_contact_space
-    variable poly_diff_space
     variable poly_endcap
-    switch -- $type {
-        nmos {set diff ndiff; set fet nfet; set cut ndc}
-        pmos {set diff pdiff; set fet pfet; set cut pdc}
-        default {error "unknown device type $type"}
-    }
-    set pad [expr {$contact + 2 * $diff_contact_enclosure}]
-    set narrow [expr {$w < $pad - 1e-6}]
-    set gap [expr {$narrow ? $poly_diff_space + $diff_contact_enclosure : $gate_contact_space}]
+    lassign [device_layers $type] diff fet cut
+    lassign [contact_gap $w] pad narrow gap
     set width [expr {max($w, $pad)}]
     set centre [expr {$x + $width / 2.0}]
     set bottom [expr {$y + $diff_contact_enclosure + $contact / 2.0}]

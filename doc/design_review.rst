@@ -1,0 +1,174 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it and were given only the requirements and the plan. Their failing cases, the
+fixes made to the plan and the test or run that covers each are kept here.
+Where the covering part is not built yet, the row says so, and the item stands
+in ``signoff/pending``.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A one-row second-supply island faces whatever sits across the VSS rail:
+       a kit substrate tie 0.15 um past the edge (NW.f 0.24 um), the same cell
+       flipped (NW.b 0.62 um), another shifter's island of another net (NW.b1
+       1.80 um). A legal island is then too short for a thick-oxide PMOS.
+     - blocks the mission
+     - Cells with a second supply are two rows tall, with the island in the
+       middle, y = 0.90 to 6.66 um, 2.10 um from both side edges.
+     - ``signoff run``, drc and abutment of ls_cc_1 (rows_7.56um: the cell
+       against itself across both rails and beside the kit's cells).
+       ``escal::island`` refuses an island outside the limits
+       (tests/template.test).
+   * - A shifter's own VDD NWell from y = 1.75 um lay 0.16 um above its
+       island, against NW.b1 (1.80 um).
+     - blocks the mission
+     - The cell's VDD band is cut back 1.80 um from the island in x.
+     - ``escal::island`` checks the clearance; drc of ls_cc_1.
+   * - The slow corner (ss, 1.08 V, 125 C) is the easiest condition for a
+       near-threshold input; ss at -40 C is far harder, so slow limits looser
+       than typical bound nothing.
+     - breaks a requirement
+     - Every bench figure is also measured at ss, 1.08 V, -40 C. Slow limits
+       are never looser than typical. The Liberty corners stay the kit's own.
+     - Not built yet: the stepped and vmin benches. The spec rows exist in
+       ``signoff/escal.limits.toml`` and stand in ``signoff/pending``.
+   * - ls_dl_1 at a 150 mV least convertible VDDL needs most of the half
+       period to pull one node, and the VDDL inverter is slower still.
+     - blocks the first release
+     - The binding limit is 200 mV; 150 mV is a stretch row. The VDDL inverter
+       is sized for 0.2 V.
+     - Not built yet: ls_dl_1 and the vmin bench (pending).
+   * - ls_hv_1 with 10 ns input edges cannot meet fixed delay limits of 1 and
+       2 ns; the kit's sg13g2_LevelUp takes 4.2 ns.
+     - breaks a requirement
+     - ls_hv_1's delay limit is sg13g2_LevelUp's delay in the same run.
+     - Not built yet: ls_hv_1 and its bench (pending).
+   * - A planted fault whose build runs ``signoff extract`` fails to build,
+       and a failed build is no catch; a floating M7 gate may still convert.
+     - breaks a requirement
+     - Each fault's build is ``make gds CELL=NAME``; the M7 cut fails lvs;
+       the IN/INB swap has an lvs and a logic entry.
+     - ``make gds CELL=NAME`` exists and redraws one cell. The faults are not
+       planted yet (pending).
+   * - Held states taken from the DC solver are not the cell's, and a
+       bisection whose range holds no answer reports an end of the range.
+     - breaks a requirement
+     - Held states are set by an input edge and confirmed; every bisection
+       simulates both ends first.
+     - Not built yet: the benches and their tests (pending).
+   * - Views built straight into their committed files make the rebuilt
+       check judge nothing.
+     - breaks a requirement
+     - Every step writes under build/; ``make views`` copies into lef/; a
+       ``[[rebuilt]]`` entry compares the two.
+     - ``signoff run``, rebuilt (lef/escal.lef). Liberty and Verilog entries
+       come with those views.
+   * - The CI steps added up past the 45-minute target, and a coarse
+       arithmetic bisection of critical charge left a 0.24 fC bracket.
+     - costs budget
+     - Critical charge in CI at 0.40 V, typical, with 8 halvings of
+       log(charge); the full sweep is ``make study``.
+     - CI wall time printed by ``.ci/run``. The critical-charge bench is not
+       built yet.
+   * - CoreSite is defined in the kit's sg13g2_stdcell.lef, not its
+       technology LEF.
+     - minor
+     - The block flow reads sg13g2_stdcell.lef for the site.
+     - Not built yet: the test block (pending).
+
+Second review of the plan
+-------------------------
+
+Two cases were raised against the plan after it was issued. Both held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The island's clearance removes the whole VDD NWell band over its x
+       span, and shifter cells had no VDD tie. Two shifters abutted between
+       tap_1 columns (both islands on the same side under SYMMETRY X) leave the
+       band of the second one, with its PMOS, untied. Even one shifter with a
+       tap_1 on its island side has an untied band.
+     - breaks a requirement
+     - Every two-row shifter carries a VDD ntap1 under its middle rail, over
+       the part of its band that no device crosses (ls_cc_1: x = 7.10 to
+       8.16 um).
+     - The KLayout LVS of ls_cc_1 abutted to tap_1 fails without the tie, and
+       the ``[[fault]]`` entry ``ls_cc_1_vdd_tap_cut`` plants exactly that in
+       every ``signoff run``. signoff's drc and abutment checks pass without
+       the tie (run on a clean clone with the tie removed), so they do not
+       cover it. Not built yet: the test block with two shifters abutted side
+       by side between tap columns (pending).
+   * - No binding row tested a low-voltage shifter in a condition slower
+       than typical: at 125 C the input NMOS is stronger and conversion is
+       easier, so a shifter could meet every binding row and stop converting
+       0.40 V on a slow, cold die.
+     - breaks a requirement
+     - Converts and both delays at VDDL = 0.40 V (at most 50 ns) are binding
+       rows at ss, 1.08 V, -40 C for every low-voltage shifter
+       (``converts_cold_*``, ``delay_*_cold_*``). A cell that misses stays
+       listed.
+     - Not built yet: the stepped bench. ls_cc_1 is expected to stay listed:
+       its schematic netlist did not convert 0.40 V there in the sizing runs.
+
+Review of the changes made with the first cell
+----------------------------------------------
+
+The changes above, with two more made while drawing ls_cc_1 (its 0.15/2.0 um
+loads drawn with the gate across the VDD rail, and the KLayout LVS leaving out
+cells without devices), were given with the requirements and the plan to a
+reviewer who had no part in them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - With the cold rows binding, ls_cc_1 cannot be listed off: a cross-coupled
+       shifter with an ideal INB source did not convert 0.40 V at ss, -40 C with
+       37 to 100 um of input NMOS a side (about 37 um fits in 17 sites), and at
+       240 to 800 um its falling delay was 160 to 224 ns. Since no release is cut
+       while a row is listed, the first release, which names ls_cc_1, cannot be
+       cut.
+     - blocks the mission
+     - None in the design. The rows stay binding and ls_cc_1 stays listed with
+       its figures; whether ls_cc_1 leaves the first release or gets a cold
+       limit of its own is the specification's decision, and the pending row
+       says so.
+     - The cold spec rows of ls_cc_1 in ``signoff/pending``.
+   * - A two-row shifter abutted to a single one-row tap_1 fails the kit's
+       LVS, because the shifter has no substrate tie and its upper VSS rail
+       becomes a net of its own.
+     - breaks a requirement
+     - Already handled: ``layout/abut_tap.py`` places one tap_1 a row, the
+       upper one mirrored, as a block does.
+     - ``make lvs-klayout`` on ls_cc_1 (two rows, two taps).
+   * - The fill cells have no devices either, so the kit's deck cannot pass
+       them alone, as for tap_1.
+     - minor
+     - tap_1 and the fill cells are not checked alone by the kit's deck; each
+       is checked inside another cell's abutted run (tap_1 now, the fill
+       cells when they are drawn, placed between a cell and tap_1).
+     - tap_1: ``make lvs-klayout``. Fill cells: not built yet (pending).
+
+The reviewer found the tie strip's geometry sound against the kit's cells, the
+rail-crossing loads legal (with no slack in y), their delays at the Liberty
+corners within 50 ns, and the 20 um tap pitch unchanged.
