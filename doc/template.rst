@@ -40,7 +40,7 @@ pSD along VSS          y = -0.18 to 0.18 um about each VSS    pSD.k: a kit fille
 pSD over the PMOS      y = 1.76 to 3.60 um from a VSS edge    pSD.b against the kit's band, which ends 0.07 um
                        (mirrored in the upper row), over the  inside its neighbour
                        VDD band, 0.07 um past the side edge
-NMOS diffusion         0.48 um or more from a VSS edge        pSD.j: 0.30 um from the VSS pSD strip to an
+NMOS gates             0.48 um or more from a VSS edge        pSD.j: 0.30 um from the VSS pSD strip to an
                                                               NMOS gate
 Rail tap cuts          centred at x = 0.24 + 0.48 k           Cnt.b against the cuts of the kit's cells across
                                                               the same rail, which sit on this grid

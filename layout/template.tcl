@@ -206,8 +206,8 @@ proc escal::poly_contact {x y} {
         [expr {$x + $half + $metal1_end_enclosure}] [expr {$y + $half}]
 }
 
-# via1 with square Metal1 and Metal2 pads; the pads alone meet neither
-# metal's minimum area, so a via always sits on a wire
+# via1 with its Metal1 pad at Metal1's minimum area; the Metal2 pad alone is
+# under Metal2's minimum area, so the via must sit on a Metal2 wire
 proc escal::via1 {x y} {
     variable via1_area
     variable via1_pad
@@ -341,14 +341,18 @@ proc escal::gate_caps {device side} {
     }
 }
 
+proc escal::tap_layers {type} {
+    switch -- $type {
+        ntap {return {nsd nsc}}
+        ptap {return {psd psc}}
+        default {error "unknown tap type $type"}
+    }
+}
+
 # a well tie of the given span with one row of cuts along it
 proc escal::tap {type x1 y1 x2 y2} {
     variable diff_contact_enclosure
-    switch -- $type {
-        ntap {set diff nsd; set cut nsc}
-        ptap {set diff psd; set cut psc}
-        default {error "unknown tap type $type"}
-    }
+    lassign [tap_layers $type] diff cut
     rect $diff $x1 $y1 $x2 $y2
     contact_row $cut [expr {($y1 + $y2) / 2.0}] \
         [expr {$x1 + $diff_contact_enclosure}] [expr {$x2 - $diff_contact_enclosure}]
@@ -360,20 +364,18 @@ proc escal::tap {type x1 y1 x2 y2} {
 proc escal::rail_tap {type edge x1 x2} {
     variable site_width
     variable contact
+    variable diff_contact_enclosure
     variable rail_tap_half
     variable row_height
-    switch -- $type {
-        ntap {set diff nsd; set cut nsc}
-        ptap {set diff psd; set cut psc}
-        default {error "unknown tap type $type"}
-    }
+    lassign [tap_layers $type] diff cut
     set y [expr {$edge * $row_height}]
     rect $diff $x1 [expr {$y - $rail_tap_half}] $x2 [expr {$y + $rail_tap_half}]
+    set reach [expr {$contact / 2.0 + $diff_contact_enclosure}]
     set half [expr {$contact / 2.0}]
-    set first [expr {int(ceil(($x1 - $site_width / 2.0 + $half + 0.07) / $site_width - 1e-9))}]
+    set first [expr {int(ceil(($x1 + $reach) / $site_width - 0.5 - 1e-9))}]
     for {set site $first} {1} {incr site} {
         set x [expr {($site + 0.5) * $site_width}]
-        if {$x + $half + 0.07 > $x2 + 1e-9} break
+        if {$x + $reach > $x2 + 1e-9} break
         rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
 }
@@ -388,9 +390,7 @@ proc escal::bar {net} {
     pin $net power inout metal2 $x1 0 $x2 [height]
 }
 
-# ports
-
-# ports are numbered in the schematic's order, so the LEF lists them so too
+# ports, numbered in the schematic's order so that the LEF lists them so too
 proc escal::pin {net use direction layer x1 y1 x2 y2} {
     variable ports
     set index [lsearch -exact $ports $net]

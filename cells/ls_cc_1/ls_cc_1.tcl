@@ -5,14 +5,14 @@ escal::begin ls_cc_1 2 17 {IN OUT VDDL VDD VSS}
 escal::rails
 escal::bar VDDL
 
-# wells: VDD band on the right, VDDL island on the left
+# VDD band on the right, VDDL island on the left
 set band [escal::nwell_band 5.33]
 escal::island 2.10 1.75 3.53 5.50 $band
 escal::psd_band 0 5.33
 escal::psd_band 1 5.33
 escal::rail_tap ntap 1 7.10 $escal::cell_width
 
-# VDDL inverter: M7 in the island above M8, one gate for both
+# VDDL inverter, M7 in the island above M8 on one gate
 # the rail crosses M7, so its cuts stay below the rail
 set m7 [escal::mos pmos 2.41 2.06 2.40 0.13 1 3.29]
 set m8 [escal::mos nmos 2.195 0.515 0.15 0.50 1]
