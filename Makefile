@@ -1,6 +1,7 @@
 CELLS := tap_1 ls_cc_1
 # cells with devices; a cell with none drops out of the KLayout comparison
 LVS_CELLS := ls_cc_1
+CORNERS := typ_1p20V_25C slow_1p08V_125C
 CELL ?= $(CELLS)
 
 ifndef PDK_ROOT
@@ -16,9 +17,9 @@ export PDK := ihp-sg13g2
 
 SHELL := bash
 .SECONDEXPANSION:
-.PHONY: all netlist gds lef views lvs-klayout test check clean
+.PHONY: all netlist layouts gds lef extract lib verilog views lvs-klayout test check clean
 
-all: netlist gds lef
+all: netlist layouts lef lib verilog
 
 # schematics
 
@@ -33,25 +34,54 @@ build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -N $*.spice $<
 	@grep -Eq '^\.subckt $* [^ ]' $@ || { echo "$@: no ports, $< did not parse"; rm -f $@; exit 1; }
 
-# layouts, redrawn on every call so that a patched script always counts
+# layouts
 
+DRAW = mkdir -p build/log; echo "magic $(1)"; \
+	CELL=$(1) $(MAGIC) layout/draw.tcl </dev/null >build/log/$(1).magic.log 2>&1 \
+	    || { tail -n 20 build/log/$(1).magic.log; exit 1; }; \
+	$(PYTHON) layout/implant.py build/gds/$(1).gds build/gds/$(1).implant
+
+layouts: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: cells/$$*/$$*.tcl layout/template.tcl layout/draw.tcl layout/implant.py
+	@$(call DRAW,$*)
+
+# redrawn on every call, so that a patched script always counts
 gds:
-	@mkdir -p build/log
-	@for cell in $(CELL); do \
-	    echo "magic $$cell"; \
-	    CELL=$$cell $(MAGIC) layout/draw.tcl </dev/null >build/log/$$cell.magic.log 2>&1 \
-	        || { tail -n 20 build/log/$$cell.magic.log; exit 1; }; \
-	    $(PYTHON) layout/implant.py build/gds/$$cell.gds build/gds/$$cell.implant || exit 1; \
-	done
+	@for cell in $(CELL); do $(call DRAW,$$cell) || exit 1; done
 
-lef: gds
+lef: build/lef/escal.lef
+
+build/lef/escal.lef: $(CELLS:%=build/gds/%.gds) layout/lef.tcl
 	@mkdir -p build/lef build/log
 	CELLS="$(CELLS)" $(MAGIC) layout/lef.tcl </dev/null >build/log/lef.log 2>&1 \
 	    || { tail -n 20 build/log/lef.log; exit 1; }
 
-views: lef
-	@mkdir -p lef
+# characterisation, on the netlists that signoff extracts
+
+extract: $(LVS_CELLS:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/escal.toml
+	signoff extract signoff/escal.toml $*
+
+CHARACTERISER := $(wildcard char/*.tcl)
+
+lib: $(CORNERS:%=build/lib/escal_%.lib)
+
+build/lib/escal_%.lib: $(LVS_CELLS:%=build/extracted/%.spice) build/lef/escal.lef \
+		$(CHARACTERISER) signoff/escal.limits.toml
+	tclsh char/characterise.tcl $* $(CELLS)
+
+verilog: build/verilog/escal.v
+
+build/verilog/escal.v: build/lib/escal_typ_1p20V_25C.lib $(CHARACTERISER)
+	tclsh char/verilog.tcl $< $@
+
+views: lef lib verilog
+	@mkdir -p lef lib verilog
 	cp build/lef/escal.lef lef/escal.lef
+	cp $(CORNERS:%=build/lib/escal_%.lib) lib/
+	cp build/verilog/escal.v verilog/escal.v
 
 # checks
 

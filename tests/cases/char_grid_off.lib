@@ -1,0 +1,38 @@
+library (char_grid) {
+  lu_table_template (delay_template) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("1, 5.9, 20");
+    index_2 ("0.001, 0.005, 0.3");
+  }
+  cell (char_buffer) {
+    area : 10;
+    pin (A) {
+      direction : input;
+      capacitance : 0.002;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+            "1.11, 1.12, 1.13", \
+            "1.21, 1.22, 1.23", \
+            "1.31, 1.32, 1.33" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "2.11, 2.12, 2.13", \
+            "2.21, 2.22, 2.23", \
+            "2.31, 2.32, 2.33" \
+          );
+        }
+      }
+    }
+  }
+}

@@ -1,0 +1,2 @@
+#!/bin/sh
+ngspice "$@" | grep -v '^slew_fall'

@@ -1,0 +1,251 @@
+package require tcltest
+
+namespace eval char_test {
+    variable root [file dirname [file dirname [file join [pwd] [info script]]]]
+    variable cases [file join $root tests cases]
+    variable scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] char_test_[pid]]
+}
+source [file join $char_test::root char characterise.tcl]
+source [file join $char_test::root char verilog.tcl]
+
+# a characterisation on a two by two grid into the scratch folder, with the
+# given simulator; returns the error and whether a Liberty file is left
+proc char_test::characterise {simulator} {
+    variable root
+    variable scratch
+    set here [pwd]
+    cd $root
+    file mkdir $scratch/lib
+    close [open $scratch/lib/escal_typ_1p20V_25C.lib w]
+    set saved [list $escal::char::slews $escal::char::loads $escal::char::simulator]
+    set escal::char::slews {0.1 1.0}
+    set escal::char::loads {0.001 0.3}
+    set escal::char::simulator $simulator
+    set escal::char::work $scratch/char
+    set escal::char::output $scratch/lib
+    set status [catch {escal::char::characterise typ_1p20V_25C {ls_cc_1 tap_1}} message]
+    lassign $saved escal::char::slews escal::char::loads escal::char::simulator
+    set escal::char::work build/char
+    set escal::char::output build/lib
+    cd $here
+    list $status [lindex [split $message \n] 0] [file exists $scratch/lib/escal_typ_1p20V_25C.lib]
+}
+
+proc char_test::corner {} {
+    variable root
+    return [escal::char::corner [file join $root signoff escal.limits.toml] typ_1p20V_25C]
+}
+
+# measures of one point with every held state settled, at VDD = 1.2 V
+proc char_test::settled {} {
+    return {
+        delay_fall 8e-9 slew_fall -4e-10 delay_rise 1e-9 slew_rise 2e-10
+        out_set 1.2 out_low 0.0 out_high 1.2
+        q_vin_fall 4e-15 i_vin_fall 0 q_vin_rise -4e-15 i_vin_rise 0
+        q_vvddl_fall -1e-15 i_vvddl_fall 0 q_vvddl_rise -1e-15 i_vvddl_rise 0
+        q_vvdd_fall -3e-14 i_vvdd_fall -1e-10 q_vvdd_rise -2e-14 i_vvdd_rise -1e-10
+    }
+}
+
+proc char_test::figures {values} {
+    escal::char::timing_figures ls_cc_1 [corner] {IN OUT VDDL VDD VSS} 0.1 0.001 $values
+}
+
+# grid
+
+::tcltest::test char-1.1 {a load axis that reaches the kit's 0.3 pF is taken} -body {
+    escal::char::check_grid {0.1 1.0} {0.001 0.3}
+} -result {}
+
+::tcltest::test char-1.2 {a load axis just short of 0.3 pF is refused} -body {
+    list [catch {escal::char::check_grid {0.1 1.0} {0.001 0.2999}} message] $message
+} -match glob -result {1 {the loads stop at 0.2999 pF*}}
+
+::tcltest::test char-1.3 {an axis that does not rise is refused} -body {
+    list [catch {escal::char::check_grid {1.0 0.1} {0.001 0.3}} message] $message
+} -match glob -result {1 {the slews axis must rise*}}
+
+# table lookup
+
+::tcltest::test char-2.1 {the last grid point of a table is read} -body {
+    set library [escal::char::read_liberty [file join $char_test::cases char_grid.lib]]
+    set pin [lindex [escal::char::groups [lindex [escal::char::groups $library cell] 0] pin] 1]
+    set timing [lindex [escal::char::groups $pin timing] 0]
+    escal::char::table_value $library [lindex [escal::char::groups $timing cell_fall] 0] 20 0.3
+} -result 2.33
+
+::tcltest::test char-2.2 {a slew just past the grid's edge is refused} -body {
+    set library [escal::char::read_liberty [file join $char_test::cases char_grid.lib]]
+    set pin [lindex [escal::char::groups [lindex [escal::char::groups $library cell] 0] pin] 1]
+    set timing [lindex [escal::char::groups $pin timing] 0]
+    list [catch {escal::char::table_value $library [lindex [escal::char::groups $timing cell_fall] 0] 20.001 0.3} message] $message
+} -match glob -result {1 {slew 20.001 is not on the grid*}}
+
+::tcltest::test char-2.3 {a load just past the grid's edge is refused} -body {
+    set library [escal::char::read_liberty [file join $char_test::cases char_grid.lib]]
+    set pin [lindex [escal::char::groups [lindex [escal::char::groups $library cell] 0] pin] 1]
+    set timing [lindex [escal::char::groups $pin timing] 0]
+    list [catch {escal::char::table_value $library [lindex [escal::char::groups $timing cell_rise] 0] 20 0.3001} message] $message
+} -match glob -result {1 {load 0.3001 is not on the grid*}}
+
+# worst of two
+
+::tcltest::test char-3.1 {the worst of two figures, the larger first} -body {
+    escal::char::worst 0.012 0.011
+} -result 0.012
+
+::tcltest::test char-3.2 {the worst of two figures, the larger second} -body {
+    escal::char::worst 0.011 0.012
+} -result 0.012
+
+::tcltest::test char-3.3 {the pin capacitance is the larger edge's, whichever edge it is} -body {
+    set rise [dict get [char_test::figures [dict replace [char_test::settled] q_vin_rise -6e-15]] capacitance_rise]
+    set fall [dict get [char_test::figures [dict replace [char_test::settled] q_vin_fall 6e-15]] capacitance_fall]
+    list [format %.4f $rise] [format %.4f $fall]
+} -result {0.0150 0.0150}
+
+# held states
+
+::tcltest::test char-4.1 {OUT held low just inside the 10 % band is taken} -body {
+    dict get [char_test::figures [dict replace [char_test::settled] out_low 0.1199]] delay_fall
+} -result 8.0
+
+::tcltest::test char-4.2 {OUT held low just past the 10 % band is refused} -body {
+    list [catch {char_test::figures [dict replace [char_test::settled] out_low 0.1201]} message] $message
+} -match glob -result {1 {*OUT is at 0.120 V where it must have settled low}}
+
+::tcltest::test char-4.3 {OUT held high just past the 10 % band is refused} -body {
+    list [catch {char_test::figures [dict replace [char_test::settled] out_high 1.0799]} message] $message
+} -match glob -result {1 {*OUT is at 1.080 V where it must have settled high}}
+
+::tcltest::test char-4.4 {energy and leakage by hand from the settled measures} -body {
+    set figures [char_test::figures [char_test::settled]]
+    lmap key {energy_fall energy_rise leakage_fall internal_rise} {format %.4g [dict get $figures $key]}
+} -result {0.03638 0.02438 120 0.02294}
+
+# simulator output
+
+::tcltest::test char-5.1 {a garbled ngspice value stops the characteriser and leaves no Liberty file} -body {
+    char_test::characterise [file join $char_test::cases char_ngspice_garbled.sh]
+} -cleanup {
+    file delete -force $char_test::scratch
+} -match glob -result {1 {*gives delay_rise as '4.6e-0x9', which is no number} 0}
+
+::tcltest::test char-5.2 {a missing ngspice value stops the characteriser and leaves no Liberty file} -body {
+    char_test::characterise [file join $char_test::cases char_ngspice_missing.sh]
+} -cleanup {
+    file delete -force $char_test::scratch
+} -match glob -result {1 {*has no value for slew_fall} 0}
+
+::tcltest::test char-5.3 {a failed ngspice run stops the characteriser and leaves no Liberty file} -body {
+    char_test::characterise [file join $char_test::cases char_ngspice_fails.sh]
+} -cleanup {
+    file delete -force $char_test::scratch
+} -match glob -result {1 {ngspice failed in 4 of 4 runs:} 0}
+
+::tcltest::test char-5.4 {a missing log is refused} -body {
+    list [catch {escal::char::measures $char_test::scratch/nowhere {delay_rise}} message] $message
+} -match glob -result {1 {no ngspice log in *}}
+
+# Internal energy of a buffer whose inner node carries 100 fF: IN falling
+# charges that node from VDD, so the falling table holds C VDD^2 and the
+# rising one little, which a factor of 2 or a swapped edge would break.
+::tcltest::test char-6.1 {internal energy against C VDD^2 of a known node} -setup {
+    dict set escal::char::cells char_cap_buffer {
+        input A input_supply VDD output X output_supply VDD function A
+        input_range {1.08 1.20} output_range {1.08 1.20}
+    }
+} -body {
+    set corner [char_test::corner]
+    set netlist [file join $char_test::cases char_cap_buffer.spice]
+    set ports {A X VDD VSS}
+    set folder [file join $char_test::scratch buffer]
+    escal::char::run_folder $folder [escal::char::timing_deck char_cap_buffer $corner $netlist $ports 0.1 0.001]
+    escal::char::run_all [list $folder]
+    set values [escal::char::measures $folder [escal::char::measure_names char_cap_buffer $ports]]
+    set figures [escal::char::timing_figures char_cap_buffer $corner $ports 0.1 0.001 $values]
+    set hand [expr {100e-3 * 1.2 * 1.2}]
+    set fall [expr {[dict get $figures internal_fall] / $hand}]
+    set rise [expr {[dict get $figures internal_rise] / $hand}]
+    list [expr {$fall > 0.95 && $fall < 1.2}] [expr {$rise < 0.2}]
+} -cleanup {
+    dict unset escal::char::cells char_cap_buffer
+    file delete -force $char_test::scratch
+} -result {1 1}
+
+# Verilog
+
+::tcltest::test char-7.1 {specify delays are the typical table's entries at 6 ns and 5 fF, rise first} -body {
+    file mkdir $char_test::scratch
+    escal::char::verilog [file join $char_test::cases char_grid.lib] $char_test::scratch/cells.v
+    set text [escal::char::read_text $char_test::scratch/cells.v]
+    regexp -inline {\(A => X\) = \([^)]*\);} $text
+} -cleanup {
+    file delete -force $char_test::scratch
+} -result {{(A => X) = (1.22, 2.22);}}
+
+::tcltest::test char-7.2 {a grid without the specify point stops the generator and leaves no Verilog} -body {
+    file mkdir $char_test::scratch
+    close [open $char_test::scratch/cells.v w]
+    set status [catch {escal::char::verilog [file join $char_test::cases char_grid_off.lib] $char_test::scratch/cells.v} message]
+    list $status $message [file exists $char_test::scratch/cells.v]
+} -cleanup {
+    file delete -force $char_test::scratch
+} -match glob -result {1 {slew 6.0 is not on the grid*} 0}
+
+::tcltest::test char-7.3 {a truncated Liberty file is refused} -body {
+    file mkdir $char_test::scratch
+    set status [catch {escal::char::verilog [file join $char_test::cases char_grid_truncated.lib] $char_test::scratch/cells.v} message]
+    list $status [file exists $char_test::scratch/cells.v]
+} -cleanup {
+    file delete -force $char_test::scratch
+} -result {1 0}
+
+# slew axis against a driver
+
+# The kit's sg13g2_inv_1 on VDDL = 0.40 V into the input capacitance that
+# the built Liberty file gives ls_cc_1, at each Liberty corner. Its slowest
+# edge must lie on the slew axis.
+proc char_test::driver_slew {corner_name} {
+    variable root
+    variable scratch
+    set corner [escal::char::corner [file join $root signoff escal.limits.toml] $corner_name]
+    set library [escal::char::read_liberty [file join $root build lib escal_$corner_name.lib]]
+    foreach cell [escal::char::groups $library cell] {
+        if {[lindex $cell 2 0] eq "ls_cc_1"} {
+            foreach pin [escal::char::groups $cell pin] {
+                if {[lindex $pin 2 0] eq "IN"} {
+                    set load [escal::char::attribute $pin capacitance]
+                }
+            }
+        }
+    }
+    set vddl [escal::char::supply_value $corner VDDL]
+    set lines [list "* sg13g2_inv_1 on VDDL into ls_cc_1's input" {*}[escal::char::model_lines $corner]]
+    lappend lines ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    lappend lines "xdriver out in vddl 0 sg13g2_inv_1" "vvddl vddl 0 $vddl"
+    lappend lines "vin in 0 pwl(0 0 10n 0 10.1n $vddl 500n $vddl 500.1n 0)" "cin out 0 ${load}p"
+    lappend lines ".tran 0.1n 1000n"
+    foreach {name sense from to} [list fall fall 0.8 0.2 rise rise 0.2 0.8] {
+        lappend lines ".meas tran $name trig v(out) val=[expr {$from * $vddl}] $sense=1 targ v(out) val=[expr {$to * $vddl}] $sense=1"
+    }
+    lappend lines ".end"
+    set folder [file join $scratch driver_$corner_name]
+    escal::char::run_folder $folder "[join $lines \n]\n"
+    escal::char::run_all [list $folder]
+    set values [escal::char::measures $folder {fall rise}]
+    return [expr {1e9 * max([dict get $values fall], [dict get $values rise])}]
+}
+
+::tcltest::test char-8.1 {the slew axis reaches a VDDL inverter's slowest edge at both Liberty corners} -body {
+    set slews {}
+    foreach corner {typ_1p20V_25C slow_1p08V_125C} {
+        lappend slews [format %.2f [char_test::driver_slew $corner]]
+    }
+    puts "    sg13g2_inv_1 on VDDL into ls_cc_1, slowest 20-80 % edge (ns): $slews"
+    expr {[tcl::mathfunc::max {*}$slews] <= [lindex $escal::char::slews end]}
+} -cleanup {
+    file delete -force $char_test::scratch
+} -result 1
+
+::tcltest::cleanupTests
