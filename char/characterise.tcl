@@ -72,6 +72,7 @@ proc escal::char::characterise {corner_name cells} {
     set grids {}
     foreach run $runs {
         lassign $run name ports slew load folder
+        check_settled $name $corner $slew $load [measures $folder {out_set out_low out_high}]
         set values [measures $folder [measure_names $name $ports]]
         dict set grids $name "$slew $load" [timing_figures $name $corner $ports $slew $load $values]
     }

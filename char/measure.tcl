@@ -139,16 +139,13 @@ proc escal::char::worst {first second} {
     return [expr {max($first, $second)}]
 }
 
-# The figures of one table point, in ns, pF, pJ and pW. Every held state
-# must sit within the settle band of its rail, or the point is refused.
-proc escal::char::timing_figures {name corner ports slew load values} {
+# Every held state must sit within the settle band of its rail, or the
+# point is refused.
+proc escal::char::check_settled {name corner slew load values} {
     variable settle_band
     set cell [cell $name]
-    set in_high [supply_value $corner [dict get $cell input_supply]]
     set out_high [supply_value $corner [dict get $cell output_supply]]
-    lassign [edge_times $slew] t1 t2 t3 t4
     set where "$name at [dict get $corner name], slew $slew ns, load $load pF"
-
     set band [expr {$settle_band * $out_high}]
     foreach {key want} {out_set 1 out_low 0 out_high 1} {
         set volts [dict get $values $key]
@@ -156,6 +153,15 @@ proc escal::char::timing_figures {name corner ports slew load values} {
             error "$where: [dict get $cell output] is at [format %.3f $volts] V where it must have settled [expr {$want ? "high" : "low"}]"
         }
     }
+}
+
+# The figures of one table point, in ns, pF, pJ and pW.
+proc escal::char::timing_figures {name corner ports slew load values} {
+    set cell [cell $name]
+    set in_high [supply_value $corner [dict get $cell input_supply]]
+    set out_high [supply_value $corner [dict get $cell output_supply]]
+    lassign [edge_times $slew] t1 t2 t3 t4
+    check_settled $name $corner $slew $load $values
 
     set figures {}
     foreach edge {fall rise} {

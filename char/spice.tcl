@@ -105,6 +105,8 @@ proc escal::char::workers {} {
 
 # Runs ngspice in every folder, a worker each, and returns once all have
 # ended. Any run that exits non-zero or logs an error stops the whole job.
+# A failed measure is left to the reader of the measures, which refuses it
+# by name.
 proc escal::char::run_all {folders {command ngspice}} {
     variable queue $folders
     variable running 0
@@ -156,6 +158,9 @@ proc escal::char::finished {pipe folder} {
 proc escal::char::log_errors {text} {
     set found {}
     foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error: measure } $line]} {
+            continue
+        }
         if {[regexp -nocase {^\s*(error\M|fatal\M)|simulation\(s\) aborted|timestep too small|no such command|unable to open} $line]} {
             lappend found [string trim $line]
         }

@@ -10,6 +10,12 @@ namespace eval escal::char {
     variable specify_load 0.005
 }
 
+# Rounded to the timescale's 1 ps, so that the few-ppm spread between two
+# extractions of one layout leaves the committed model equal to a rebuilt one.
+proc escal::char::picoseconds {nanoseconds} {
+    return [format %.3f $nanoseconds]
+}
+
 # Liberty's operators in Verilog's spelling
 proc escal::char::verilog_expression {function} {
     if {![regexp {^[A-Za-z0-9_!&|^*+() ]+$} $function]} {
@@ -51,7 +57,7 @@ proc escal::char::verilog_module {library cell} {
         foreach timing [groups $pin timing] {
             set rise [table_value $library [lindex [groups $timing cell_rise] 0] $specify_slew $specify_load]
             set fall [table_value $library [lindex [groups $timing cell_fall] 0] $specify_slew $specify_load]
-            lappend arcs "        ([attribute $timing related_pin] => [lindex $pin 2 0]) = ($rise, $fall);"
+            lappend arcs "        ([attribute $timing related_pin] => [lindex $pin 2 0]) = ([picoseconds $rise], [picoseconds $fall]);"
         }
     }
     if {[llength $arcs]} {

@@ -41,7 +41,10 @@ First review of the plan
      - Every bench figure is also measured at ss, 1.08 V, -40 C. Slow limits
        are never looser than typical. The Liberty corners stay the kit's own.
      - Not built yet: the stepped and vmin benches. The spec rows exist in
-       ``signoff/escal.limits.toml`` and stand in ``signoff/pending``.
+       ``signoff/escal.limits.toml`` and stand in ``signoff/pending``. The
+       page of ls_cc_1 states that its slow Liberty file is optimistic for
+       conversion and delay, and test char-5.4 shows the characteriser
+       refusing ls_cc_1 at ss, 1.08 V, -40 C, where it does not convert.
    * - ls_dl_1 at a 150 mV least convertible VDDL needs most of the half
        period to pull one node, and the VDDL inverter is slower still.
      - blocks the first release
@@ -58,8 +61,10 @@ First review of the plan
      - breaks a requirement
      - Each fault's build is ``make gds CELL=NAME``; the M7 cut fails lvs;
        the IN/INB swap has an lvs and a logic entry.
-     - ``make gds CELL=NAME`` exists and redraws one cell. The faults are not
-       planted yet (pending).
+     - ``signoff run``, faults: ``ls_cc_1_in_inb_swap_lvs`` and
+       ``ls_cc_1_in_inb_swap_logic`` plant the IN/INB swap with ``make gds
+       CELL=ls_cc_1`` and are caught by lvs and by logic. The M7 cut comes
+       with ls_dl_1 (pending).
    * - Held states taken from the DC solver are not the cell's, and a
        bisection whose range holds no answer reports an end of the range.
      - breaks a requirement
@@ -71,8 +76,8 @@ First review of the plan
      - breaks a requirement
      - Every step writes under build/; ``make views`` copies into lef/; a
        ``[[rebuilt]]`` entry compares the two.
-     - ``signoff run``, rebuilt (lef/escal.lef). Liberty and Verilog entries
-       come with those views.
+     - ``signoff run``, rebuilt: lef/escal.lef, lib/*.lib and
+       verilog/escal.v against build/.
    * - The CI steps added up past the 45-minute target, and a coarse
        arithmetic bisection of critical charge left a 0.24 fC bracket.
      - costs budget

@@ -10,25 +10,27 @@ source [file join $char_test::root char verilog.tcl]
 
 # a characterisation on a two by two grid into the scratch folder, with the
 # given simulator; returns the error and whether a Liberty file is left
-proc char_test::characterise {simulator} {
+proc char_test::characterise {simulator {corner typ_1p20V_25C} {config signoff/escal.limits.toml}} {
     variable root
     variable scratch
     set here [pwd]
     cd $root
     file mkdir $scratch/lib
-    close [open $scratch/lib/escal_typ_1p20V_25C.lib w]
+    close [open $scratch/lib/escal_$corner.lib w]
     set saved [list $escal::char::slews $escal::char::loads $escal::char::simulator]
     set escal::char::slews {0.1 1.0}
     set escal::char::loads {0.001 0.3}
     set escal::char::simulator $simulator
     set escal::char::work $scratch/char
     set escal::char::output $scratch/lib
-    set status [catch {escal::char::characterise typ_1p20V_25C {ls_cc_1 tap_1}} message]
+    set escal::char::config $config
+    set status [catch {escal::char::characterise $corner {ls_cc_1 tap_1}} message]
     lassign $saved escal::char::slews escal::char::loads escal::char::simulator
     set escal::char::work build/char
     set escal::char::output build/lib
+    set escal::char::config signoff/escal.limits.toml
     cd $here
-    list $status [lindex [split $message \n] 0] [file exists $scratch/lib/escal_typ_1p20V_25C.lib]
+    list $status [lindex [split $message \n] 0] [file exists $scratch/lib/escal_$corner.lib]
 }
 
 proc char_test::corner {} {
@@ -143,7 +145,13 @@ proc char_test::figures {values} {
     file delete -force $char_test::scratch
 } -match glob -result {1 {ngspice failed in 4 of 4 runs:} 0}
 
-::tcltest::test char-5.4 {a missing log is refused} -body {
+::tcltest::test char-5.4 {a cell that does not convert stops the characteriser and leaves no Liberty file} -body {
+    char_test::characterise ngspice slow_cold tests/cases/char_cold.toml
+} -cleanup {
+    file delete -force $char_test::scratch
+} -match glob -result {1 {ls_cc_1 at slow_cold, slew 0.1 ns, load 0.001 pF: OUT is at * V where it must have settled high} 0}
+
+::tcltest::test char-5.5 {a missing log is refused} -body {
     list [catch {escal::char::measures $char_test::scratch/nowhere {delay_rise}} message] $message
 } -match glob -result {1 {no ngspice log in *}}
 
@@ -182,7 +190,7 @@ proc char_test::figures {values} {
     regexp -inline {\(A => X\) = \([^)]*\);} $text
 } -cleanup {
     file delete -force $char_test::scratch
-} -result {{(A => X) = (1.22, 2.22);}}
+} -result {{(A => X) = (1.220, 2.220);}}
 
 ::tcltest::test char-7.2 {a grid without the specify point stops the generator and leaves no Verilog} -body {
     file mkdir $char_test::scratch

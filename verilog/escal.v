@@ -14,7 +14,7 @@ module ls_cc_1 (OUT, IN);
     assign OUT = IN;
 
     specify
-        (IN => OUT) = (4.64713, 11.1413);
+        (IN => OUT) = (4.647, 11.141);
     endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,174 @@
+ls_cc_1
+=======
+
+ls_cc_1 is a cross-coupled level shifter. It takes a signal that swings from
+VSS to VDDL and drives OUT from VSS to VDD with the same logic level. Its own
+VDDL inverter makes INB from IN, so the user sees one single-ended input. The
+cell is two rows tall (17 sites, 8.16 x 7.56 um, 61.69 um2), with VDDL on the
+Metal2 bar and the VDDL inverter's PMOS in the island.
+
+Ports and supplies
+------------------
+
+=====  =========  =============  ==============================================
+Port   Direction  Level          Use
+=====  =========  =============  ==============================================
+IN     input      VSS to VDDL    data in, from the near-threshold domain
+OUT    output     VSS to VDD     data out, OUT = IN
+VDDL   supply     0.40 V         input-side supply, Metal2 bar
+VDD    supply     1.20 V         output-side supply, Metal1 rail
+VSS    ground     0 V            Metal1 rails
+=====  =========  =============  ==============================================
+
+The Liberty files hold the cell at VDDL = 0.40 V. Their
+``input_voltage_range`` of 0.40 to 0.50 V is the range over which the
+specification holds ls_cc_1 (least convertible VDDL at most 400 mV, bench up
+to 500 mV). The project's VDDL sweep and least-convertible-VDDL benches are not
+written yet, so the range is not yet measured, and those rows stand in
+``signoff/pending``.
+
+Circuit
+-------
+
+IN drives M1 and the VDDL inverter M7/M8, whose output INB drives M2. M1 pulls
+N1 low and M2 pulls N2 low, and the PMOS loads M3 and M4 are cross-coupled
+between N1 and N2. The output inverter M5/M6 is driven from N1 alone. With IN
+high, M1 pulls N1 low, M4 turns on, N2 rises, M3 turns off, and OUT goes high.
+Because the output is taken from one side only, swapping IN and INB at the core
+inverts the cell.
+
+======  ================================  ============  ===========  =======
+Device  Role                              Type          W / L (um)   Fingers
+======  ================================  ============  ===========  =======
+M7      VDDL inverter pull-up, makes INB  sg13_lv_pmos  2.40 / 0.13  1
+M8      VDDL inverter pull-down           sg13_lv_nmos  0.15 / 0.50  1
+M1      input NMOS on IN, pulls N1        sg13_lv_nmos  2.00 / 0.30  4
+M2      input NMOS on INB, pulls N2       sg13_lv_nmos  2.00 / 0.30  4
+M3      load on N1, gate on N2            sg13_lv_pmos  0.15 / 2.00  1
+M4      load on N2, gate on N1            sg13_lv_pmos  0.15 / 2.00  1
+M5      output pull-up                    sg13_lv_pmos  1.12 / 0.13  1
+M6      output pull-down                  sg13_lv_nmos  0.74 / 0.13  1
+======  ================================  ============  ===========  =======
+
+The sizes have these reasons:
+
+* The input NMOS see only VDDL on their gates, and must still pull N1 or N2
+  below the switching point against a PMOS whose gate is at VSS. The loads
+  are therefore minimum width with a 2.0 um channel, drawn with the gate
+  across the VDD rail so that the long channel fits the row.
+* M1 and M2 are drawn above minimum length because the kit's low-voltage NMOS
+  show a strong reverse short-channel effect below threshold, so a longer
+  channel carries more current at a 0.40 V gate. Each is four 0.5 um fingers,
+  because pSD.j keeps NMOS gates 0.48 um from the VSS edge and 1.0 um fingers
+  do not fit.
+* In the VDDL inverter the PMOS is the weaker device at a near-threshold
+  supply, so M7 is wide and M8 narrow and long, which keeps INB swinging from
+  rail to rail down to about 0.2 V.
+* M5 and M6 have the widths of the kit's sg13g2_inv_1, so OUT drives a block
+  load as the kit's smallest inverter does.
+
+The sizes came from schematic-level ngspice runs made while the cell was
+drawn, which are not committed. The project's bench has not yet measured
+them. The sizes predate the cold rows of the specification: ls_cc_1 does not
+convert VDDL = 0.40 V at ss, 1.08 V, -40 C, so those rows are listed in
+``signoff/pending`` until the cell is re-sized.
+
+Liberty and Verilog views
+-------------------------
+
+``make lib`` characterises the netlist that ``signoff extract`` writes (RC
+parasitics) at the two Liberty corners, with the kit's models, and ``make
+verilog`` generates the Verilog model from the typical file. ``make views``
+copies both into ``lib/`` and ``verilog/``. Both views are generated and are
+not edited by hand.
+
+==================  ======  ======  ======  ======  ===============================
+Corner              Models  VDD     VDDL    Temp    File
+==================  ======  ======  ======  ======  ===============================
+typ_1p20V_25C       mos_tt  1.20 V  0.40 V  25 C    lib/escal_typ_1p20V_25C.lib
+slow_1p08V_125C     mos_ss  1.08 V  0.40 V  125 C   lib/escal_slow_1p08V_125C.lib
+==================  ======  ======  ======  ======  ===============================
+
+The slow Liberty corner is not the worst case for ls_cc_1. Below threshold
+the input NMOS conduct more at 125 C than at 25 C, so the cell converts more
+easily and switches sooner at the slow corner than at a slow, cold one, where
+it does not convert at all (test char-5.4 characterises it at ss, 1.08 V,
+-40 C, and OUT stays low after IN rises). The slow file is therefore optimistic for
+conversion and delay, and a block that must work on a slow die in the cold
+cannot be timed with it.
+
+Each table is indexed by input slew and output load:
+
+=================  ===============================================================
+Axis               Points
+=================  ===============================================================
+Input slew (ns)    0.1, 1, 3, 6, 20, from 20 to 80 % of the VDDL swing
+Output load (pF)   0.001, 0.005, 0.03, 0.1, 0.3
+=================  ===============================================================
+
+Delays run from IN at 50 % of VDDL to OUT at 50 % of VDD, and slews from 20 to
+80 % of each pin's own swing, as in the kit's stdcell Liberty. The input is a
+straight ramp. The load axis reaches the kit's 0.3 pF. The slew axis reaches
+the slowest edge of a VDDL driver: the kit's sg13g2_inv_1 on VDDL = 0.40 V
+into IN gives 12.2 ns at the typical corner and 8.5 ns at the slow one (test
+char-8.1, run by ``make test``).
+
+Every table point is one transient. A first rising edge of IN sets the state,
+and the falling and rising edges after it are measured, each 200 ns plus four
+ramp times apart. Before any figure is read, OUT must lie within 10 % of its
+rail at the end of each state, or the characteriser stops and writes no
+Liberty file.
+
+========================  ==================================================================
+Liberty figure            How it is measured
+========================  ==================================================================
+cell_rise, cell_fall      IN at 50 % to OUT at 50 % in the measured edges
+rise_transition,          OUT from 20 to 80 %
+fall_transition
+rise_power                energy from VDD and VDDL over the rising window, less the
+                          standing current, less the load's C VDD^2
+fall_power                energy from VDD and VDDL over the falling window, less the
+                          standing current
+capacitance (IN)          charge from the input source over the window, less the standing
+                          current, over the VDDL swing, at the first grid point; the pin's
+                          capacitance is the larger of the rising and falling figures
+leakage_power             power from VDD and VDDL, averaged over the last 10 ns of each held
+                          state, at the first grid point; ``cell_leakage_power`` is the
+                          mean of the two states
+========================  ==================================================================
+
+The Verilog model is ``assign OUT = IN`` with a specify delay for each edge,
+read from the typical file's tables at an input slew of 6 ns (the bench's
+10 ns edge) and a load of 0.005 pF (about two sg13g2_inv_1 inputs), rounded to
+1 ps.
+
+Figures from the committed Liberty files, made by ``make lib`` and held equal
+to CI's rebuild by signoff's rebuilt check:
+
+==========================================  ==============  ================
+Figure                                      typ_1p20V_25C   slow_1p08V_125C
+==========================================  ==============  ================
+Delay, OUT rising, 6 ns slew, 5 fF (ns)     4.65            3.95
+Delay, OUT falling, 6 ns slew, 5 fF (ns)    11.14           11.53
+IN capacitance (fF)                         11.08           10.61
+Leakage, IN low (pW)                        398             3901
+Leakage, IN high (pW)                       362             3670
+==========================================  ==============  ================
+
+signoff's logic, liberty and arcs checks simulate the extracted netlist again
+at both corners and compare it with these files. The split of internal energy
+between the rising and falling tables, which signoff does not simulate, is
+held by test char-6.1 against C VDD^2 of a node of known capacitance.
+
+Planted faults
+--------------
+
+================================  ==================================================  ================
+Fault                             Patch                                               Must fail
+================================  ==================================================  ================
+VDD tie cut                       removes the VDD ntap under the middle rail          the kit's LVS
+IN and INB swapped at the core    moves M1's gates onto INB and M2's onto IN          lvs, and logic
+================================  ==================================================  ================
+
+Each patch lives in ``tests/faults`` and is planted by signoff's faults check
+in a copy of the project, whose build is ``make gds CELL=ls_cc_1``.
