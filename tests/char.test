@@ -120,7 +120,7 @@ proc char_test::figures {values} {
     list [catch {char_test::figures [dict replace [char_test::settled] out_high 1.0799]} message] $message
 } -match glob -result {1 {*OUT is at 1.080 V where it must have settled high}}
 
-::tcltest::test char-4.4 {energy and leakage by hand from the settled measures} -body {
+::tcltest::test char-4.4 {energy and leakage of settled measures against a hand calculation} -body {
     set figures [char_test::figures [char_test::settled]]
     lmap key {energy_fall energy_rise leakage_fall internal_rise} {format %.4g [dict get $figures $key]}
 } -result {0.03638 0.02438 120 0.02294}

@@ -79,8 +79,8 @@ Liberty and Verilog views
 ``make lib`` characterises the netlist that ``signoff extract`` writes (RC
 parasitics) at the two Liberty corners, with the kit's models, and ``make
 verilog`` generates the Verilog model from the typical file. ``make views``
-copies both into ``lib/`` and ``verilog/``. Both views are generated and are
-not edited by hand.
+copies both into ``lib/`` and ``verilog/``. Both views are generated, so an
+edit to them is lost at the next build and fails signoff's rebuilt check.
 
 ==================  ======  ======  ======  ======  ===============================
 Corner              Models  VDD     VDDL    Temp    File
