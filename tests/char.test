@@ -53,6 +53,25 @@ proc char_test::figures {values} {
     escal::char::timing_figures ls_cc_1 [corner] {IN OUT VDDL VDD VSS} 0.1 0.001 $values
 }
 
+# corners
+
+::tcltest::test char-0.1 {the typical corner is read from signoff's limits file} -body {
+    dict get [char_test::corner] process
+} -result tt
+
+::tcltest::test char-0.2 {a missing corner file is refused} -body {
+    list [catch {escal::char::corner [file join $char_test::cases no_such.toml] typ_1p20V_25C} message] $message
+} -match glob -result {1 {no corner file *no_such.toml}}
+
+::tcltest::test char-0.3 {a corner without its process is refused} -body {
+    list [catch {escal::char::corner [file join $char_test::cases char_corner_no_process.toml] typ_1p20V_25C} message] $message
+} -match glob -result {1 {corner typ_1p20V_25C in * gives no process}}
+
+::tcltest::test char-0.4 {a garbled corner file is refused} -body {
+    list [catch {escal::char::corner [file join $char_test::cases char_corner_garbled.toml] typ_1p20V_25C} message] \
+        [string match *TOMLDecodeError* $message]
+} -result {1 1}
+
 # grid
 
 ::tcltest::test char-1.1 {a load axis that reaches the kit's 0.3 pF is taken} -body {

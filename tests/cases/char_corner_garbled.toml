@@ -1,0 +1,2 @@
+[[corner]
+name = "typ_1p20V_25C
