@@ -48,6 +48,7 @@ proc escal::char::characterise {corner_name cells} {
     # one run folder a table point
     set runs {}
     set folders {}
+    set supplies {}
     foreach name $cells {
         if {![dict exists $areas $name]} {
             error "$name has no macro in $lef"
@@ -57,6 +58,8 @@ proc escal::char::characterise {corner_name cells} {
         }
         set netlist [file join $extracted $name.spice]
         set ports [subckt_ports $netlist $name]
+        set signals [list [dict get [cell $name] input] [dict get [cell $name] output]]
+        dict set supplies $name [lmap port $ports {expr {$port in $signals ? [continue] : $port}}]
         foreach slew $slews {
             foreach load $loads {
                 set folder [file normalize [file join $work $corner_name $name s${slew}_l$load]]
@@ -82,12 +85,7 @@ proc escal::char::characterise {corner_name cells} {
         if {[physical $name]} {
             lappend parts [physical_cell $name [dict get $areas $name]]
         } else {
-            set netlist [file join $extracted $name.spice]
-            set supplies [lmap port [subckt_ports $netlist $name] {
-                if {$port in [list [dict get [cell $name] input] [dict get [cell $name] output]]} continue
-                set port
-            }]
-            lappend parts [shifter_cell $name [dict get $areas $name] $supplies [dict get $grids $name]]
+            lappend parts [shifter_cell $name [dict get $areas $name] [dict get $supplies $name] [dict get $grids $name]]
         }
     }
     lappend parts "\}"

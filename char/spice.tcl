@@ -50,7 +50,8 @@ proc escal::char::corner {config name} {
     return $corner
 }
 
-# the corner's model sections, the same ones signoff loads
+# the corner's MOS sections, as signoff loads them; the cells hold no
+# resistor, capacitor, diode or bipolar device
 proc escal::char::model_lines {corner} {
     variable kit
     set folder [file join $kit libs.tech ngspice models]
