@@ -11,6 +11,15 @@ namespace eval escal::char {
             input_range {0.40 0.50}
             output_range {1.08 1.20}
         }
+        ls_dl_1 {
+            input IN
+            input_supply VDDL
+            output OUT
+            output_supply VDD
+            function IN
+            input_range {0.20 0.50}
+            output_range {1.08 1.20}
+        }
         tap_1 {
             physical 1
         }

@@ -49,6 +49,7 @@ proc escal::char::characterise {corner_name cells} {
     set runs {}
     set folders {}
     set supplies {}
+    set leaks {}
     foreach name $cells {
         if {![dict exists $areas $name]} {
             error "$name has no macro in $lef"
@@ -60,6 +61,11 @@ proc escal::char::characterise {corner_name cells} {
         set ports [subckt_ports $netlist $name]
         set signals [list [dict get [cell $name] input] [dict get [cell $name] output]]
         dict set supplies $name [lmap port $ports {expr {$port in $signals ? [continue] : $port}}]
+        set folder [file normalize [file join $work $corner_name $name leakage]]
+        file delete -force $folder
+        run_folder $folder [leakage_deck $name $corner $netlist $ports]
+        dict set leaks $name [list $ports $folder]
+        lappend folders $folder
         foreach slew $slews {
             foreach load $loads {
                 set folder [file normalize [file join $work $corner_name $name s${slew}_l$load]]
@@ -79,13 +85,20 @@ proc escal::char::characterise {corner_name cells} {
         set values [measures $folder [measure_names $name $ports]]
         dict set grids $name "$slew $load" [timing_figures $name $corner $ports $slew $load $values]
     }
+    set leakages {}
+    dict for {name run} $leaks {
+        lassign $run ports folder
+        dict set leakages $name [leakage_figures $name $corner $ports \
+            [measures $folder [leakage_names $name $ports]]]
+    }
 
     set parts [list [liberty_header $corner]]
     foreach name $cells {
         if {[physical $name]} {
             lappend parts [physical_cell $name [dict get $areas $name]]
         } else {
-            lappend parts [shifter_cell $name [dict get $areas $name] [dict get $supplies $name] [dict get $grids $name]]
+            lappend parts [shifter_cell $name [dict get $areas $name] [dict get $supplies $name] \
+                [dict get $grids $name] [dict get $leakages $name]]
         }
     }
     lappend parts "\}"

@@ -88,8 +88,8 @@ proc escal::char::physical_cell {name area} {
 }
 
 # A level shifter's cell group. grid holds the figures of every table
-# point, keyed by "slew load".
-proc escal::char::shifter_cell {name area supplies grid} {
+# point, keyed by "slew load"; leakage holds leakage_low and leakage_high.
+proc escal::char::shifter_cell {name area supplies grid leakage} {
     variable slews
     variable loads
     set cell [cell $name]
@@ -97,8 +97,8 @@ proc escal::char::shifter_cell {name area supplies grid} {
     set output [dict get $cell output]
     set first [dict get $grid "[lindex $slews 0] [lindex $loads 0]"]
 
-    set low [dict get $first leakage_fall]
-    set high [dict get $first leakage_rise]
+    set low [dict get $leakage leakage_low]
+    set high [dict get $leakage leakage_high]
     set rise_cap [dict get $first capacitance_rise]
     set fall_cap [dict get $first capacitance_fall]
 

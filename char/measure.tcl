@@ -6,6 +6,18 @@ namespace eval escal::char {
     variable standing 10.0
     # the bench's own step limit; edges are set by the source's breakpoints
     variable max_step 0.5
+    # Leakage is read in a run of its own: each state is held this long (ns)
+    # after its edge, because a diode-connected device below threshold lets
+    # its node settle over microseconds (ls_dl_1 at the typical corner with
+    # IN low drew 6.0 nW 0.3 us after the edge, 1.8 nW at 2 us and 1.445 nW
+    # at 9 us, against 1.444 nW at 29 us and after).
+    variable leak_hold 50000.0
+    # the held state is averaged over two such windows (ns) at its end ...
+    variable leak_window 1000.0
+    # ... which must agree within this share, or the state has not settled
+    variable leak_drift 0.01
+    # step limit while a state is held (ns)
+    variable leak_step 50.0
 }
 
 proc escal::char::ns {value} {
@@ -172,7 +184,6 @@ proc escal::char::timing_figures {name corner ports slew load values} {
     set window [expr {($t3 - $t2) * 1e-9}]
     foreach edge {fall rise} {
         set energy 0.0
-        set power 0.0
         foreach port [charged_ports $name $ports] {
             if {$port eq [dict get $cell input]} {
                 continue
@@ -181,17 +192,122 @@ proc escal::char::timing_figures {name corner ports slew load values} {
             set amperes [dict get $values i_v[node $port]_$edge]
             set charge [expr {[dict get $values q_v[node $port]_$edge] - $amperes * $window}]
             set energy [expr {$energy - $volts * $charge}]
-            set power [expr {$power - $volts * $amperes}]
         }
         set input v[node [dict get $cell input]]
         set charge [expr {[dict get $values q_${input}_$edge] - [dict get $values i_${input}_$edge] * $window}]
         dict set figures capacitance_$edge [expr {abs($charge) / $in_high * 1e12}]
         dict set figures energy_$edge [expr {$energy * 1e12}]
-        # the state after a fall is IN low, after a rise IN high
-        dict set figures leakage_$edge [expr {$power * 1e12}]
     }
     # the load's own C V^2 comes from the supply on the rising edge
     dict set figures internal_rise [expr {[dict get $figures energy_rise] - $load * $out_high * $out_high}]
     dict set figures internal_fall [dict get $figures energy_fall]
+    return $figures
+}
+
+# times of the leakage run: the rise into the high state, the fall into the
+# low state, and the end, in ns
+proc escal::char::leakage_times {} {
+    variable lead
+    variable slews
+    variable leak_hold
+    set ramp [ramp [lindex $slews 0]]
+    set fall [expr {$lead + $ramp + $leak_hold}]
+    return [list $lead $fall [expr {$fall + $ramp + $leak_hold}] $ramp]
+}
+
+# The leakage run of one cell: an input edge into each state, the state held,
+# and the power of every supply averaged over the last two windows of each.
+proc escal::char::leakage_deck {name corner netlist ports} {
+    variable loads
+    variable leak_window
+    variable leak_step
+    set cell [cell $name]
+    set input [dict get $cell input]
+    set output [dict get $cell output]
+    set in_high [supply_value $corner [dict get $cell input_supply]]
+    lassign [leakage_times] rise fall end ramp
+
+    set lines [list "* $name at [dict get $corner name], leakage in each held state"]
+    lappend lines {*}[model_lines $corner]
+    lappend lines ".include \"[file normalize $netlist]\""
+    lappend lines "xdut [join [lmap port $ports {node $port}]] $name"
+    foreach port $ports {
+        if {$port ni [list $input $output]} {
+            lappend lines "v[node $port] [node $port] 0 [supply_value $corner $port]"
+        }
+    }
+    set points [list 0 0 [ns $rise] 0 [ns [expr {$rise + $ramp}]] $in_high \
+        [ns $fall] $in_high [ns [expr {$fall + $ramp}]] 0]
+    lappend lines "v[node $input] [node $input] 0 pwl([join $points])"
+    lappend lines "cload [node $output] 0 [lindex $loads 0]p"
+    lappend lines ".option method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15"
+    lappend lines ".tran 1n [ns $end] 0 [ns $leak_step]"
+
+    set out [node $output]
+    lappend lines ".meas tran out_high find v($out) at=[ns $fall]"
+    lappend lines ".meas tran out_low find v($out) at=[ns $end]"
+    foreach port [charged_ports $name $ports] {
+        if {$port eq $input} {
+            continue
+        }
+        set source v[node $port]
+        foreach {state stop} [list high $fall low $end] {
+            set middle [expr {$stop - $leak_window}]
+            set start [expr {$middle - $leak_window}]
+            lappend lines ".meas tran i_${source}_${state}_a avg i($source) from=[ns $start] to=[ns $middle]"
+            lappend lines ".meas tran i_${source}_${state}_b avg i($source) from=[ns $middle] to=[ns $stop]"
+        }
+    }
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
+proc escal::char::leakage_names {name ports} {
+    set cell [cell $name]
+    set names {out_high out_low}
+    foreach port [charged_ports $name $ports] {
+        if {$port eq [dict get $cell input]} {
+            continue
+        }
+        foreach state {high low} {
+            lappend names i_v[node $port]_${state}_a i_v[node $port]_${state}_b
+        }
+    }
+    return $names
+}
+
+# Leakage in pW with the input low and high. OUT must sit in its settle band
+# at the end of each state, and the two windows must agree within the drift
+# share, or the state is refused as unsettled.
+proc escal::char::leakage_figures {name corner ports values} {
+    variable settle_band
+    variable leak_drift
+    set cell [cell $name]
+    set where "$name at [dict get $corner name], leakage"
+    set out_high [supply_value $corner [dict get $cell output_supply]]
+    set band [expr {$settle_band * $out_high}]
+    foreach {key want} {out_high 1 out_low 0} {
+        set volts [dict get $values $key]
+        if {$want ? $volts < $out_high - $band : $volts > $band} {
+            error "$where: [dict get $cell output] is at [format %.3f $volts] V where it must have settled [expr {$want ? "high" : "low"}]"
+        }
+    }
+    set figures {}
+    foreach state {high low} {
+        set earlier 0.0
+        set later 0.0
+        foreach port [charged_ports $name $ports] {
+            if {$port eq [dict get $cell input]} {
+                continue
+            }
+            set volts [supply_value $corner $port]
+            set earlier [expr {$earlier - $volts * [dict get $values i_v[node $port]_${state}_a]}]
+            set later [expr {$later - $volts * [dict get $values i_v[node $port]_${state}_b]}]
+        }
+        if {abs($later - $earlier) > $leak_drift * abs($later)} {
+            error "$where: with [dict get $cell input] $state the power moved from [format %.4g [expr {$earlier * 1e12}]] pW to [format %.4g [expr {$later * 1e12}]] pW between the last two windows, so the state has not settled"
+        }
+        dict set figures leakage_$state [expr {$later * 1e12}]
+    }
     return $figures
 }

@@ -50,7 +50,10 @@ First review of the plan
      - blocks the first release
      - The binding limit is 200 mV; 150 mV is a stretch row. The VDDL inverter
        is sized for 0.2 V.
-     - Not built yet: ls_dl_1 and the vmin bench (pending).
+     - ls_dl_1's VDDL inverter PMOS is as wide as its island holds (5.8 um in
+       two fingers). In scratch runs of its extracted netlist it converted
+       0.18 V and not 0.17 V at the typical corner (its cell page). Not built
+       yet: the vmin bench (pending).
    * - ls_hv_1 with 10 ns input edges cannot meet fixed delay limits of 1 and
        2 ns; the kit's sg13g2_LevelUp takes 4.2 ns.
      - breaks a requirement
@@ -63,8 +66,9 @@ First review of the plan
        the IN/INB swap has an lvs and a logic entry.
      - ``signoff run``, faults: ``ls_cc_1_in_inb_swap_lvs`` and
        ``ls_cc_1_in_inb_swap_logic`` plant the IN/INB swap with ``make gds
-       CELL=ls_cc_1`` and are caught by lvs and by logic. The M7 cut comes
-       with ls_dl_1 (pending).
+       CELL=ls_cc_1`` and are caught by lvs and by logic.
+       ``ls_dl_1_m7_diode_cut`` removes M7's gate-to-drain strap with ``make
+       gds CELL=ls_dl_1`` and is caught by lvs.
    * - Held states taken from the DC solver are not the cell's, and a
        bisection whose range holds no answer reports an end of the range.
      - breaks a requirement

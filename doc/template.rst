@@ -80,6 +80,22 @@ NMOS beside any NWell       0.31 um     NW.d
 ``escal::island`` refuses an island outside these limits, so a cell script
 that breaks them stops the build.
 
+A cell may grow its VDD band above and below the rows (``escal::well_extension``)
+where a stack of PMOS must run from the middle VDD rail further than the band
+allows, as ls_dl_1's branch stacks do. The extension is VDD NWell, so it keeps
+the island's limits towards islands and the VSS edges, and no NMOS of the cell
+lies within NW.d of it.
+
+==========================  ==========  ======================================================================
+Extension limit             Value       Rule and neighbour
+==========================  ==========  ======================================================================
+Bottom and top              y >= 0.90,  as the island: another two-row cell's island can sit across a VSS edge
+                            y <= 6.66
+Side edges                  >= 0.31 um  NW.d against a neighbour's N+ Activ beside the edge
+Every island of the cell    >= 1.80 um  NW.b1
+The cell's own VDD band     overlaps    the extension is part of the band's well
+==========================  ==========  ======================================================================
+
 Well ties
 ---------
 
@@ -104,6 +120,7 @@ escal::begin          a new cell with its boundary, LEF class, site and symmetry
 escal::rails          the rails and their ports, and the pSD strips along VSS
 escal::nwell_band     the VDD NWell band
 escal::island         the second supply's NWell, after checking its limits
+escal::well_extension the VDD band grown past the rows, after checking its limits
 escal::bar            the second supply's Metal2 bar and its port
 escal::rail_tap       a well tie under a rail, with its cuts on the 0.48 um grid
 escal::tap            a well tie anywhere else

@@ -22,6 +22,8 @@ namespace eval escal {
     variable island_top 6.66
     variable island_side_margin 2.10
     variable island_clearance 1.80
+    # N+ Activ of a neighbour keeps NW.d from a well grown past the rows
+    variable extension_side_margin 0.31
     variable bar_offset 0.48
     variable bar_width 0.20
 
@@ -40,6 +42,7 @@ namespace eval escal {
     variable cell_width 0
     variable rows 1
     variable implants {}
+    variable islands {}
     variable ports {}
 }
 
@@ -70,6 +73,7 @@ proc escal::begin {name rows sites ports {class CORE}} {
     set escal::rows $rows
     set escal::cell_width [expr {$sites * $site_width}]
     set escal::implants {}
+    set escal::islands {}
     cellname create $name
     load $name -silent
     box values 0um 0um [um $escal::cell_width] [um [height]]
@@ -167,6 +171,40 @@ proc escal::island {x1 y1 x2 y2 band} {
     set dy [expr {max($by1 - $y2, $y1 - $by2, 0.0)}]
     if {hypot($dx, $dy) < $island_clearance - 1e-6} {
         error "island is [format %.3f [expr {hypot($dx, $dy)}]] from the VDD band, under $island_clearance"
+    }
+    rect nwell $x1 $y1 $x2 $y2
+    lappend escal::islands [list $x1 $y1 $x2 $y2]
+}
+
+# The VDD band grown up and down past the rows, so that a stack of PMOS can run
+# from the VDD rail to within NW.c of the window. It keeps to the island window
+# (so it clears an island across a VSS edge as an island does), NW.d from
+# either side edge, and the island clearance from every island already drawn,
+# and it must overlap the band.
+proc escal::well_extension {x1 y1 x2 y2 band} {
+    variable cell_width
+    variable island_bottom
+    variable island_top
+    variable extension_side_margin
+    variable island_clearance
+    variable islands
+    if {$y1 < $island_bottom - 1e-6 || $y2 > $island_top + 1e-6} {
+        error "well extension $y1..$y2 leaves the window $island_bottom..$island_top"
+    }
+    if {$x1 < $extension_side_margin - 1e-6 || $x2 > $cell_width - $extension_side_margin + 1e-6} {
+        error "well extension $x1..$x2 is closer than $extension_side_margin to a side edge"
+    }
+    lassign $band bx1 by1 bx2 by2
+    if {$x2 <= $bx1 || $x1 >= $bx2 || $y2 <= $by1 || $y1 >= $by2} {
+        error "well extension does not overlap the VDD band"
+    }
+    foreach island $islands {
+        lassign $island ix1 iy1 ix2 iy2
+        set dx [expr {max($ix1 - $x2, $x1 - $ix2, 0.0)}]
+        set dy [expr {max($iy1 - $y2, $y1 - $iy2, 0.0)}]
+        if {hypot($dx, $dy) < $island_clearance - 1e-6} {
+            error "well extension is [format %.3f [expr {hypot($dx, $dy)}]] from an island, under $island_clearance"
+        }
     }
     rect nwell $x1 $y1 $x2 $y2
 }

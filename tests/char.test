@@ -141,8 +141,44 @@ proc char_test::figures {values} {
 
 ::tcltest::test char-4.4 {energy and leakage of settled measures against a hand calculation} -body {
     set figures [char_test::figures [char_test::settled]]
-    lmap key {energy_fall energy_rise leakage_fall internal_rise} {format %.4g [dict get $figures $key]}
-} -result {0.03638 0.02438 120 0.02294}
+    lmap key {energy_fall energy_rise internal_rise} {format %.4g [dict get $figures $key]}
+} -result {0.03638 0.02438 0.02294}
+
+# leakage run: measures of both held states, settled, at VDD = 1.2 V and
+# VDDL = 0.4 V
+proc char_test::held {} {
+    return {
+        out_high 1.2 out_low 0.0
+        i_vvddl_high_a -1e-10 i_vvddl_high_b -1e-10 i_vvdd_high_a -1e-9 i_vvdd_high_b -1e-9
+        i_vvddl_low_a -2e-10 i_vvddl_low_b -2e-10 i_vvdd_low_a -2e-9 i_vvdd_low_b -2e-9
+    }
+}
+
+proc char_test::leakage {values} {
+    escal::char::leakage_figures ls_cc_1 [corner] {IN OUT VDDL VDD VSS} $values
+}
+
+::tcltest::test char-4.5 {leakage of each held state against a hand calculation} -body {
+    # high: 1.2 V x 1 nA + 0.4 V x 0.1 nA; low: 1.2 V x 2 nA + 0.4 V x 0.2 nA
+    set figures [char_test::leakage [char_test::held]]
+    lmap key {leakage_high leakage_low} {format %.4g [dict get $figures $key]}
+} -result {1240 2480}
+
+::tcltest::test char-4.6 {a held state whose power fell by just under 1 % between windows is taken} -body {
+    format %.4g [dict get [char_test::leakage [dict replace [char_test::held] i_vvdd_low_a -2.0205e-9]] leakage_low]
+} -result 2480
+
+::tcltest::test char-4.7 {a held state whose power fell by just over 1 % between windows is refused} -body {
+    list [catch {char_test::leakage [dict replace [char_test::held] i_vvdd_low_a -2.0209e-9]} message] $message
+} -match glob -result {1 {*with IN low the power moved from * pW to 2480 pW between the last two windows, so the state has not settled}}
+
+::tcltest::test char-4.8 {a held state whose power rose by just over 1 % between windows is refused} -body {
+    list [catch {char_test::leakage [dict replace [char_test::held] i_vvdd_high_a -0.9895e-9]} message] $message
+} -match glob -result {1 {*with IN high the power moved from * pW to 1240 pW*not settled}}
+
+::tcltest::test char-4.9 {OUT just past the 10 % band at the end of the leakage run is refused} -body {
+    list [catch {char_test::leakage [dict replace [char_test::held] out_low 0.1201]} message] $message
+} -match glob -result {1 {ls_cc_1 at typ_1p20V_25C, leakage: OUT is at 0.120 V where it must have settled low}}
 
 # simulator output
 
@@ -162,7 +198,7 @@ proc char_test::figures {values} {
     char_test::characterise [file join $char_test::cases char_ngspice_fails.sh]
 } -cleanup {
     file delete -force $char_test::scratch
-} -match glob -result {1 {ngspice failed in 4 of 4 runs:} 0}
+} -match glob -result {1 {ngspice failed in 5 of 5 runs:} 0}
 
 ::tcltest::test char-5.4 {a cell that does not convert stops the characteriser and leaves no Liberty file} -body {
     char_test::characterise ngspice slow_cold tests/cases/char_cold.toml

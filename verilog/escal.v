@@ -18,3 +18,16 @@ module ls_cc_1 (OUT, IN);
     endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module ls_dl_1 (OUT, IN);
+    output OUT;
+    input IN;
+
+    assign OUT = IN;
+
+    specify
+        (IN => OUT) = (5.217, 14.490);
+    endspecify
+endmodule
+`endcelldefine

@@ -117,7 +117,8 @@ Every table point is one transient. A first rising edge of IN sets the state,
 and the falling and rising edges after it are measured, each 200 ns plus four
 ramp times apart. Before any figure is read, OUT must lie within 10 % of its
 rail at the end of each state, or the characteriser stops and writes no
-Liberty file.
+Liberty file. The leakage run of each cell stops it in the same way, and also
+when a held state's power has not settled.
 
 ========================  ==================================================================
 Liberty figure            How it is measured
@@ -132,9 +133,11 @@ fall_power                energy from VDD and VDDL over the falling window, less
 capacitance (IN)          charge from the input source over the window, less the standing
                           current, over the VDDL swing, at the first grid point; the pin's
                           capacitance is the larger of the rising and falling figures
-leakage_power             power from VDD and VDDL, averaged over the last 10 ns of each held
-                          state, at the first grid point; ``cell_leakage_power`` is the
-                          mean of the two states
+leakage_power             power from VDD and VDDL in a run of its own, at the first grid
+                          point's slew and load: each state is reached by an input edge and
+                          held for 50 us, and its power is averaged over the last 1 us,
+                          which must agree with the 1 us before it within 1 %;
+                          ``cell_leakage_power`` is the mean of the two states
 ========================  ==================================================================
 
 The Verilog model is ``assign OUT = IN`` with a specify delay for each edge,
