@@ -58,6 +58,23 @@ proc escal::char::node {port} {
     return [string tolower $port]
 }
 
+# a deck's title, models, the cell from its extracted netlist and a source on
+# each of its supplies
+proc escal::char::dut_lines {name corner netlist ports title} {
+    set cell [cell $name]
+    set signals [list [dict get $cell input] [dict get $cell output]]
+    set lines [list "* $name at [dict get $corner name], $title"]
+    lappend lines {*}[model_lines $corner]
+    lappend lines ".include \"[file normalize $netlist]\""
+    lappend lines "xdut [join [lmap port $ports {node $port}]] $name"
+    foreach port $ports {
+        if {$port ni $signals} {
+            lappend lines "v[node $port] [node $port] 0 [supply_value $corner $port]"
+        }
+    }
+    return $lines
+}
+
 # The deck for one table point: the cell from its extracted netlist, a
 # ramp on its input, a capacitor on its output.
 proc escal::char::timing_deck {name corner netlist ports slew load} {
@@ -73,15 +90,7 @@ proc escal::char::timing_deck {name corner netlist ports slew load} {
     set out_high [supply_value $corner [dict get $cell output_supply]]
     lassign [edge_times $slew] t1 t2 t3 t4 ramp
 
-    set lines [list "* $name at [dict get $corner name], slew $slew ns, load $load pF"]
-    lappend lines {*}[model_lines $corner]
-    lappend lines ".include \"[file normalize $netlist]\""
-    lappend lines "xdut [join [lmap port $ports {node $port}]] $name"
-    foreach port $ports {
-        if {$port ni [list $input $output]} {
-            lappend lines "v[node $port] [node $port] 0 [supply_value $corner $port]"
-        }
-    }
+    set lines [dut_lines $name $corner $netlist $ports "slew $slew ns, load $load pF"]
     set points [list 0 0]
     foreach {start level} [list $t1 $in_high $t2 0 $t3 $in_high] {
         set before [expr {$level == 0 ? $in_high : 0}]
@@ -184,10 +193,7 @@ proc escal::char::timing_figures {name corner ports slew load values} {
     set window [expr {($t3 - $t2) * 1e-9}]
     foreach edge {fall rise} {
         set energy 0.0
-        foreach port [charged_ports $name $ports] {
-            if {$port eq [dict get $cell input]} {
-                continue
-            }
+        foreach port [supply_ports $name $ports] {
             set volts [supply_value $corner $port]
             set amperes [dict get $values i_v[node $port]_$edge]
             set charge [expr {[dict get $values q_v[node $port]_$edge] - $amperes * $window}]
@@ -227,15 +233,7 @@ proc escal::char::leakage_deck {name corner netlist ports} {
     set in_high [supply_value $corner [dict get $cell input_supply]]
     lassign [leakage_times] rise fall end ramp
 
-    set lines [list "* $name at [dict get $corner name], leakage in each held state"]
-    lappend lines {*}[model_lines $corner]
-    lappend lines ".include \"[file normalize $netlist]\""
-    lappend lines "xdut [join [lmap port $ports {node $port}]] $name"
-    foreach port $ports {
-        if {$port ni [list $input $output]} {
-            lappend lines "v[node $port] [node $port] 0 [supply_value $corner $port]"
-        }
-    }
+    set lines [dut_lines $name $corner $netlist $ports "leakage in each held state"]
     set points [list 0 0 [ns $rise] 0 [ns [expr {$rise + $ramp}]] $in_high \
         [ns $fall] $in_high [ns [expr {$fall + $ramp}]] 0]
     lappend lines "v[node $input] [node $input] 0 pwl([join $points])"
@@ -246,10 +244,7 @@ proc escal::char::leakage_deck {name corner netlist ports} {
     set out [node $output]
     lappend lines ".meas tran out_high find v($out) at=[ns $fall]"
     lappend lines ".meas tran out_low find v($out) at=[ns $end]"
-    foreach port [charged_ports $name $ports] {
-        if {$port eq $input} {
-            continue
-        }
+    foreach port [supply_ports $name $ports] {
         set source v[node $port]
         foreach {state stop} [list high $fall low $end] {
             set middle [expr {$stop - $leak_window}]
@@ -262,13 +257,15 @@ proc escal::char::leakage_deck {name corner netlist ports} {
     return "[join $lines \n]\n"
 }
 
+# supplies with a voltage
+proc escal::char::supply_ports {name ports} {
+    set input [dict get [cell $name] input]
+    return [lmap port [charged_ports $name $ports] {expr {$port eq $input ? [continue] : $port}}]
+}
+
 proc escal::char::leakage_names {name ports} {
-    set cell [cell $name]
     set names {out_high out_low}
-    foreach port [charged_ports $name $ports] {
-        if {$port eq [dict get $cell input]} {
-            continue
-        }
+    foreach port [supply_ports $name $ports] {
         foreach state {high low} {
             lappend names i_v[node $port]_${state}_a i_v[node $port]_${state}_b
         }
@@ -296,10 +293,7 @@ proc escal::char::leakage_figures {name corner ports values} {
     foreach state {high low} {
         set earlier 0.0
         set later 0.0
-        foreach port [charged_ports $name $ports] {
-            if {$port eq [dict get $cell input]} {
-                continue
-            }
+        foreach port [supply_ports $name $ports] {
             set volts [supply_value $corner $port]
             set earlier [expr {$earlier - $volts * [dict get $values i_v[node $port]_${state}_a]}]
             set later [expr {$later - $volts * [dict get $values i_v[node $port]_${state}_b]}]

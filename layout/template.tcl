@@ -153,24 +153,36 @@ proc escal::nwell_band {{x1 ""} {x2 ""}} {
     return [list $x1 $nwell_bottom $x2 $top]
 }
 
-# the island must keep its margins to both side edges and the VDD band
-proc escal::island {x1 y1 x2 y2 band} {
+# a well inside the island window and at least margin from both side edges
+proc escal::check_well {what x1 y1 x2 y2 margin} {
     variable cell_width
     variable island_bottom
     variable island_top
+    if {$y1 < $island_bottom - 1e-6 || $y2 > $island_top + 1e-6} {
+        error "$what $y1..$y2 leaves the window $island_bottom..$island_top"
+    }
+    if {$x1 < $margin - 1e-6 || $x2 > $cell_width - $margin + 1e-6} {
+        error "$what $x1..$x2 is closer than $margin to a side edge"
+    }
+}
+
+# distance between two rectangles, zero where they touch or overlap
+proc escal::spacing {first second} {
+    lassign $first ax1 ay1 ax2 ay2
+    lassign $second bx1 by1 bx2 by2
+    set dx [expr {max($bx1 - $ax2, $ax1 - $bx2, 0.0)}]
+    set dy [expr {max($by1 - $ay2, $ay1 - $by2, 0.0)}]
+    return [expr {hypot($dx, $dy)}]
+}
+
+# the island must keep its margins to both side edges and the VDD band
+proc escal::island {x1 y1 x2 y2 band} {
     variable island_side_margin
     variable island_clearance
-    if {$y1 < $island_bottom - 1e-6 || $y2 > $island_top + 1e-6} {
-        error "island $y1..$y2 leaves the window $island_bottom..$island_top"
-    }
-    if {$x1 < $island_side_margin - 1e-6 || $x2 > $cell_width - $island_side_margin + 1e-6} {
-        error "island $x1..$x2 is closer than $island_side_margin to a side edge"
-    }
-    lassign $band bx1 by1 bx2 by2
-    set dx [expr {max($bx1 - $x2, $x1 - $bx2, 0.0)}]
-    set dy [expr {max($by1 - $y2, $y1 - $by2, 0.0)}]
-    if {hypot($dx, $dy) < $island_clearance - 1e-6} {
-        error "island is [format %.3f [expr {hypot($dx, $dy)}]] from the VDD band, under $island_clearance"
+    check_well island $x1 $y1 $x2 $y2 $island_side_margin
+    set gap [spacing [list $x1 $y1 $x2 $y2] $band]
+    if {$gap < $island_clearance - 1e-6} {
+        error "island is [format %.3f $gap] from the VDD band, under $island_clearance"
     }
     rect nwell $x1 $y1 $x2 $y2
     lappend escal::islands [list $x1 $y1 $x2 $y2]
@@ -182,28 +194,18 @@ proc escal::island {x1 y1 x2 y2 band} {
 # either side edge, and the island clearance from every island already drawn,
 # and it must overlap the band.
 proc escal::well_extension {x1 y1 x2 y2 band} {
-    variable cell_width
-    variable island_bottom
-    variable island_top
     variable extension_side_margin
     variable island_clearance
     variable islands
-    if {$y1 < $island_bottom - 1e-6 || $y2 > $island_top + 1e-6} {
-        error "well extension $y1..$y2 leaves the window $island_bottom..$island_top"
-    }
-    if {$x1 < $extension_side_margin - 1e-6 || $x2 > $cell_width - $extension_side_margin + 1e-6} {
-        error "well extension $x1..$x2 is closer than $extension_side_margin to a side edge"
-    }
+    check_well "well extension" $x1 $y1 $x2 $y2 $extension_side_margin
     lassign $band bx1 by1 bx2 by2
     if {$x2 <= $bx1 || $x1 >= $bx2 || $y2 <= $by1 || $y1 >= $by2} {
         error "well extension does not overlap the VDD band"
     }
     foreach island $islands {
-        lassign $island ix1 iy1 ix2 iy2
-        set dx [expr {max($ix1 - $x2, $x1 - $ix2, 0.0)}]
-        set dy [expr {max($iy1 - $y2, $y1 - $iy2, 0.0)}]
-        if {hypot($dx, $dy) < $island_clearance - 1e-6} {
-            error "well extension is [format %.3f [expr {hypot($dx, $dy)}]] from an island, under $island_clearance"
+        set gap [spacing [list $x1 $y1 $x2 $y2] $island]
+        if {$gap < $island_clearance - 1e-6} {
+            error "well extension is [format %.3f $gap] from an island, under $island_clearance"
         }
     }
     rect nwell $x1 $y1 $x2 $y2
