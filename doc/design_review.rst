@@ -181,3 +181,65 @@ reviewer who had no part in them.
 The reviewer found the tie strip's geometry sound against the kit's cells, the
 rail-crossing loads legal (with no slack in y), their delays at the Liberty
 corners within 50 ns, and the 20 um tap pitch unchanged.
+
+Review of the VDD well extension
+--------------------------------
+
+ls_dl_1 stacks each branch in one column of PMOS from the middle VDD rail, which
+needs the VDD band grown above and below the rows (``escal::well_extension``).
+The change, as drawn in ls_dl_1, was given with the requirements and the plan
+to a reviewer who had no part in it. The reviewer checked skeleton layouts with
+the kit's DRC deck, scanned the kit's cells at their edges and placed a stand-in
+cell with OpenROAD's tapcell, but did not see the project's cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The band's piece left of the island, from x = -0.24 to 0.30 um, is
+       0.54 um wide, under NW.a (0.62 um).
+     - breaks a requirement
+     - None needed: no such piece is drawn. A shifter's band starts 1.80 um
+       right of its island (ls_cc_1: x = 5.33 um, ls_dl_1: x = 5.84 um), and
+       nothing lies left of the island.
+     - ``signoff run``, drc and abutment of ls_cc_1 and ls_dl_1.
+   * - The band piece that holds the extension reaches no tie when tap_1 sits
+       on the island's side, so the PMOS bodies float (LU.a, and the kit's LVS).
+     - blocks the mission
+     - Already handled: every two-row shifter carries its own VDD ntap1 under
+       the middle rail (second review of the plan). ls_dl_1's runs from
+       x = 7.75 um to the edge and ties the extension, which is the same well.
+     - ``make lvs-klayout`` on ls_dl_1. The ``[[fault]]`` entry
+       ``ls_dl_1_vdd_tap_cut`` removes the tie, and the kit's LVS of the cell
+       abutted to tap_1 then fails, in every ``signoff run``.
+   * - Two two-row cells abutted side by side leave the first one's band
+       piece with no tie.
+     - breaks a requirement
+     - Already handled by the same ntap1.
+     - As above. Not built yet: the test block with two shifters abutted side
+       by side between tap columns (pending).
+   * - OpenROAD's ``tapcell -distance 20`` places a row's taps 40 um apart and
+       drops a tap that falls inside a cell, so a PMOS could lie 21.2 um from a
+       tie it can reach (LU.a).
+     - breaks a requirement
+     - None in the cells: the in-cell ntap1 lies within 3 um of every VDD PMOS
+       of ls_dl_1. The test block's tap columns must still be placed at most
+       20 um apart in every row, for LU.b.
+     - Not built yet: the test block and its scripts (pending).
+   * - A side margin of 0.31 um (NW.d) lets the extension come within 0.42 um
+       of a neighbour's thick-oxide N+ Activ (ls_hv_1 may draw it 0.11 um from
+       its edge below the rows), under NW.d1 (0.62 um).
+     - breaks a requirement
+     - The extension keeps 0.62 um (NW.d1) from both side edges. ls_dl_1's
+       extension is 1.20 um from its right edge and is unchanged.
+     - ``escal::well_extension`` refuses a margin under 0.62 um
+       (tests/template.test, extension-1.4, 1.7 and 1.8).
+
+The reviewer found the extension safe across the VSS edges (against the same
+cell flipped, other islands, the kit's substrate ties and NMOS, tap_1 and the
+fillers), beside the kit's cells in the same rows, against facing extensions,
+and against the nBuLay that the kit's deck generates in a placed array.

@@ -84,14 +84,16 @@ A cell may grow its VDD band above and below the rows (``escal::well_extension``
 where a stack of PMOS must run from the middle VDD rail further than the band
 allows, as ls_dl_1's branch stacks do. The extension is VDD NWell, so it keeps
 the island's limits towards islands and the VSS edges, and no NMOS of the cell
-lies within NW.d of it.
+lies within NW.d of it. It is tied by the shifter's own ntap1 under the middle
+rail, as the rest of its band piece is.
 
 ==========================  ==========  ======================================================================
 Extension limit             Value       Rule and neighbour
 ==========================  ==========  ======================================================================
 Bottom and top              y >= 0.90,  as the island: another two-row cell's island can sit across a VSS edge
                             y <= 6.66
-Side edges                  >= 0.31 um  NW.d against a neighbour's N+ Activ beside the edge
+Side edges                  >= 0.62 um  NW.d1 against a neighbour's thick-oxide N+ Activ beside the edge,
+                                        below the rows, where the kit's wells never reach
 Every island of the cell    >= 1.80 um  NW.b1
 The cell's own VDD band     overlaps    the extension is part of the band's well
 ==========================  ==========  ======================================================================

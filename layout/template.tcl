@@ -22,8 +22,9 @@ namespace eval escal {
     variable island_top 6.66
     variable island_side_margin 2.10
     variable island_clearance 1.80
-    # N+ Activ of a neighbour keeps NW.d from a well grown past the rows
-    variable extension_side_margin 0.31
+    # a neighbour's N+ Activ may be thick-oxide (NW.d1), and may lie beside
+    # the edge below the rows, where the kit's wells never reach
+    variable extension_side_margin 0.62
     variable bar_offset 0.48
     variable bar_width 0.20
 
@@ -190,7 +191,7 @@ proc escal::island {x1 y1 x2 y2 band} {
 
 # The VDD band grown up and down past the rows, so that a stack of PMOS can run
 # from the VDD rail to within NW.c of the window. It keeps to the island window
-# (so it clears an island across a VSS edge as an island does), NW.d from
+# (so it clears an island across a VSS edge as an island does), NW.d1 from
 # either side edge, and the island clearance from every island already drawn,
 # and it must overlap the band.
 proc escal::well_extension {x1 y1 x2 y2 band} {

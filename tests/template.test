@@ -93,6 +93,10 @@ proc template_test::extension {x1 y1 x2 y2} {
     template_test::extension 5.84 0.90 6.96 6.66
 } -result {0 {}}
 
+::tcltest::test extension-1.8 {an extension at the right margin is drawn} -body {
+    template_test::extension 5.84 0.90 7.54 6.66
+} -result {0 {}}
+
 ::tcltest::test extension-1.2 {an extension 0.01 um below the window fails} -body {
     template_test::extension 5.84 0.89 6.96 6.66
 } -match glob -result {1 {*leaves the window*}}
@@ -102,12 +106,12 @@ proc template_test::extension {x1 y1 x2 y2} {
 } -match glob -result {1 {*leaves the window*}}
 
 ::tcltest::test extension-1.4 {an extension 0.01 um inside the right margin fails} -body {
-    template_test::extension 5.84 0.90 7.86 6.66
-} -match glob -result {1 {*closer than 0.31 to a side edge*}}
+    template_test::extension 5.84 0.90 7.55 6.66
+} -match glob -result {1 {*closer than 0.62 to a side edge*}}
 
 ::tcltest::test extension-1.7 {an extension 0.01 um inside the left margin fails} -body {
-    template_test::extension 0.30 0.90 1.00 6.66
-} -match glob -result {1 {*closer than 0.31 to a side edge*}}
+    template_test::extension 0.61 0.90 1.00 6.66
+} -match glob -result {1 {*closer than 0.62 to a side edge*}}
 
 ::tcltest::test extension-1.5 {an extension 0.01 um short of its clearance to the island fails} -body {
     template_test::extension 5.83 0.90 6.96 6.66

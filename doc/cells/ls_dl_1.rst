@@ -185,7 +185,9 @@ Fault                             Patch                                         
 ================================  ==================================================  ================
 M7 diode connection cut           removes the Metal1 strap from M7's gate contact     lvs
                                   to N5
+VDD tie cut                       removes the VDD ntap under the middle rail, which   the kit's LVS
+                                  ties the well of the PMOS stacks and M10
 ================================  ==================================================  ================
 
-The patch lives in ``tests/faults`` and is planted by signoff's faults check in
+Each patch lives in ``tests/faults`` and is planted by signoff's faults check in
 a copy of the project, whose build is ``make gds CELL=ls_dl_1``.
