@@ -162,9 +162,11 @@ Leakage, IN high (pW)                       1156            13046
 ==========================================  ==============  ================
 
 OUT is driven by a small split-gate inverter, so its edges slow down quickly
-with load: into 0.3 pF the rising edge takes ten times as long as the kit's
-sg13g2_inv_1 needs. A net with a heavy load should be buffered after the
-shifter.
+with load. Into 0.3 pF its rise time at the typical corner (30 ns) is about
+twenty times that of the kit's sg13g2_inv_1 (1.2 to 1.7 ns in the kit's typical
+Liberty file), so a net with a heavy load should be buffered after the
+shifter. IN loads its VDDL driver with 21 fF, about seven sg13g2_inv_1 inputs
+(2.87 fF each), most of it the gates of M11, M1 and M12.
 
 The leakage is read after each state has been held for 50 us, because the
 diode-connected devices let N1 to N6 settle over microseconds. With IN low the
