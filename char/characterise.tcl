@@ -59,8 +59,7 @@ proc escal::char::characterise {corner_name cells} {
         }
         set netlist [file join $extracted $name.spice]
         set ports [subckt_ports $netlist $name]
-        set signals [list [dict get [cell $name] input] [dict get [cell $name] output]]
-        dict set supplies $name [lmap port $ports {expr {$port in $signals ? [continue] : $port}}]
+        dict set supplies $name [cell_supplies $name $ports]
         set folder [file normalize [file join $work $corner_name $name leakage]]
         file delete -force $folder
         run_folder $folder [leakage_deck $name $corner $netlist $ports]

@@ -58,19 +58,22 @@ proc escal::char::node {port} {
     return [string tolower $port]
 }
 
+# the ports that are neither the input nor the output, VSS among them
+proc escal::char::cell_supplies {name ports} {
+    set cell [cell $name]
+    set signals [list [dict get $cell input] [dict get $cell output]]
+    return [lmap port $ports {expr {$port in $signals ? [continue] : $port}}]
+}
+
 # a deck's title, models, the cell from its extracted netlist and a source on
 # each of its supplies
 proc escal::char::dut_lines {name corner netlist ports title} {
-    set cell [cell $name]
-    set signals [list [dict get $cell input] [dict get $cell output]]
     set lines [list "* $name at [dict get $corner name], $title"]
     lappend lines {*}[model_lines $corner]
     lappend lines ".include \"[file normalize $netlist]\""
     lappend lines "xdut [join [lmap port $ports {node $port}]] $name"
-    foreach port $ports {
-        if {$port ni $signals} {
-            lappend lines "v[node $port] [node $port] 0 [supply_value $corner $port]"
-        }
+    foreach port [cell_supplies $name $ports] {
+        lappend lines "v[node $port] [node $port] 0 [supply_value $corner $port]"
     }
     return $lines
 }
@@ -160,20 +163,26 @@ proc escal::char::worst {first second} {
     return [expr {max($first, $second)}]
 }
 
-# Every held state must sit within the settle band of its rail, or the
-# point is refused.
-proc escal::char::check_settled {name corner slew load values} {
+# OUT at each named moment must sit within the settle band of the rail it
+# was driven to (1 high, 0 low), or the run is refused.
+proc escal::char::check_band {name corner where wanted values} {
     variable settle_band
     set cell [cell $name]
     set out_high [supply_value $corner [dict get $cell output_supply]]
-    set where "$name at [dict get $corner name], slew $slew ns, load $load pF"
     set band [expr {$settle_band * $out_high}]
-    foreach {key want} {out_set 1 out_low 0 out_high 1} {
+    foreach {key want} $wanted {
         set volts [dict get $values $key]
         if {$want ? $volts < $out_high - $band : $volts > $band} {
             error "$where: [dict get $cell output] is at [format %.3f $volts] V where it must have settled [expr {$want ? "high" : "low"}]"
         }
     }
+}
+
+# Every held state must sit within the settle band of its rail, or the
+# point is refused.
+proc escal::char::check_settled {name corner slew load values} {
+    check_band $name $corner "$name at [dict get $corner name], slew $slew ns, load $load pF" \
+        {out_set 1 out_low 0 out_high 1} $values
 }
 
 # The figures of one table point, in ns, pF, pJ and pW.
@@ -277,18 +286,10 @@ proc escal::char::leakage_names {name ports} {
 # at the end of each state, and the two windows must agree within the drift
 # share, or the state is refused as unsettled.
 proc escal::char::leakage_figures {name corner ports values} {
-    variable settle_band
     variable leak_drift
     set cell [cell $name]
     set where "$name at [dict get $corner name], leakage"
-    set out_high [supply_value $corner [dict get $cell output_supply]]
-    set band [expr {$settle_band * $out_high}]
-    foreach {key want} {out_high 1 out_low 0} {
-        set volts [dict get $values $key]
-        if {$want ? $volts < $out_high - $band : $volts > $band} {
-            error "$where: [dict get $cell output] is at [format %.3f $volts] V where it must have settled [expr {$want ? "high" : "low"}]"
-        }
-    }
+    check_band $name $corner $where {out_high 1 out_low 0} $values
     set figures {}
     foreach state {high low} {
         set earlier 0.0

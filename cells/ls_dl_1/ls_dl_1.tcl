@@ -98,9 +98,6 @@ foreach x {1.75 3.51 5.27} {rect metal1 [expr {$x - 0.08}] 6.35 [expr {$x + 0.08
 via1 0.48 5.48
 rect metal1 0.33 5.40 3.71 5.56
 
-# IN: the bar under M1 and M11, and the strip to M12's gate
-# (the IN pin is drawn last)
-
 # INB: M11 and M12 drains to M2's gates
 via1 1.25 3.23
 via1 3.07 3.23

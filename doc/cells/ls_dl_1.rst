@@ -1,8 +1,8 @@
 ls_dl_1
 =======
 
-ls_dl_1 is the library's diode-limited level shifter, the lead cell for the
-lowest VDDL. It takes a signal that swings from VSS to VDDL and drives OUT from
+ls_dl_1 is the library's diode-limited level shifter, meant for the lowest
+VDDL. It takes a signal that swings from VSS to VDDL and drives OUT from
 VSS to VDD with the same logic level. Its own VDDL inverter makes INB from IN,
 so the user sees one single-ended input. The cell is two rows tall (17 sites,
 8.16 x 7.56 um, 61.69 um2), with VDDL on the Metal2 bar and the VDDL
