@@ -2,6 +2,8 @@ CELLS := tap_1 ls_cc_1 ls_dl_1
 # cells with devices; a cell with none drops out of the KLayout comparison
 LVS_CELLS := ls_cc_1 ls_dl_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
+# cells on the stepped and vmin benches
+BENCHED := ls_cc_1 ls_dl_1
 CELL ?= $(CELLS)
 
 ifndef PDK_ROOT
@@ -17,7 +19,7 @@ export PDK := ihp-sg13g2
 
 SHELL := bash
 .SECONDEXPANSION:
-.PHONY: all netlist layouts gds lef extract lib verilog views lvs-klayout test check clean
+.PHONY: all netlist layouts gds lef extract lib verilog views lvs-klayout test check stretch results clean
 
 all: netlist layouts lef lib verilog
 
@@ -82,6 +84,23 @@ views: lef lib verilog
 	cp build/lef/escal.lef lef/escal.lef
 	cp $(CORNERS:%=build/lib/escal_%.lib) lib/
 	cp build/verilog/escal.v verilog/escal.v
+
+# bench
+
+# the stretch rows, one a figure, VDDL step and condition
+stretch:
+	tclsh bench/stretch.tcl $(BENCHED) > signoff/escal.stretch.toml
+
+# Runs the specification's benches and writes doc/results from their values,
+# naming the revision that was run; the plots go to build/results.
+results: all
+	@mkdir -p build/results
+	@revision=$$(git rev-parse --short=12 HEAD); \
+	if [ -n "$$(git status --porcelain --untracked-files=no)" ]; then revision="$$revision with uncommitted changes"; fi; \
+	echo "$$revision" > build/results/revision
+	signoff run signoff/escal.toml --only spec
+	tclsh bench/results.tcl signoff/escal.toml build/signoff/escal doc/results build/results \
+	    "\`\`signoff run signoff/escal.toml --only spec\`\` at revision $$(cat build/results/revision)" $(BENCHED)
 
 # checks
 

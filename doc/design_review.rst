@@ -40,9 +40,12 @@ First review of the plan
      - breaks a requirement
      - Every bench figure is also measured at ss, 1.08 V, -40 C. Slow limits
        are never looser than typical. The Liberty corners stay the kit's own.
-     - Not built yet: the stepped and vmin benches. The spec rows exist in
-       ``signoff/escal.limits.toml`` and stand in ``signoff/pending``. The
-       page of ls_cc_1 states that its slow Liberty file is optimistic for
+     - The stepped and vmin benches run every figure at the slow corner at
+       -40 C beside the Liberty corners (stretch rows in
+       ``signoff/escal.stretch.toml``), and the tables of doc/results carry the
+       cold column. In ``signoff run`` ls_cc_1 does not convert 0.40 V there
+       and ls_dl_1 falls in 372.5 ns, and both stand in ``signoff/pending``.
+       The page of ls_cc_1 states that its slow Liberty file is optimistic for
        conversion and delay, and test char-5.4 shows the characteriser
        refusing ls_cc_1 at ss, 1.08 V, -40 C, where it does not convert.
    * - ls_dl_1 at a 150 mV least convertible VDDL needs most of the half
@@ -51,9 +54,10 @@ First review of the plan
      - The binding limit is 200 mV; 150 mV is a stretch row. The VDDL inverter
        is sized for 0.2 V.
      - ls_dl_1's VDDL inverter PMOS is as wide as its island holds (5.8 um in
-       two fingers). In scratch runs of its extracted netlist it converted
-       0.18 V and not 0.17 V at the typical corner (its cell page). Not built
-       yet: the vmin bench (pending).
+       two fingers). The vmin bench (row ``vmin_ls_dl_1``, both ends of the
+       bisection simulated first) gives 175.6 mV at the typical corner and
+       96.9 mV at the slow one in ``signoff run``; the 150 mV stretch row is
+       missed. Tests bench-3.1 to bench-3.6 cover the bisection.
    * - ls_hv_1 with 10 ns input edges cannot meet fixed delay limits of 1 and
        2 ns; the kit's sg13g2_LevelUp takes 4.2 ns.
      - breaks a requirement
@@ -74,7 +78,13 @@ First review of the plan
      - breaks a requirement
      - Held states are set by an input edge and confirmed; every bisection
        simulates both ends first.
-     - Not built yet: the benches and their tests (pending).
+     - The stepped bench reads static power only from states set by an input
+       edge and held 50 us, with OUT in its band and the power settled within
+       1 %; test bench-1.5 holds ls_dl_1's held states to the DC operating
+       point of the same circuit. A step that does not convert prints
+       ``converts = 0`` alone (tests bench-2.2, bench-2.4, bench-2.5). The
+       vmin bench fails a cell that never converts and a range that holds no
+       answer (tests bench-3.5, bench-3.6).
    * - Views built straight into their committed files make the rebuilt
        check judge nothing.
      - breaks a requirement
@@ -132,8 +142,11 @@ Two cases were raised against the plan after it was issued. Both held.
        rows at ss, 1.08 V, -40 C for every low-voltage shifter
        (``converts_cold_*``, ``delay_*_cold_*``). A cell that misses stays
        listed.
-     - Not built yet: the stepped bench. ls_cc_1 is expected to stay listed:
-       its schematic netlist did not convert 0.40 V there in the sizing runs.
+     - The stepped bench in every ``signoff run`` (rows
+       ``converts_cold_*``, ``delay_rise_cold_*``, ``delay_fall_cold_*``).
+       ls_cc_1 does not convert there (least convertible VDDL 438.1 mV), and
+       ls_dl_1 converts with a 372.5 ns falling delay; both stand in
+       ``signoff/pending`` with these figures.
 
 Review of the changes made with the first cell
 ----------------------------------------------

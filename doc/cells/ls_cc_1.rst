@@ -23,9 +23,8 @@ VSS    ground     0 V            Metal1 rails
 The Liberty files hold the cell at VDDL = 0.40 V. Their
 ``input_voltage_range`` of 0.40 to 0.50 V is the range over which the
 specification holds ls_cc_1 (least convertible VDDL at most 400 mV, bench up
-to 500 mV). The project's VDDL sweep and least-convertible-VDDL benches are not
-written yet, so the range is not yet measured, and those rows stand in
-``signoff/pending``.
+to 500 mV). On the bench its least convertible VDDL is 310.6 mV at the
+typical corner and 256.3 mV at the slow one (results page of ls_cc_1).
 
 Circuit
 -------
@@ -68,10 +67,21 @@ The sizes have these reasons:
   load as the kit's smallest inverter does.
 
 The sizes came from schematic-level ngspice runs made while the cell was
-drawn, which are not committed. The project's bench has not yet measured
-them. The sizes predate the cold rows of the specification: ls_cc_1 does not
-convert VDDL = 0.40 V at ss, 1.08 V, -40 C, so those rows are listed in
-``signoff/pending`` until the cell is re-sized.
+drawn, which are not committed, and predate the cold rows of the
+specification. On the bench (doc/results, bench page) the extracted cell gives:
+
+====================================  ===============  ===============  ================
+Figure                                typ_1p20V_25C    slow_1p08V_125C  slow, -40 C
+====================================  ===============  ===============  ================
+Least convertible VDDL (mV)           310.6            256.3            438.1
+Delay at 0.40 V, rising (ns)          4.585            3.862            does not convert
+Delay at 0.40 V, falling (ns)         11.07            11.48            does not convert
+Energy at 0.40 V (fJ)                 39.33            26.04            does not convert
+Static power at 0.40 V (nW)           0.3921           3.788            does not convert
+====================================  ===============  ===============  ================
+
+ls_cc_1 does not convert 0.40 V on a slow die at -40 C, so its cold rows stand
+in ``signoff/pending`` until the cell is re-sized.
 
 Liberty and Verilog views
 -------------------------

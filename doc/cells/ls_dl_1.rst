@@ -24,9 +24,8 @@ VSS    ground     0 V            Metal1 rails
 The Liberty files hold the cell at VDDL = 0.40 V. Their
 ``input_voltage_range`` of 0.20 to 0.50 V is the range over which the
 specification holds ls_dl_1 (least convertible VDDL at most 200 mV, bench up
-to 500 mV). The project's VDDL sweep and least-convertible-VDDL benches are not
-written yet, so the range is not yet measured, and those rows stand in
-``signoff/pending``.
+to 500 mV). On the bench its least convertible VDDL is 175.6 mV at the
+typical corner and 96.9 mV at the slow one (results page of ls_dl_1).
 
 Circuit
 -------
@@ -97,8 +96,8 @@ The sizes came from schematic-level ngspice runs made while the cell was drawn,
 which are not committed: the kit's sg13g2_inv_1 as the load on its own supply,
 1 MHz input with 10 ns edges, three periods, at tt and 25 C, ss and 125 C, and
 ss and -40 C. On the extracted netlist of the committed layout the same runs
-gave the figures below. They are scratch runs of this kind, not results of the
-project's bench, which is not written yet.
+gave the figures below. They are scratch runs of this kind, made before the
+project's bench existed; the bench's figures follow them.
 
 ===============================================  =============  =============
 Figure (extracted netlist, scratch runs)         tt, 25 C       ss, 125 C
@@ -113,7 +112,27 @@ At 0.18 V the typical falling edge took about 420 ns of the 490 ns half
 period, so the margin to the 200 mV limit is small. At ss, 1.08 V, -40 C the
 extracted netlist did not convert 0.40 V. After IN falls, INB takes about
 130 ns to rise, N1 then settles only about 0.3 V above VSS, and M9 does not
-pull OUT below 10 % of VDD within the half period. The cold rows stand in ``signoff/pending`` until the cell is re-sized.
+pull OUT below 10 % of VDD within the half period.
+
+On the bench (doc/results, bench page), whose integration is tighter than the
+scratch runs' (Gear, reltol 1e-4), the extracted cell gives:
+
+====================================  ===============  ===============  ================
+Figure                                typ_1p20V_25C    slow_1p08V_125C  slow, -40 C
+====================================  ===============  ===============  ================
+Least convertible VDDL (mV)           175.6            96.88            400.6
+Delay at 0.40 V, rising (ns)          4.807            4.926            12.83
+Delay at 0.40 V, falling (ns)         14.23            17.03            372.5
+Energy at 0.40 V (fJ)                 22.49            17.10            not measured
+Static power at 0.40 V (nW)           1.312            13.98            not measured
+Energy at 0.20 V (fJ)                 40.91            18.78            does not convert
+====================================  ===============  ===============  ================
+
+At -40 C the cell converts 0.40 V only just: the falling edge takes 372.5 ns of
+the 490 ns half period, and the least convertible VDDL there is 400.6 mV. Its
+held states there were still drifting by more than 1 % per microsecond after
+50 us, so the bench gives no static power or energy. The falling-delay row at
+-40 C stands in ``signoff/pending`` until the cell is re-sized.
 
 Differences from the paper
 --------------------------

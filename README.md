@@ -2,7 +2,7 @@
 
 ESCAL is a library of up-converting level shifters and row cells for IHP SG13G2. It carries signals from a near-threshold front-end supply (VDDL, 50 to 500 mV) up to 1.2 V or 3.3 V control logic. Rival shifter topologies are drawn, extracted and compared on one bench, and the winners are delivered as cells that a block flow places and routes.
 
-Every cell starts as an xschem schematic (cells/CELL/CELL.sch). A Magic Tcl script (cells/CELL/CELL.tcl) draws its layout from the template in layout/template.tcl, and the kit's KLayout LVS deck checks each cell abutted to tap_1. The characteriser (char/) runs ngspice on the netlist that `signoff extract` writes and produces Liberty at the typical and slow corners, and the Verilog model is generated from the typical Liberty file. Sign-off is the command `signoff`.
+Every cell starts as an xschem schematic (cells/CELL/CELL.sch). A Magic Tcl script (cells/CELL/CELL.tcl) draws its layout from the template in layout/template.tcl, and the kit's KLayout LVS deck checks each cell abutted to tap_1. The characteriser (char/) runs ngspice on the netlist that `signoff extract` writes and produces Liberty at the typical and slow corners, and the Verilog model is generated from the typical Liberty file. The bench (bench/) measures each low-voltage shifter's conversion, delay, energy, static power and least convertible VDDL on the same netlists, and `signoff run` executes it against the specification's rows. Sign-off is the command `signoff`.
 
 ## Commands
 
@@ -23,12 +23,14 @@ Other targets:
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, which are committed |
 | `make lvs-klayout` | the kit's KLayout LVS on every cell with devices, abutted to tap_1 |
 | `make test` | the project's tests (tests/all.tcl), which end with a line "N passed, N failed" |
+| `make results` | runs the specification's benches (`signoff run signoff/escal.toml --only spec`), writes doc/results from their values and draws delay and energy against VDDL into build/results |
+| `make stretch` | regenerates the stretch rows (signoff/escal.stretch.toml) from bench/stretch.tcl |
 
 CI (.ci/run) installs what the flow needs, runs the same steps on a clean clone and prints the wall time of each, the characterisation among them. The characteriser runs one ngspice a core; ESCAL_JOBS sets another number of workers.
 
 ## Tools
 
-The flow needs the kit ihp-sg13g2 under `$PDK_ROOT`, Magic, Netgen, KLayout (with its Python module in `$PYTHON_EXE`), xschem, ngspice, OpenROAD (which reads the LEF sizes for Liberty), Python 3.11 or later (its TOML reader gives the characteriser the corners), Tcl 8.6 with tcllib, and `signoff`.
+The flow needs the kit ihp-sg13g2 under `$PDK_ROOT`, Magic, Netgen, KLayout (with its Python module in `$PYTHON_EXE`), xschem, ngspice, OpenROAD (which reads the LEF sizes for Liberty), Python 3.11 or later (its TOML reader gives the characteriser the corners), Tcl 8.6 with tcllib, gnuplot (for the plots of `make results`), and `signoff`.
 
 `signoff` is the project's sign-off tool. Its last line is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -43,7 +45,8 @@ signoff/pending lists every figure not yet met, with its reason, and every cell,
 | cells/CELL | schematic, symbol and Magic layout script of each cell |
 | layout | the template and drawing procedures, the LEF writer, the KLayout LVS runner |
 | char | the characteriser and the Verilog generator |
+| bench | the stepped and vmin benches, the recomputation script, and the generators of the stretch rows and the results tables |
 | lef, lib, verilog | the committed LEF, Liberty and Verilog views, copied from build/ by `make views` |
-| signoff | escal.toml, escal.limits.toml (the specification's corners and limits) and pending |
+| signoff | escal.toml, escal.limits.toml (the specification's corners and limits), escal.stretch.toml (generated stretch rows) and pending |
 | tests | tcltest files, with inputs written by the project in tests/cases and planted faults in tests/faults |
-| doc | the reference manual: the template, a page a cell (doc/cells), the design review |
+| doc | the reference manual: the template, the bench, a page a cell (doc/cells), the results (doc/results, generated) and the design review |
