@@ -109,7 +109,8 @@ proc results::judged {path} {
     }
     set found {}
     foreach item [dict get $report checks spec items] {
-        dict set found [dict get $item name] [list [dict get $item status] [dict get $item text]]
+        set pending [expr {[dict exists $item pending] ? [dict get $item pending] : "not listed"}]
+        dict set found [dict get $item name] [list [dict get $item status] [dict get $item text] $pending]
     }
     return $found
 }
@@ -254,7 +255,7 @@ proc results::cell_page {table judged specs cell run} {
         if {$about ne $cell || ![dict exists $judged $name]} {
             continue
         }
-        lassign [dict get $judged $name] status words
+        lassign [dict get $judged $name] status words pending
         regsub { \(only: [^)]*\)} $words {} words
         regsub {; see \S+$} $words {} words
         if {$status ne "pass"} {
@@ -264,13 +265,13 @@ proc results::cell_page {table judged specs cell run} {
                     lappend limit "$word [dict get $spec $key][expr {[dict exists $spec unit] ? " [dict get $spec unit]" : ""}]"
                 }
             }
-            lappend missed [list $name [join $limit {, }] $words]
+            lappend missed [list $name [join $limit {, }] $words $pending]
         }
     }
     if {[llength $missed]} {
         append text [title "Rows missed" -] \n
-        append text "These binding rows are not met in this run, and each stands in signoff/pending.\n\n"
-        append text [list_table {Row Limit Result} $missed {20 15 65}] \n
+        append text "These binding rows are not met in this run. The last column gives each one's reason in signoff/pending.\n\n"
+        append text [list_table {Row Limit Result {Reason listed}} $missed {15 10 30 45}] \n
     } else {
         append text "Every binding row of $cell is met in this run.\n\n"
     }
@@ -372,7 +373,7 @@ proc results::plot {table cell condition folder} {
     set script [list "set terminal png size [expr {$energy < 0 ? 450 : 900}],420 noenhanced" \
         "set output '[file join $folder $name.png]'" \
         "set multiplot layout 1,[expr {$energy < 0 ? 1 : 2}] title '$cell, $condition'" \
-        "set xlabel 'VDDL (mV)'" "set xrange \[0:550\]" "set grid" \
+        "set xlabel 'VDDL (mV)'" "set xrange \[0:550\]" "set grid" "set key top left" \
         "set logscale y" "set ylabel 'delay (ns)'" \
         "plot '$data' using 1:2 with linespoints title 'rise', '$data' using 1:3 with linespoints title 'fall'"]
     # no energy where no held state settled

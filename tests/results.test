@@ -73,7 +73,7 @@ proc results_test::table_rows {text} {
 ::tcltest::test results-1.3 {a cell that misses rows keeps its tables and names each missed row with its limit} -body {
     set text [dict get [results_test::pages [results_test::run_folder]] ls_cc_1]
     list [lsearch -inline -all [results_test::table_rows $text] *_ls_cc_1|*] [string match "*\nslow_1p08V_125C at -40 C\n---*" $text]
-} -result {{{area_ls_cc_1|at most 65 um2|67.76 um2 (at most 65) at the bounding box of ls_cc_1} {delay_fall_cold_ls_cc_1|at most 50 ns|72.5 ns (at most 50) at slow_1p08V_125C temp=-40 vddl=0.4}} 1}
+} -result {{{area_ls_cc_1|at most 65 um2|67.76 um2 (at most 65) at the bounding box of ls_cc_1|tool: the bounding box} {delay_fall_cold_ls_cc_1|at most 50 ns|72.5 ns (at most 50) at slow_1p08V_125C temp=-40 vddl=0.4|the re-size is the next issue}} 1}
 
 ::tcltest::test results-1.4 {a cell that meets every binding row says so} -body {
     string match "*Every binding row of ls_dl_1 is met in this run.*" [dict get [results_test::pages [results_test::run_folder]] ls_dl_1]

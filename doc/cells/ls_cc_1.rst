@@ -24,7 +24,7 @@ The Liberty files hold the cell at VDDL = 0.40 V. Their
 ``input_voltage_range`` of 0.40 to 0.50 V is the range over which the
 specification holds ls_cc_1 (least convertible VDDL at most 400 mV, bench up
 to 500 mV). On the bench its least convertible VDDL is 310.6 mV at the
-typical corner and 256.3 mV at the slow one (results page of ls_cc_1).
+typical corner and 256.2 mV at the slow one (results page of ls_cc_1).
 
 Circuit
 -------
@@ -73,7 +73,7 @@ specification. On the bench (doc/results, bench page) the extracted cell gives:
 ====================================  ===============  ===============  ================
 Figure                                typ_1p20V_25C    slow_1p08V_125C  slow, -40 C
 ====================================  ===============  ===============  ================
-Least convertible VDDL (mV)           310.6            256.3            438.1
+Least convertible VDDL (mV)           310.6            256.2            438.1
 Delay at 0.40 V, rising (ns)          4.585            3.862            does not convert
 Delay at 0.40 V, falling (ns)         11.07            11.48            does not convert
 Energy at 0.40 V (fJ)                 39.33            26.04            does not convert

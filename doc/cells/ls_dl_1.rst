@@ -25,7 +25,7 @@ The Liberty files hold the cell at VDDL = 0.40 V. Their
 ``input_voltage_range`` of 0.20 to 0.50 V is the range over which the
 specification holds ls_dl_1 (least convertible VDDL at most 200 mV, bench up
 to 500 mV). On the bench its least convertible VDDL is 175.6 mV at the
-typical corner and 96.9 mV at the slow one (results page of ls_dl_1).
+typical corner and 96.88 mV at the slow one (results page of ls_dl_1).
 
 Circuit
 -------
@@ -123,7 +123,7 @@ Figure                                typ_1p20V_25C    slow_1p08V_125C  slow, -4
 Least convertible VDDL (mV)           175.6            96.88            400.6
 Delay at 0.40 V, rising (ns)          4.807            4.926            12.83
 Delay at 0.40 V, falling (ns)         14.23            17.03            372.5
-Energy at 0.40 V (fJ)                 22.49            17.10            not measured
+Energy at 0.40 V (fJ)                 22.49            17.1             not measured
 Static power at 0.40 V (nW)           1.312            13.98            not measured
 Energy at 0.20 V (fJ)                 40.91            18.78            does not convert
 ====================================  ===============  ===============  ================
