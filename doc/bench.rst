@@ -60,7 +60,8 @@ no other figure, and the tables say "does not convert".
 
 The held states are read in a second transient of the same run. IN rises at
 10 ns and is held high for 50 us, then falls and is held low for 50 us, so each
-state is set by an input edge. OUT must lie in its 10 % band at the end of each
+state is set by an input edge. The rising edge starts from the DC solution with
+IN low; the stepped run before it has already shown that the cell converts. OUT must lie in its 10 % band at the end of each
 hold, and the power averaged over the last 1 us of each hold must agree with the
 1 us before it within 1 %. The long hold is needed because diode-connected
 devices below threshold settle their nodes over microseconds. Where either
@@ -77,6 +78,11 @@ and the row has no value. Eight halvings follow, each a full three-period run
 judged as above, and the least VDDL that converted is printed. The bracket is
 1.875 mV. The bisection assumes that a cell which converts at some VDDL also
 converts at every higher one.
+
+The bench does not see everything. OUT is judged only at the four instants
+before the input edges, so a glitch between them passes. The delays and the
+energy come from the last period alone. A held state whose power drifts by less
+than 1 % a microsecond, but still drifts, passes the settling test.
 
 Recomputation
 -------------
@@ -122,6 +128,17 @@ each step's figures apart.
 the tables in doc/results from the values and verdicts of that run
 (bench/results.tcl), naming the revision that was run, and draws delay and
 energy against VDDL for each cell and condition into build/results (gnuplot).
+
+Run time
+--------
+
+A stepped run takes about 3.5 s of one core (3 us at a 0.5 ns step limit, then
+the two 50 us holds at a 50 ns limit), and a vmin run, ten three-period
+transients, about 25 s. Each cell has 30 stepped points and 3 vmin runs, and
+the recomputation rows add one stepped run a Liberty corner. In ``.ci/run`` on
+a clean clone at revision 63e9f52, signoff's spec check took 88 s of a 230 s CI
+on 8 cores, and 267 s of a 504 s CI with the run held to 2 cores (``taskset -c
+0,1``).
 
 Checks of the bench
 -------------------
