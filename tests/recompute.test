@@ -65,7 +65,7 @@ proc recompute_test::write {path rows} {
     close $channel
 }
 
-# the figures that the waveforms give, by hand
+# the figures that the waveforms give, in closed form
 proc recompute_test::truth {spec} {
     dict with spec {}
     set static [expr {$power_vdd + $power_vddl}]
@@ -113,7 +113,7 @@ proc recompute_test::compare {folder {vddl 0.4}} {
     recompute_test::compare [recompute_test::folder {}]
 } -result {recompute_error_pct 0.0000 stimulus_error_mv 0.0000 edge_error_ns 0.0000}
 
-::tcltest::test recompute-1.2 {delays, energy and static power by hand: 5 ns, 15 ns, 1.2 V x 50 fC / 2, 1.4 nW} -body {
+::tcltest::test recompute-1.2 {delays, energy and static power in closed form: 5 ns, 15 ns, 1.2 V x 50 fC / 2, 1.4 nW} -body {
     set folder [recompute_test::folder {}]
     set step [recompute::read_waveform [file join $folder step.dat]]
     set dynamic [recompute::dynamic $step]
@@ -123,7 +123,7 @@ proc recompute_test::compare {folder {vddl 0.4}} {
         [format %.4f [expr {$static * 1e9}]]
 } -result {5.0000 15.0000 30.0000 1.4000}
 
-::tcltest::test recompute-1.3 {the stimulus by hand: period, high time and 10 to 90 % edges} -body {
+::tcltest::test recompute-1.3 {the stimulus in closed form: period, high time and 10 to 90 % edges} -body {
     set folder [recompute_test::folder {period 1.002e-6 rise_ramp 12e-9}]
     set applied [recompute::stimulus [recompute::read_waveform [file join $folder step.dat]]]
     lmap name {vddl high low period high_time rise_edge fall_edge} {format %.4g [dict get $applied $name]}
