@@ -35,7 +35,9 @@ Gear integration is used because with trapezoidal steps the supply currents
 ring from step to step, at tens of nA about a mean near 1 nA in a held state,
 which makes any average of them depend on where its window starts. At the
 default reltol the energy of ls_cc_1 at the slow corner came out 3 % above its
-value at a 0.05 ns step limit; at 1e-4 it is within 0.2 % of it.
+value at a 0.05 ns step limit; at 1e-4 it is within 0.2 % of it. Both are
+scratch runs made while the bench was written (not committed), on the
+extracted ls_cc_1 at 0.40 V.
 
 Figures
 -------
@@ -70,7 +72,8 @@ energy, and says which condition failed.
 
 The energy is read from the running trapezoidal sum of the supply power
 (ngspice's ``integ``). ngspice's ``meas ... integ`` came out 1.3 % below that sum
-over the same samples in a run of ls_cc_1, so it is not used.
+over the same samples in a scratch run of ls_cc_1 at the typical corner and
+0.40 V (not committed), so it is not used.
 
 The vmin bench first simulates VDDL = 500 mV, which must convert, and 20 mV,
 which must not; otherwise the run ends with an error that names both results,

@@ -43,8 +43,9 @@ First review of the plan
      - The stepped and vmin benches run every figure at the slow corner at
        -40 C beside the Liberty corners (stretch rows in
        ``signoff/escal.stretch.toml``), and the tables of doc/results carry the
-       cold column. In ``signoff run`` ls_cc_1 does not convert 0.40 V there
-       and ls_dl_1 falls in 372.5 ns, and both stand in ``signoff/pending``.
+       cold column. In ``signoff run`` at revision c87e2ac ls_cc_1 does not
+       convert 0.40 V there and ls_dl_1 falls in 372.5 ns, and both stand in
+       ``signoff/pending``.
        The page of ls_cc_1 states that its slow Liberty file is optimistic for
        conversion and delay, and test char-5.4 shows the characteriser
        refusing ls_cc_1 at ss, 1.08 V, -40 C, where it does not convert.
@@ -56,7 +57,8 @@ First review of the plan
      - ls_dl_1's VDDL inverter PMOS is as wide as its island holds (5.8 um in
        two fingers). The vmin bench (row ``vmin_ls_dl_1``, both ends of the
        bisection simulated first) gives 175.6 mV at the typical corner and
-       96.9 mV at the slow one in ``signoff run``; the 150 mV stretch row is
+       96.9 mV at the slow one in ``signoff run`` at revision c87e2ac; the 150 mV
+       stretch row is
        missed. Tests bench-3.1 to bench-3.6 cover the bisection.
    * - ls_hv_1 with 10 ns input edges cannot meet fixed delay limits of 1 and
        2 ns; the kit's sg13g2_LevelUp takes 4.2 ns.
@@ -144,8 +146,9 @@ Two cases were raised against the plan after it was issued. Both held.
        listed.
      - The stepped bench in every ``signoff run`` (rows
        ``converts_cold_*``, ``delay_rise_cold_*``, ``delay_fall_cold_*``).
-       ls_cc_1 does not convert there (least convertible VDDL 438.1 mV), and
-       ls_dl_1 converts with a 372.5 ns falling delay; both stand in
+       At revision c87e2ac ls_cc_1 does not convert there (least convertible
+       VDDL 438.1 mV), and ls_dl_1 converts with a 372.5 ns falling delay;
+       both stand in
        ``signoff/pending`` with these figures.
 
 Review of the changes made with the first cell

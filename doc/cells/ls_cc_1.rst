@@ -68,7 +68,9 @@ The sizes have these reasons:
 
 The sizes came from schematic-level ngspice runs made while the cell was
 drawn, which are not committed, and predate the cold rows of the
-specification. On the bench (doc/results, bench page) the extracted cell gives:
+specification. On the bench, in ``signoff run signoff/escal.toml --only spec``
+at revision c87e2ac (``make results``), the extracted cell gives the figures
+below. The results page of ls_cc_1 has every step.
 
 ====================================  ===============  ===============  ================
 Figure                                typ_1p20V_25C    slow_1p08V_125C  slow, -40 C

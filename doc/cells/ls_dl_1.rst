@@ -114,8 +114,9 @@ extracted netlist did not convert 0.40 V. After IN falls, INB takes about
 130 ns to rise, N1 then settles only about 0.3 V above VSS, and M9 does not
 pull OUT below 10 % of VDD within the half period.
 
-On the bench (doc/results, bench page), whose integration is tighter than the
-scratch runs' (Gear, reltol 1e-4), the extracted cell gives:
+On the bench, in ``signoff run signoff/escal.toml --only spec`` at revision
+c87e2ac (``make results``), whose integration is tighter than the scratch
+runs' (Gear, reltol 1e-4), the extracted cell gives:
 
 ====================================  ===============  ===============  ================
 Figure                                typ_1p20V_25C    slow_1p08V_125C  slow, -40 C
