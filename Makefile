@@ -66,15 +66,22 @@ extract: $(LVS_CELLS:%=build/extracted/%.spice)
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/escal.toml
 	signoff extract signoff/escal.toml $*
 
-CHARACTERISER := $(wildcard char/*.tcl)
+CHARACTERISER := $(filter-out char/midpoint.tcl char/report.tcl,$(wildcard char/*.tcl))
 
-lib: $(CORNERS:%=build/lib/escal_%.lib)
+# the revision that a generated page names
+REVISION = $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- || echo " with uncommitted changes")
+
+lib: $(CORNERS:%=build/lib/escal_%.lib) doc/liberty.rst
 
 build/lib/escal_%.lib: $(LVS_CELLS:%=build/extracted/%.spice) build/lef/escal.lef \
 		$(CHARACTERISER) signoff/escal.limits.toml
 	tclsh char/characterise.tcl $* $(CELLS)
 
 verilog: build/verilog/escal.v
+
+# rewritten with the Liberty files, from the midpoints and holds of their runs
+doc/liberty.rst: $(CORNERS:%=build/lib/escal_%.lib) char/report.tcl char/midpoint.tcl bench/results.tcl
+	tclsh char/report.tcl "\`\`make lib\`\` at revision $(REVISION)" $@ $(CORNERS)
 
 build/verilog/escal.v: build/lib/escal_typ_1p20V_25C.lib $(CHARACTERISER)
 	tclsh char/verilog.tcl $< $@
@@ -95,9 +102,7 @@ stretch:
 # naming the revision that was run; the plots go to build/results.
 results: all
 	@mkdir -p build/results
-	@revision=$$(git rev-parse --short=12 HEAD); \
-	if [ -n "$$(git status --porcelain --untracked-files=no)" ]; then revision="$$revision with uncommitted changes"; fi; \
-	echo "$$revision" > build/results/revision
+	@echo "$(REVISION)" > build/results/revision
 	signoff run signoff/escal.toml --only spec
 	tclsh bench/results.tcl signoff/escal.toml build/signoff/escal doc/results build/results \
 	    "\`\`signoff run signoff/escal.toml --only spec\`\` at revision $$(cat build/results/revision)" $(BENCHED)

@@ -1,8 +1,10 @@
 namespace eval escal::char {
-    # timing cells: the input, the supply its swing comes from, the output
-    # and its function, and the VDDL and VDD range the cell is held to
+    # timing cells: the topology's footprint, the input, the supply its swing
+    # comes from, the output and its function, and the VDDL and VDD range the
+    # cell is held to
     variable cells {
         ls_cc_1 {
+            footprint ls_cc
             input IN
             input_supply VDDL
             output OUT
@@ -12,6 +14,7 @@ namespace eval escal::char {
             output_range {1.08 1.20}
         }
         ls_dl_1 {
+            footprint ls_dl
             input IN
             input_supply VDDL
             output OUT
@@ -25,12 +28,18 @@ namespace eval escal::char {
         }
     }
 
-    # table axes, input slew 20 to 80 % (ns) by output load (pF)
-    variable slews {0.1 1.0 3.0 6.0 20.0}
-    variable loads {0.001 0.005 0.03 0.1 0.3}
+    # Table axes, input slew 20 to 80 % (ns) by output load (pF). The points
+    # crowd where the output transitions bend: where the input ramp starts to
+    # set the output edge, and where the load starts to set it.
+    variable slews {0.1 0.28 0.8 2.2 3.6 10.0 20.0}
+    variable loads {0.001 0.003 0.008 0.016 0.037 0.11 0.3}
 
     # the kit's own tables reach this load (pF)
     variable least_top_load 0.3
+
+    # OpenSTA interpolates linearly in the index, so between neighbours this
+    # far apart the log-midpoint still sees 93 % of the chord's error
+    variable widest_step 3.0
 
     # the kit's thresholds, in percent of each pin's own swing
     variable delay_threshold 50
@@ -54,10 +63,12 @@ proc escal::char::physical {name} {
     return [expr {[dict exists $cell physical] && [dict get $cell physical]}]
 }
 
-# Both axes rise strictly from above zero, and the loads reach the kit's
-# heaviest, so that no block load falls past the table's edge.
+# Both axes rise strictly from above zero, no step is wider than the widest
+# ratio, and the loads reach the kit's heaviest, so that no block load falls
+# past the table's edge.
 proc escal::char::check_grid {slews loads} {
     variable least_top_load
+    variable widest_step
     foreach axis {slews loads} {
         set values [set $axis]
         if {[llength $values] < 2} {
@@ -67,6 +78,9 @@ proc escal::char::check_grid {slews loads} {
         foreach value $values {
             if {![string is double -strict $value] || $value <= $previous} {
                 error "the $axis axis must rise from above zero: $values"
+            }
+            if {$previous > 0 && $value > $widest_step * $previous * (1 + 1e-9)} {
+                error "the $axis axis steps from $previous to $value, more than $widest_step times"
             }
             set previous $value
         }

@@ -11,6 +11,12 @@ namespace eval escal::char {
     variable output build/lib
     variable lef_sizes [file join $here lef_sizes.tcl]
     variable simulator ngspice
+    # the figures of the midpoint runs, by the Liberty group each belongs to
+    variable midpoint_groups {
+        cell_rise delay_rise cell_fall delay_fall
+        rise_transition slew_rise fall_transition slew_fall
+        rise_power internal_rise fall_power internal_fall
+    }
 }
 
 proc escal::char::sizes {lef} {
@@ -29,6 +35,80 @@ proc escal::char::sizes {lef} {
     return $found
 }
 
+# the log-midpoints of an axis, one between each pair of neighbours
+proc escal::char::midpoints {axis} {
+    set found {}
+    foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
+        lappend found [number [expr {sqrt($low * $high)}]]
+    }
+    return $found
+}
+
+proc escal::char::run_path {corner_name name leaf} {
+    variable work
+    return [file normalize [file join $work $corner_name $name $leaf]]
+}
+
+# The hold of each state of each cell, from a series of runs at the table's
+# first point. nets maps each cell to its netlist and ports; the result maps
+# each cell to a record of its high and of its low state.
+proc escal::char::find_holds {corner nets} {
+    variable slews
+    variable loads
+    variable simulator
+    variable hold_round
+    set slew [lindex $slews 0]
+    set load [lindex $loads 0]
+    set corner_name [dict get $corner name]
+    set series [hold_series]
+    set open [dict keys $nets]
+    set delays {}
+    set holds {}
+    for {set first 0} {[llength $open] && $first < [llength $series]} {incr first $hold_round} {
+        set round [lrange $series $first [expr {$first + $hold_round - 1}]]
+        set folders {}
+        foreach name $open {
+            lassign [dict get $nets $name] netlist ports
+            foreach hold $round {
+                set folder [run_path $corner_name $name hold[number $hold]]
+                run_folder $folder [timing_deck $name $corner $netlist $ports $slew $load [list high $hold low $hold]]
+                lappend folders $folder
+            }
+        }
+        run_all $folders $simulator
+
+        foreach name $open {
+            foreach hold $round {
+                set folder [run_path $corner_name $name hold[number $hold]]
+                check_settled $name $corner $slew $load [measures $folder {out_set out_low out_high}]
+                set values [measures $folder {delay_fall delay_rise}]
+                dict lappend delays [list $name high] [list $hold [expr {[dict get $values delay_fall] * 1e9}]]
+                dict lappend delays [list $name low] [list $hold [expr {[dict get $values delay_rise] * 1e9}]]
+            }
+            foreach state {high low} {
+                set found [least_hold "$name at $corner_name, held $state" [dict get $delays [list $name $state]]]
+                if {[llength $found]} {
+                    dict set holds $name $state $found
+                }
+            }
+        }
+        set open [lmap name $open {expr {[dict exists $holds $name high] && [dict exists $holds $name low] ? [continue] : $name}}]
+    }
+
+    foreach name $open {
+        foreach state {high low} {
+            if {![dict exists $holds $name $state]} {
+                lassign [lrange [dict get $delays [list $name $state]] end-1 end] shorter longer
+                error "$name at $corner_name, held $state: the delay still moved from\
+                    [number [lindex $shorter 1]] ns to [number [lindex $longer 1]] ns between holds of\
+                    [number [lindex $shorter 0]] and [number [lindex $longer 0]] ns, and no hold up to\
+                    [number [lindex $series end]] ns is confirmed"
+            }
+        }
+    }
+    return $holds
+}
+
 proc escal::char::characterise {corner_name cells} {
     variable config
     variable lef
@@ -42,14 +122,14 @@ proc escal::char::characterise {corner_name cells} {
     check_grid $slews $loads
     set corner [corner $config $corner_name]
     set target [file join $output [library_name $corner].lib]
-    file delete $target
+    set results [file join $work $corner_name]
+    set midpoint_file [file join $results midpoints.tsv]
+    set hold_file [file join $results holds.tsv]
+    file delete $target $midpoint_file $hold_file
     set areas [sizes $lef]
 
-    # one run folder a table point
-    set runs {}
-    set folders {}
+    set nets {}
     set supplies {}
-    set leaks {}
     foreach name $cells {
         if {![dict exists $areas $name]} {
             error "$name has no macro in $lef"
@@ -59,34 +139,49 @@ proc escal::char::characterise {corner_name cells} {
         }
         set netlist [file join $extracted $name.spice]
         set ports [subckt_ports $netlist $name]
+        dict set nets $name [list $netlist $ports]
         dict set supplies $name [cell_supplies $name $ports]
-        set folder [file normalize [file join $work $corner_name $name leakage]]
-        file delete -force $folder
+    }
+
+    # holds first, because every timing run takes them
+    set holds [find_holds $corner $nets]
+
+    # leakage, the grid and the log-midpoint of every grid cell, one run
+    # folder a point
+    set runs {}
+    set folders {}
+    set leaks {}
+    dict for {name net} $nets {
+        lassign $net netlist ports
+        set folder [run_path $corner_name $name leakage]
         run_folder $folder [leakage_deck $name $corner $netlist $ports]
-        dict set leaks $name [list $ports $folder]
+        dict set leaks $name $folder
         lappend folders $folder
-        foreach slew $slews {
-            foreach load $loads {
-                set folder [file normalize [file join $work $corner_name $name s${slew}_l$load]]
-                file delete -force $folder
-                run_folder $folder [timing_deck $name $corner $netlist $ports $slew $load]
-                lappend runs [list $name $ports $slew $load $folder]
-                lappend folders $folder
+        set held [dict create high [lindex [dict get $holds $name high] 0] low [lindex [dict get $holds $name low] 0]]
+        foreach {kind slew_axis load_axis} [list grid $slews $loads midpoint [midpoints $slews] [midpoints $loads]] {
+            foreach slew $slew_axis {
+                foreach load $load_axis {
+                    set folder [run_path $corner_name $name s${slew}_l$load]
+                    run_folder $folder [timing_deck $name $corner $netlist $ports $slew $load $held]
+                    lappend runs [list $kind $name $slew $load $folder]
+                    lappend folders $folder
+                }
             }
         }
     }
     run_all $folders $simulator
 
-    set grids {}
+    set tables {grid {} midpoint {}}
     foreach run $runs {
-        lassign $run name ports slew load folder
+        lassign $run kind name slew load folder
+        set ports [lindex [dict get $nets $name] 1]
         check_settled $name $corner $slew $load [measures $folder {out_set out_low out_high}]
         set values [measures $folder [measure_names $name $ports]]
-        dict set grids $name "$slew $load" [timing_figures $name $corner $ports $slew $load $values]
+        dict set tables $kind $name "$slew $load" [timing_figures $name $corner $ports $slew $load $values]
     }
     set leakages {}
-    dict for {name run} $leaks {
-        lassign $run ports folder
+    dict for {name folder} $leaks {
+        set ports [lindex [dict get $nets $name] 1]
         dict set leakages $name [leakage_figures $name $corner $ports \
             [measures $folder [leakage_names $name $ports]]]
     }
@@ -97,16 +192,57 @@ proc escal::char::characterise {corner_name cells} {
             lappend parts [physical_cell $name [dict get $areas $name]]
         } else {
             lappend parts [shifter_cell $name [dict get $areas $name] [dict get $supplies $name] \
-                [dict get $grids $name] [dict get $leakages $name]]
+                [dict get $tables grid $name] [dict get $leakages $name]]
         }
     }
     lappend parts "\}"
 
-    # written whole or not at all
-    file mkdir $output
-    write_text $target.part "[join $parts \n]\n"
-    file rename -force $target.part $target
+    # each written whole or not at all, the Liberty file last
+    file mkdir $output $results
+    write_whole $midpoint_file [midpoint_text $corner [dict get $tables midpoint]]
+    write_whole $hold_file [hold_text $corner $holds]
+    write_whole $target "[join $parts \n]\n"
     return $target
+}
+
+proc escal::char::write_whole {path text} {
+    write_text $path.part $text
+    file rename -force $path.part $path
+}
+
+proc escal::char::corner_line {corner} {
+    return "corner [dict get $corner name] process [dict get $corner process] vdd [dict get $corner vdd] temp [dict get $corner temp]"
+}
+
+proc escal::char::midpoint_text {corner figures} {
+    variable midpoint_groups
+    set lines [list [corner_line $corner] [join [list cell slew load {*}[dict keys $midpoint_groups]] \t]]
+    dict for {name points} $figures {
+        dict for {point values} $points {
+            lassign $point slew load
+            set row [list $name $slew $load]
+            foreach key [dict values $midpoint_groups] {
+                lappend row [number [dict get $values $key]]
+            }
+            lappend lines [join $row \t]
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
+proc escal::char::hold_text {corner holds} {
+    variable slews
+    variable loads
+    set lines [list [corner_line $corner] \
+        [join {cell state slew load hold_ns delay_ns longer_hold_ns longer_delay_ns moved_pct} \t]]
+    dict for {name states} $holds {
+        dict for {state record} $states {
+            lassign $record hold delay longer later moved
+            lappend lines [join [list $name $state [lindex $slews 0] [lindex $loads 0] [number $hold] \
+                [number $delay] [number $longer] [number $later] [number [expr {100 * $moved}]]] \t]
+        }
+    }
+    return "[join $lines \n]\n"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -103,6 +103,7 @@ proc escal::char::shifter_cell {name area supplies grid leakage} {
     set fall_cap [dict get $first capacitance_fall]
 
     set lines [list "  cell ($name) \{" "    area : [number $area];"]
+    lappend lines "    cell_footprint : [dict get $cell footprint];" "    dont_use : true;"
     lappend lines "    is_level_shifter : true;" "    level_shifter_type : LH;"
     lappend lines "    input_voltage_range ([join [dict get $cell input_range] {, }]);"
     lappend lines "    output_voltage_range ([join [dict get $cell output_range] {, }]);"
@@ -269,38 +270,53 @@ proc escal::char::split_numbers {text} {
     return $values
 }
 
-# A table group's values at one exact grid point of its template. A point
-# off the grid is refused, because the table holds no measurement there.
-proc escal::char::table_value {library table slew load} {
+# the slew and load axes of a table's template
+proc escal::char::table_axes {library table} {
     set template [lindex $table 2 0]
-    set found {}
     foreach kind {lu_table_template power_lut_template} {
         foreach group [groups $library $kind] {
             if {[lindex $group 2 0] eq $template} {
-                set found $group
+                return [list [split_numbers [lindex [attribute $group index_1] 0]] \
+                    [split_numbers [lindex [attribute $group index_2] 0]]]
             }
         }
     }
-    if {$found eq ""} {
-        error "no template $template in the library"
+    error "no template $template in the library"
+}
+
+# the index of the grid cell that holds value, from 0
+proc escal::char::grid_cell {axis value what} {
+    for {set index 0} {$index < [llength $axis] - 1} {incr index} {
+        if {$value >= [lindex $axis $index] && $value <= [lindex $axis $index+1]} {
+            return $index
+        }
     }
-    set slews [split_numbers [lindex [attribute $found index_1] 0]]
-    set loads [split_numbers [lindex [attribute $found index_2] 0]]
-    set row [lsearch -exact -real $slews $slew]
-    set column [lsearch -exact -real $loads $load]
-    if {$row < 0} {
-        error "slew $slew is not on the grid of $template ([join $slews {, }])"
-    }
-    if {$column < 0} {
-        error "load $load is not on the grid of $template ([join $loads {, }])"
-    }
-    set rows [attribute $table values]
+    error "$what $value lies outside the table's axis ([join $axis {, }])"
+}
+
+# A table's value as OpenSTA reads it between grid points: linear in each
+# index value, between the four points around it.
+proc escal::char::interpolate {library table slew load} {
+    lassign [table_axes $library $table] slews loads
+    set rows [lmap row [attribute $table values] {split_numbers $row}]
     if {[llength $rows] != [llength $slews]} {
         error "[lindex $table 1] has [llength $rows] rows for [llength $slews] slews"
     }
-    set values [split_numbers [lindex $rows $row]]
-    if {[llength $values] != [llength $loads]} {
-        error "[lindex $table 1] row $row has [llength $values] values for [llength $loads] loads"
+    foreach row $rows {
+        if {[llength $row] != [llength $loads]} {
+            error "[lindex $table 1] has a row of [llength $row] values for [llength $loads] loads"
+        }
     }
-    return [lindex $values $column]
+    set row [grid_cell $slews $slew slew]
+    set column [grid_cell $loads $load load]
+    lassign [lrange $slews $row $row+1] slew_low slew_high
+    lassign [lrange $loads $column $column+1] load_low load_high
+    set across [expr {($slew - $slew_low) / ($slew_high - $slew_low)}]
+    set down [expr {($load - $load_low) / ($load_high - $load_low)}]
+    set low_low [lindex $rows $row $column]
+    set low_high [lindex $rows $row $column+1]
+    set high_low [lindex $rows $row+1 $column]
+    set high_high [lindex $rows $row+1 $column+1]
+    return [expr {(1 - $across) * ((1 - $down) * $low_low + $down * $low_high)
+        + $across * ((1 - $down) * $high_low + $down * $high_high)}]
 }

@@ -1,6 +1,8 @@
 namespace eval escal::char {
-    # first edge and the gap between edges, in ns
+    # first edge, in ns
     variable lead 5.0
+    # least hold before an edge, and the window after each measured edge that
+    # its energy is taken over (ns, with four ramps added)
     variable settle 200.0
     # length of the window that a standing current is averaged over, in ns
     variable standing 10.0
@@ -18,6 +20,15 @@ namespace eval escal::char {
     variable leak_drift 0.01
     # step limit while a state is held (ns)
     variable leak_step 50.0
+    # The hold before each measured edge is searched once a cell, corner and
+    # state, by doubling the least hold at most this many times, at the
+    # table's first point, where a delay is shortest and so moves most. The
+    # holds run this many at a time, and a cell stops once both its states
+    # are confirmed.
+    variable hold_steps 7
+    variable hold_round 4
+    # a longer hold may move that delay by at most this share
+    variable hold_drift 0.002
 }
 
 proc escal::char::ns {value} {
@@ -30,13 +41,66 @@ proc escal::char::ramp {slew} {
     return [expr {$slew / (($slew_upper - $slew_lower) / 100.0)}]
 }
 
-# edge start times: a rise that sets the state, then the measured fall and rise
-proc escal::char::edge_times {slew} {
+# Edge start times: a rise that sets the state, then the measured fall and
+# rise, and the end of the last window. Each state is held for its own hold
+# (ns, high before the fall and low before the rise) plus four ramps.
+proc escal::char::edge_times {slew {holds {}}} {
     variable lead
     variable settle
     set ramp [ramp $slew]
-    set gap [expr {$settle + 4 * $ramp}]
-    return [list $lead [expr {$lead + $gap}] [expr {$lead + 2 * $gap}] [expr {$lead + 3 * $gap}] $ramp]
+    set high [expr {[dict exists $holds high] ? [dict get $holds high] : $settle}]
+    set low [expr {[dict exists $holds low] ? [dict get $holds low] : $settle}]
+    foreach hold [list $high $low] {
+        if {![string is double -strict $hold] || $hold < $settle} {
+            error "a hold of '$hold' ns is shorter than the energy window's $settle ns"
+        }
+    }
+    set fall [expr {$lead + $high + 4 * $ramp}]
+    set rise [expr {$fall + $low + 4 * $ramp}]
+    return [list $lead $fall $rise [expr {$rise + $settle + 4 * $ramp}] $ramp]
+}
+
+# the holds that the search tries, shortest first (ns)
+proc escal::char::hold_series {} {
+    variable settle
+    variable hold_steps
+    set series {}
+    for {set step 0} {$step < $hold_steps} {incr step} {
+        lappend series [expr {$settle * 2 ** $step}]
+    }
+    return $series
+}
+
+# The least hold of a series after which no longer hold moves the delay by
+# more than the drift share. delays holds {hold delay} pairs, shortest hold
+# first, so the longest can only confirm. Returns the hold and its delay, the
+# next longer hold and its delay, and the largest share that a longer hold
+# moved the delay; or nothing when no hold is confirmed yet.
+proc escal::char::least_hold {where delays} {
+    variable hold_drift
+    set previous 0.0
+    foreach pair $delays {
+        lassign $pair hold delay
+        if {![string is double -strict $hold] || $hold <= $previous} {
+            error "$where: the holds must rise, not [join [lmap pair $delays {lindex $pair 0}] {, }]"
+        }
+        if {![string is double -strict $delay] || $delay <= 0} {
+            error "$where: a delay of '$delay' after a hold of $hold ns"
+        }
+        set previous $hold
+    }
+    set count [llength $delays]
+    for {set index 0} {$index < $count - 1} {incr index} {
+        lassign [lindex $delays $index] hold delay
+        set moved 0.0
+        foreach later [lrange $delays $index+1 end] {
+            set moved [expr {max($moved, abs([lindex $later 1] - $delay) / [lindex $later 1])}]
+        }
+        if {$moved <= $hold_drift} {
+            return [list $hold $delay {*}[lindex $delays $index+1] $moved]
+        }
+    }
+    return {}
 }
 
 proc escal::char::supply_value {corner port} {
@@ -65,11 +129,11 @@ proc escal::char::cell_supplies {name ports} {
     return [lmap port $ports {expr {$port in $signals ? [continue] : $port}}]
 }
 
-# a deck's title, models, the cell from its extracted netlist and a source on
-# each of its supplies
-proc escal::char::dut_lines {name corner netlist ports title} {
+# A deck's title, models, the cell from its extracted netlist and a source on
+# each of its supplies. head replaces the corner's own model lines.
+proc escal::char::dut_lines {name corner netlist ports title {head {}}} {
     set lines [list "* $name at [dict get $corner name], $title"]
-    lappend lines {*}[model_lines $corner]
+    lappend lines {*}[expr {[llength $head] ? $head : [model_lines $corner]}]
     lappend lines ".include \"[file normalize $netlist]\""
     lappend lines "xdut [join [lmap port $ports {node $port}]] $name"
     foreach port [cell_supplies $name $ports] {
@@ -79,8 +143,9 @@ proc escal::char::dut_lines {name corner netlist ports title} {
 }
 
 # The deck for one table point: the cell from its extracted netlist, a
-# ramp on its input, a capacitor on its output.
-proc escal::char::timing_deck {name corner netlist ports slew load} {
+# ramp on its input, a capacitor on its output, each state held as holds
+# gives.
+proc escal::char::timing_deck {name corner netlist ports slew load {holds {}} {head {}}} {
     variable delay_threshold
     variable slew_lower
     variable slew_upper
@@ -91,9 +156,10 @@ proc escal::char::timing_deck {name corner netlist ports slew load} {
     set output [dict get $cell output]
     set in_high [supply_value $corner [dict get $cell input_supply]]
     set out_high [supply_value $corner [dict get $cell output_supply]]
-    lassign [edge_times $slew] t1 t2 t3 t4 ramp
+    lassign [edge_times $slew $holds] t1 t2 t3 t4 ramp
+    set window [energy_window $slew]
 
-    set lines [dut_lines $name $corner $netlist $ports "slew $slew ns, load $load pF"]
+    set lines [dut_lines $name $corner $netlist $ports "slew $slew ns, load $load pF" $head]
     set points [list 0 0]
     foreach {start level} [list $t1 $in_high $t2 0 $t3 $in_high] {
         set before [expr {$level == 0 ? $in_high : 0}]
@@ -122,13 +188,20 @@ proc escal::char::timing_deck {name corner netlist ports slew load} {
     lappend lines ".meas tran out_high find v($out) at=[ns $t4]"
     foreach port [charged_ports $name $ports] {
         set source v[node $port]
-        foreach {edge from to} [list fall $t2 $t3 rise $t3 $t4] {
+        foreach {edge from} [list fall $t2 rise $t3] {
+            set to [expr {$from + $window}]
             lappend lines ".meas tran q_${source}_$edge integ i($source) from=[ns $from] to=[ns $to]"
             lappend lines ".meas tran i_${source}_$edge avg i($source) from=[ns [expr {$to - $standing}]] to=[ns $to]"
         }
     }
     lappend lines ".end"
     return "[join $lines \n]\n"
+}
+
+# the energy of an edge is taken from its start over this window (ns)
+proc escal::char::energy_window {slew} {
+    variable settle
+    return [expr {$settle + 4 * [ramp $slew]}]
 }
 
 # supplies with a voltage, and the input
@@ -190,7 +263,6 @@ proc escal::char::timing_figures {name corner ports slew load values} {
     set cell [cell $name]
     set in_high [supply_value $corner [dict get $cell input_supply]]
     set out_high [supply_value $corner [dict get $cell output_supply]]
-    lassign [edge_times $slew] t1 t2 t3 t4
     check_settled $name $corner $slew $load $values
 
     set figures {}
@@ -199,7 +271,7 @@ proc escal::char::timing_figures {name corner ports slew load values} {
         dict set figures slew_$edge [expr {abs([dict get $values slew_$edge]) * 1e9}]
     }
 
-    set window [expr {($t3 - $t2) * 1e-9}]
+    set window [expr {[energy_window $slew] * 1e-9}]
     foreach edge {fall rise} {
         set energy 0.0
         foreach port [supply_ports $name $ports] {

@@ -82,9 +82,10 @@ proc escal::char::subckt_ports {netlist cell} {
 
 # run folders
 
-# the kit's start-up file, one thread a run
+# a fresh folder with the kit's start-up file, one thread a run
 proc escal::char::run_folder {folder deck} {
     variable kit
+    file delete -force $folder
     file mkdir $folder
     set init [read_text [file join $kit libs.tech ngspice .spiceinit]]
     append init "\nset num_threads=1\nset numdgt=10\n"

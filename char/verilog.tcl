@@ -4,8 +4,9 @@ foreach part {spice liberty} {
 }
 
 namespace eval escal::char {
-    # the table point each specify delay is read at: the bench's 10 ns edge
-    # (6 ns from 20 to 80 %) into about two inputs of the kit's inverter
+    # where each specify delay is read from the tables, as a timer would
+    # interpolate them: the bench's 10 ns edge (6 ns from 20 to 80 %) into
+    # about two inputs of the kit's inverter
     variable specify_slew 6.0
     variable specify_load 0.005
 }
@@ -55,8 +56,8 @@ proc escal::char::verilog_module {library cell} {
     set arcs {}
     foreach pin $outputs {
         foreach timing [groups $pin timing] {
-            set rise [table_value $library [lindex [groups $timing cell_rise] 0] $specify_slew $specify_load]
-            set fall [table_value $library [lindex [groups $timing cell_fall] 0] $specify_slew $specify_load]
+            set rise [interpolate $library [lindex [groups $timing cell_rise] 0] $specify_slew $specify_load]
+            set fall [interpolate $library [lindex [groups $timing cell_fall] 0] $specify_slew $specify_load]
             lappend arcs "        ([attribute $timing related_pin] => [lindex $pin 2 0]) = ([picoseconds $rise], [picoseconds $fall]);"
         }
     }

@@ -259,3 +259,47 @@ The reviewer found the extension safe across the VSS edges (against the same
 cell flipped, other islands, the kit's substrate ties and NMOS, tap_1 and the
 fillers), beside the kit's cells in the same rows, against facing extensions,
 and against the nBuLay that the kit's deck generates in a placed array.
+
+Review of the block flow, the 7 x 7 Liberty and the critical-charge range
+--------------------------------------------------------------------------
+
+The change that moved the test block onto OpenROAD-flow-scripts, set 7 x 7
+Liberty tables with a limit between grid points and a footprint for each
+topology, and widened the critical-charge search was given with the
+requirements and the changed plan to one reviewer who had no part in it. Its
+findings on the Liberty tables and the budget are kept here. The findings on
+the critical-charge bench and the test block are added with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - OpenSTA interpolates linearly in the index value, so in a grid cell
+       whose indices are r times apart the log-midpoint sees
+       4 sqrt(r) / (1 + sqrt(r))^2 of the peak chord error (73 % at r = 10).
+       A table 3.5 % off could pass a 2 % limit checked there.
+     - wrong figure
+     - No two neighbouring indices more than 3 times apart (93 % seen), with
+       7 points over the 200 and 300 times of the two axes.
+     - ``escal::char::check_grid`` refuses a wider step (tests char-1.4 and
+       char-1.5). The characteriser simulates every log-midpoint, and the rows
+       ``midpoint_ls_cc_1`` and ``midpoint_ls_dl_1`` hold the largest
+       difference at both corners in every ``signoff run``. With the placed
+       axes they read 5.59 % and 3.19 % at the typical corner and 4.88 % and
+       3.45 % at the slow one (``make lib`` before revision TBD_REVISION, in
+       ``doc/liberty.rst``), above the 2 % limit, and stand in
+       ``signoff/pending``. The largest are output transitions, whose bends
+       along both axes leave about 3 % each at the best 7-point placement of
+       the scratch sweeps.
+   * - The budget priced an ls_dl_1 characterisation run at 1.2 s, while it
+       holds each state for microseconds; recounted, characterisation could
+       reach 16 to 24 minutes on 2 cores.
+     - costs budget
+     - Each hold is found once for each cell, corner and state, not at every
+       point, and every step is priced from timed runs on 2 cores.
+     - ``.ci/run`` prints the characterisation's wall time on every landing.
+       TBD_TIMING

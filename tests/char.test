@@ -7,6 +7,7 @@ namespace eval char_test {
 }
 source [file join $char_test::root char characterise.tcl]
 source [file join $char_test::root char verilog.tcl]
+source [file join $char_test::root char midpoint.tcl]
 
 # a characterisation on a two by two grid into the scratch folder, with the
 # given simulator; returns the error and whether a Liberty file is left
@@ -18,8 +19,8 @@ proc char_test::characterise {simulator {corner typ_1p20V_25C} {config signoff/e
     file mkdir $scratch/lib
     close [open $scratch/lib/escal_$corner.lib w]
     set saved [list $escal::char::slews $escal::char::loads $escal::char::simulator]
-    set escal::char::slews {0.1 1.0}
-    set escal::char::loads {0.001 0.3}
+    set escal::char::slews {0.1 0.3}
+    set escal::char::loads {0.1 0.3}
     set escal::char::simulator $simulator
     set escal::char::work $scratch/char
     set escal::char::output $scratch/lib
@@ -30,7 +31,8 @@ proc char_test::characterise {simulator {corner typ_1p20V_25C} {config signoff/e
     set escal::char::output build/lib
     set escal::char::config signoff/escal.limits.toml
     cd $here
-    list $status [lindex [split $message \n] 0] [file exists $scratch/lib/escal_$corner.lib]
+    list $status [lindex [split $message \n] 0] [file exists $scratch/lib/escal_$corner.lib] \
+        [file exists $scratch/char/$corner/midpoints.tsv]
 }
 
 proc char_test::corner {} {
@@ -74,17 +76,29 @@ proc char_test::figures {values} {
 
 # grid
 
-::tcltest::test char-1.1 {a load axis that reaches the kit's 0.3 pF is taken} -body {
-    escal::char::check_grid {0.1 1.0} {0.001 0.3}
+::tcltest::test char-1.1 {a load axis that reaches the kit's 0.3 pF in steps of 3 is taken} -body {
+    escal::char::check_grid {0.1 0.3} {0.001 0.003 0.009 0.027 0.081 0.243 0.3}
 } -result {}
 
 ::tcltest::test char-1.2 {a load axis just short of 0.3 pF is refused} -body {
-    list [catch {escal::char::check_grid {0.1 1.0} {0.001 0.2999}} message] $message
+    list [catch {escal::char::check_grid {0.1 0.3} {0.1 0.2999}} message] $message
 } -match glob -result {1 {the loads stop at 0.2999 pF*}}
 
 ::tcltest::test char-1.3 {an axis that does not rise is refused} -body {
-    list [catch {escal::char::check_grid {1.0 0.1} {0.001 0.3}} message] $message
+    list [catch {escal::char::check_grid {0.3 0.1} {0.1 0.3}} message] $message
 } -match glob -result {1 {the slews axis must rise*}}
+
+::tcltest::test char-1.4 {a slew step just over 3 times is refused} -body {
+    list [catch {escal::char::check_grid {0.1 0.3001} {0.1 0.3}} message] $message
+} -result {1 {the slews axis steps from 0.1 to 0.3001, more than 3.0 times}}
+
+::tcltest::test char-1.5 {a load step just over 3 times is refused} -body {
+    list [catch {escal::char::check_grid {0.1 0.3} {0.0999 0.3}} message] $message
+} -result {1 {the loads axis steps from 0.0999 to 0.3, more than 3.0 times}}
+
+::tcltest::test char-1.6 {the library's own axes are taken} -body {
+    escal::char::check_grid $escal::char::slews $escal::char::loads
+} -result {}
 
 # table lookup
 
@@ -92,22 +106,22 @@ proc char_test::figures {values} {
     set library [escal::char::read_liberty [file join $char_test::cases char_grid.lib]]
     set pin [lindex [escal::char::groups [lindex [escal::char::groups $library cell] 0] pin] 1]
     set timing [lindex [escal::char::groups $pin timing] 0]
-    escal::char::table_value $library [lindex [escal::char::groups $timing cell_fall] 0] 20 0.3
+    escal::char::interpolate $library [lindex [escal::char::groups $timing cell_fall] 0] 20 0.3
 } -result 2.33
 
 ::tcltest::test char-2.2 {a slew just past the grid's edge is refused} -body {
     set library [escal::char::read_liberty [file join $char_test::cases char_grid.lib]]
     set pin [lindex [escal::char::groups [lindex [escal::char::groups $library cell] 0] pin] 1]
     set timing [lindex [escal::char::groups $pin timing] 0]
-    list [catch {escal::char::table_value $library [lindex [escal::char::groups $timing cell_fall] 0] 20.001 0.3} message] $message
-} -match glob -result {1 {slew 20.001 is not on the grid*}}
+    list [catch {escal::char::interpolate $library [lindex [escal::char::groups $timing cell_fall] 0] 20.001 0.3} message] $message
+} -match glob -result {1 {slew 20.001 lies outside the table's axis*}}
 
 ::tcltest::test char-2.3 {a load just past the grid's edge is refused} -body {
     set library [escal::char::read_liberty [file join $char_test::cases char_grid.lib]]
     set pin [lindex [escal::char::groups [lindex [escal::char::groups $library cell] 0] pin] 1]
     set timing [lindex [escal::char::groups $pin timing] 0]
-    list [catch {escal::char::table_value $library [lindex [escal::char::groups $timing cell_rise] 0] 20 0.3001} message] $message
-} -match glob -result {1 {load 0.3001 is not on the grid*}}
+    list [catch {escal::char::interpolate $library [lindex [escal::char::groups $timing cell_rise] 0] 20 0.3001} message] $message
+} -match glob -result {1 {load 0.3001 lies outside the table's axis*}}
 
 # worst of two
 
@@ -186,29 +200,98 @@ proc char_test::leakage {values} {
     char_test::characterise [file join $char_test::cases char_ngspice_garbled.sh]
 } -cleanup {
     file delete -force $char_test::scratch
-} -match glob -result {1 {*gives delay_rise as '4.6e-0x9', which is no number} 0}
+} -match glob -result {1 {*gives delay_rise as '4.6e-0x9', which is no number} 0 0}
 
 ::tcltest::test char-5.2 {a missing ngspice value stops the characteriser and leaves no Liberty file} -body {
     char_test::characterise [file join $char_test::cases char_ngspice_missing.sh]
 } -cleanup {
     file delete -force $char_test::scratch
-} -match glob -result {1 {*has no value for slew_fall} 0}
+} -match glob -result {1 {*has no value for slew_fall} 0 0}
 
 ::tcltest::test char-5.3 {a failed ngspice run stops the characteriser and leaves no Liberty file} -body {
     char_test::characterise [file join $char_test::cases char_ngspice_fails.sh]
 } -cleanup {
     file delete -force $char_test::scratch
-} -match glob -result {1 {ngspice failed in 5 of 5 runs:} 0}
+} -match glob -result {1 {ngspice failed in 4 of 4 runs:} 0 0}
 
 ::tcltest::test char-5.4 {a cell that does not convert stops the characteriser and leaves no Liberty file} -body {
     char_test::characterise ngspice slow_cold tests/cases/char_cold.toml
 } -cleanup {
     file delete -force $char_test::scratch
-} -match glob -result {1 {ls_cc_1 at slow_cold, slew 0.1 ns, load 0.001 pF: OUT is at * V where it must have settled high} 0}
+} -match glob -result {1 {ls_cc_1 at slow_cold, slew 0.1 ns, load 0.1 pF: OUT is at * V where it must have settled high} 0 0}
+
+::tcltest::test char-5.6 {a failed midpoint run stops the characteriser and leaves no Liberty or midpoint file} -body {
+    char_test::characterise [file join $char_test::cases char_ngspice_midpoint_fails.sh]
+} -cleanup {
+    file delete -force $char_test::scratch
+} -match glob -result {1 {ngspice failed in 1 of 6 runs:} 0 0}
+
+::tcltest::test char-5.7 {a garbled midpoint run stops the characteriser and leaves no Liberty or midpoint file} -body {
+    char_test::characterise [file join $char_test::cases char_ngspice_midpoint_garbled.sh]
+} -cleanup {
+    file delete -force $char_test::scratch
+} -match glob -result {1 {*s0.173205_l0.173205/run.log gives delay_rise as '4.6e-0x9', which is no number} 0 0}
+
+::tcltest::test char-5.8 {a delay that never settles over the hold series stops the characteriser} -body {
+    char_test::characterise [file join $char_test::cases char_ngspice_drifting.sh]
+} -cleanup {
+    file delete -force $char_test::scratch
+} -match glob -result {1 {ls_cc_1 at typ_1p20V_25C, held high: the delay still moved from 6.4 ns to 12.8 ns between holds of 6400 and 12800 ns, and no hold up to 12800 ns is confirmed} 0 0}
+
+::tcltest::test char-5.9 {a characterisation leaves its Liberty file, midpoints and holds} -body {
+    set outcome [char_test::characterise ngspice]
+    set midpoints [escal::char::read_results $char_test::scratch/char/typ_1p20V_25C/midpoints.tsv]
+    set holds [escal::char::read_results $char_test::scratch/char/typ_1p20V_25C/holds.tsv]
+    list $outcome [llength [dict get $midpoints rows]] \
+        [lmap row [dict get $holds rows] {list [dict get $row state] [dict get $row hold_ns] [dict get $row longer_hold_ns]}]
+} -cleanup {
+    file delete -force $char_test::scratch
+} -match glob -result {{0 * 1 1} 1 {{high 200 400} {low 200 400}}}
 
 ::tcltest::test char-5.5 {a missing log is refused} -body {
     list [catch {escal::char::measures $char_test::scratch/nowhere {delay_rise}} message] $message
 } -match glob -result {1 {no ngspice log in *}}
+
+# holds
+
+::tcltest::test char-9.1 {the least hold that every longer hold confirms} -body {
+    lassign [escal::char::least_hold test {{200 10.0} {400 10.05} {800 10.06} {1600 10.061}}] hold delay longer later moved
+    list $hold $delay $longer $later [format %.4f [expr {100 * $moved}]]
+} -result {400 10.05 800 10.06 0.1093}
+
+::tcltest::test char-9.2 {a longer hold that moves the delay 0.199 % confirms the shorter} -body {
+    lindex [escal::char::least_hold test {{200 10.0} {400 10.01994}}] 0
+} -result 200
+
+::tcltest::test char-9.3 {a longer hold that moves the delay 0.201 % confirms nothing} -body {
+    escal::char::least_hold test {{200 10.0} {400 10.02014}}
+} -result {}
+
+::tcltest::test char-9.4 {a hold that its next confirms but a later one moves is not taken} -body {
+    lindex [escal::char::least_hold test {{200 10.0} {400 10.015} {800 10.03}}] 0
+} -result 400
+
+::tcltest::test char-9.5 {a delay that falls with the hold is confirmed the same way} -body {
+    lindex [escal::char::least_hold test {{200 10.0} {400 9.97} {800 9.969}}] 0
+} -result 400
+
+::tcltest::test char-9.6 {holds that do not rise are refused} -body {
+    list [catch {escal::char::least_hold test {{400 10.0} {200 10.0}}} message] $message
+} -result {1 {test: the holds must rise, not 400, 200}}
+
+::tcltest::test char-9.7 {a garbled delay is refused} -body {
+    list [catch {escal::char::least_hold test {{200 10.0} {400 x}}} message] $message
+} -result {1 {test: a delay of 'x' after a hold of 400 ns}}
+
+::tcltest::test char-9.8 {the held states set the edge times} -body {
+    # slew 0.6 ns is a 1 ns ramp: the fall starts 5 + 1600 + 4 ns in, the
+    # rise 6400 + 4 ns later, and the run ends 200 + 4 ns after that
+    lrange [escal::char::edge_times 0.6 {high 1600 low 6400}] 0 3
+} -result {5.0 1609.0 8013.0 8217.0}
+
+::tcltest::test char-9.9 {a hold shorter than the energy window is refused} -body {
+    list [catch {escal::char::edge_times 0.6 {high 199 low 6400}} message] $message
+} -result {1 {a hold of '199' ns is shorter than the energy window's 200.0 ns}}
 
 # Internal energy of a buffer whose inner node carries 100 fF: IN falling
 # charges that node from VDD, so the falling table holds C VDD^2 and the
@@ -247,14 +330,14 @@ proc char_test::leakage {values} {
     file delete -force $char_test::scratch
 } -result {{(A => X) = (1.220, 2.220);}}
 
-::tcltest::test char-7.2 {a grid without the specify point stops the generator and leaves no Verilog} -body {
+::tcltest::test char-7.2 {a grid that stops short of the specify point stops the generator and leaves no Verilog} -body {
     file mkdir $char_test::scratch
     close [open $char_test::scratch/cells.v w]
     set status [catch {escal::char::verilog [file join $char_test::cases char_grid_off.lib] $char_test::scratch/cells.v} message]
     list $status $message [file exists $char_test::scratch/cells.v]
 } -cleanup {
     file delete -force $char_test::scratch
-} -match glob -result {1 {slew 6.0 is not on the grid*} 0}
+} -match glob -result {1 {slew 6.0 lies outside the table's axis*} 0}
 
 ::tcltest::test char-7.3 {a truncated Liberty file is refused} -body {
     file mkdir $char_test::scratch
@@ -263,6 +346,19 @@ proc char_test::leakage {values} {
 } -cleanup {
     file delete -force $char_test::scratch
 } -result {1 0}
+
+# Halfway between the 6 and 20 ns rows the tables read 1.22 + 0.05 and
+# 2.22 + 0.05 at 5 fF.
+::tcltest::test char-7.4 {a specify delay between grid points is the table as a timer interpolates it} -body {
+    file mkdir $char_test::scratch
+    set escal::char::specify_slew 13.0
+    escal::char::verilog [file join $char_test::cases char_grid.lib] $char_test::scratch/cells.v
+    set text [escal::char::read_text $char_test::scratch/cells.v]
+    regexp -inline {\(A => X\) = \([^)]*\);} $text
+} -cleanup {
+    set escal::char::specify_slew 6.0
+    file delete -force $char_test::scratch
+} -result {{(A => X) = (1.270, 2.270);}}
 
 # slew axis against a driver
 

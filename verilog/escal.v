@@ -14,7 +14,7 @@ module ls_cc_1 (OUT, IN);
     assign OUT = IN;
 
     specify
-        (IN => OUT) = (4.647, 11.141);
+        (IN => OUT) = (4.598, 11.148);
     endspecify
 endmodule
 `endcelldefine
@@ -27,7 +27,7 @@ module ls_dl_1 (OUT, IN);
     assign OUT = IN;
 
     specify
-        (IN => OUT) = (5.217, 14.490);
+        (IN => OUT) = (5.284, 14.607);
     endspecify
 endmodule
 `endcelldefine

@@ -109,13 +109,14 @@ it does not convert at all (test char-5.4 characterises it at ss, 1.08 V,
 conversion and delay, and a block that must work on a slow die in the cold
 cannot be timed with it.
 
-Each table is indexed by input slew and output load:
+Each table is indexed by input slew and output load, 7 by 7 as in the kit's
+Liberty files:
 
 =================  ===============================================================
 Axis               Points
 =================  ===============================================================
-Input slew (ns)    0.1, 1, 3, 6, 20, from 20 to 80 % of the VDDL swing
-Output load (pF)   0.001, 0.005, 0.03, 0.1, 0.3
+Input slew (ns)    0.1, 0.28, 0.8, 2.2, 3.6, 10, 20, from 20 to 80 % of the VDDL swing
+Output load (pF)   0.001, 0.003, 0.008, 0.016, 0.037, 0.11, 0.3
 =================  ===============================================================
 
 Delays run from IN at 50 % of VDDL to OUT at 50 % of VDD, and slews from 20 to
@@ -125,12 +126,34 @@ the slowest edge of a VDDL driver: the kit's sg13g2_inv_1 on VDDL = 0.40 V
 into IN gives 12.2 ns at the typical corner and 8.5 ns at the slow one (test
 char-8.1, run by ``make test``).
 
+OpenSTA interpolates a table linearly in the index values between grid points,
+so the points are placed where the figures bend, and no two neighbours are
+more than 3 times apart (the characteriser refuses a wider step). The points
+came from scratch runs of both shifters at both corners, 25 slews at three
+loads and 25 loads at three slews, which put the bends of the output
+transitions between 2 and 10 ns of input slew (where the input ramp starts to
+set the output edge) and between 3 and 40 fF of load. The axes are that
+placement, rounded, which gave the least largest chord error at the
+log-midpoints of those sweeps (about 3 % along each axis alone). The
+characteriser also simulates the log-midpoint of every grid cell, and the
+generated page ``doc/liberty.rst`` gives, for each cell, corner and table, the
+largest difference from the interpolated table there. The specification's
+limit is 2 % (or 2 ps), held by the rows ``midpoint_CELL``.
+
 Every table point is one transient. A first rising edge of IN sets the state,
-and the falling and rising edges after it are measured, each 200 ns plus four
-ramp times apart. Before any figure is read, OUT must lie within 10 % of its
-rail at the end of each state, or the characteriser stops and writes no
-Liberty file. The leakage run of each cell stops it in the same way, and also
-when a held state's power has not settled.
+the state is held, IN falls (the measured falling edge), the new state is held,
+and IN rises (the measured rising edge). Each state is held before its edge
+for a hold found once for each cell, corner and state: a series of runs at the
+first grid point (the shortest delays, so the largest share moved) doubles the
+hold from 200 ns, four holds at a time, and takes the least hold after which
+no longer hold in the series moves that edge's delay by more than 0.2 %. The
+series stops at 12.8 us, and a delay still moving there stops the
+characteriser. ls_cc_1 holds no node that settles slowly, and takes the least
+hold, 200 ns, at both corners. The energy of each edge is taken over 200 ns
+plus four ramp times from its start, whatever the hold. Before any figure is
+read, OUT must lie within 10 % of its rail at the end of each state, or the
+characteriser stops and writes no Liberty file. The leakage run of each cell
+stops it in the same way, and also when a held state's power has not settled.
 
 ========================  ==================================================================
 Liberty figure            How it is measured
@@ -152,19 +175,33 @@ leakage_power             power from VDD and VDDL in a run of its own, at the fi
                           ``cell_leakage_power`` is the mean of the two states
 ========================  ==================================================================
 
+Each shifter carries ``cell_footprint`` of its topology (``ls_cc`` here) and
+``dont_use : true``. OpenROAD's resizer swaps a cell only for an equivalent
+that is not ``dont_use`` and, where footprints are matched (as the kit's
+platform in OpenROAD-flow-scripts sets), has the same footprint. With the
+Liberty files of revision d5d0f81, which had neither attribute,
+``report_equiv_cells`` gave ls_dl_1 as an equivalent of ls_cc_1, with and
+without ``-match_cell_footprint``. Now each attribute alone keeps the two
+apart, and each shifter is equivalent to itself only (tests/footprint.test,
+on the built Liberty files at both corners). OpenROAD leaves level shifters
+out of its buffer list whatever the other attributes say. An instance in a
+netlist stays.
+
 The Verilog model is ``assign OUT = IN`` with a specify delay for each edge,
 read from the typical file's tables at an input slew of 6 ns (the bench's
 10 ns edge) and a load of 0.005 pF (about two sg13g2_inv_1 inputs), rounded to
-1 ps.
+1 ps. Neither lies on the grid, so the delay is the table interpolated as
+OpenSTA reads it.
 
 Figures from the committed Liberty files, made by ``make lib`` and held equal
-to CI's rebuild by signoff's rebuilt check:
+to CI's rebuild by signoff's rebuilt check (delays between grid points as
+OpenSTA interpolates them):
 
 ==========================================  ==============  ================
 Figure                                      typ_1p20V_25C   slow_1p08V_125C
 ==========================================  ==============  ================
-Delay, OUT rising, 6 ns slew, 5 fF (ns)     4.65            3.95
-Delay, OUT falling, 6 ns slew, 5 fF (ns)    11.14           11.53
+Delay, OUT rising, 6 ns slew, 5 fF (ns)     4.60            3.87
+Delay, OUT falling, 6 ns slew, 5 fF (ns)    11.15           11.53
 IN capacitance (fF)                         11.08           10.61
 Leakage, IN low (pW)                        398             3901
 Leakage, IN high (pW)                       362             3670

@@ -162,21 +162,28 @@ Liberty and Verilog views
 
 ls_dl_1 is characterised with ls_cc_1, by the same runs on the netlist that
 ``signoff extract`` writes, on the same grid and at the same two corners (see
-the page of ls_cc_1 for the method). The slow Liberty corner is optimistic for
+the page of ls_cc_1 for the method). Its diode nodes settle over
+microseconds, so its states are held longer before the measured edges: at the
+typical corner 1.6 us high before the fall and 6.4 us low before the rise, at
+the slow corner 0.2 us and 0.8 us. At the table's first point and the typical
+corner, the rising delay after a 6.4 us low hold is 1.5512 ns, and 1.5515 ns
+after 12.8 us; after the former 200 ns it was 1.4528 ns, 6.4 % short
+(``doc/liberty.rst`` and the scratch runs that priced the holds). The slow Liberty corner is optimistic for
 ls_dl_1 as for ls_cc_1, and more so, because ls_dl_1 does not convert at ss,
 1.08 V, -40 C.
 
 Figures from the committed Liberty files, made by ``make lib`` and held equal
-to CI's rebuild by signoff's rebuilt check:
+to CI's rebuild by signoff's rebuilt check (delays between grid points as
+OpenSTA interpolates them):
 
 ==========================================  ==============  ================
 Figure                                      typ_1p20V_25C   slow_1p08V_125C
 ==========================================  ==============  ================
-Delay, OUT rising, 6 ns slew, 5 fF (ns)     5.22            5.79
-Delay, OUT falling, 6 ns slew, 5 fF (ns)    14.49           17.61
-Delay, OUT rising, 6 ns slew, 0.3 pF (ns)   32.90           48.88
-OUT rise time, 6 ns slew, 0.3 pF (ns)       30.38           46.11
-IN capacitance (fF)                         21.15           21.04
+Delay, OUT rising, 6 ns slew, 5 fF (ns)     5.28            5.69
+Delay, OUT falling, 6 ns slew, 5 fF (ns)    14.61           17.47
+Delay, OUT rising, 6 ns slew, 0.3 pF (ns)   32.92           48.85
+OUT rise time, 6 ns slew, 0.3 pF (ns)       30.37           46.11
+IN capacitance (fF)                         21.74           21.15
 Leakage, IN low (pW)                        1444            14916
 Leakage, IN high (pW)                       1156            13046
 ==========================================  ==============  ================
@@ -197,7 +204,9 @@ solution of the extracted netlist: 1158 pW with IN high and 1444 pW with IN
 low at the typical corner.
 
 The Verilog model is ``assign OUT = IN`` with a specify delay for each edge,
-taken from the typical file at 6 ns and 0.005 pF, rounded to 1 ps.
+taken from the typical file at 6 ns and 0.005 pF as OpenSTA interpolates it,
+rounded to 1 ps. The Liberty files carry ``cell_footprint : ls_dl`` and
+``dont_use : true``, so no resizer takes ls_dl_1 for a size of ls_cc_1.
 
 Planted faults
 --------------

@@ -2,7 +2,7 @@ library (char_grid) {
   lu_table_template (delay_template) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1, 5.9, 20");
+    index_1 ("1, 3, 5.9");
     index_2 ("0.001, 0.005, 0.3");
   }
   cell (char_buffer) {

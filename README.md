@@ -18,7 +18,7 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make gds CELL=NAME` | redraws one cell's GDS and nothing else |
-| `make lib` | characterises the extracted netlists at typ_1p20V_25C and slow_1p08V_125C into build/lib |
+| `make lib` | characterises the extracted netlists at typ_1p20V_25C and slow_1p08V_125C into build/lib, with a run at the log-midpoint of every grid cell, and rewrites doc/liberty.rst, the page of the tables' differences from ngspice there |
 | `make verilog` | generates build/verilog/escal.v from the typical Liberty file |
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, which are committed |
 | `make lvs-klayout` | the kit's KLayout LVS on every cell with devices, abutted to tap_1 |
@@ -44,9 +44,9 @@ signoff/pending lists every figure not yet met, with its reason, and every cell,
 |---|---|
 | cells/CELL | schematic, symbol and Magic layout script of each cell |
 | layout | the template and drawing procedures, the LEF writer, the KLayout LVS runner |
-| char | the characteriser and the Verilog generator |
-| bench | the stepped and vmin benches, the recomputation script, and the generators of the stretch rows and the results tables |
+| char | the characteriser, the Verilog generator and the generator of doc/liberty.rst |
+| bench | the stepped and vmin benches, the recomputation script, the command bench of the tables between grid points, and the generators of the stretch rows and the results tables |
 | lef, lib, verilog | the committed LEF, Liberty and Verilog views, copied from build/ by `make views` |
 | signoff | escal.toml, escal.limits.toml (the specification's corners and limits), escal.stretch.toml (generated stretch rows) and pending |
 | tests | tcltest files, with inputs written by the project in tests/cases and planted faults in tests/faults |
-| doc | the reference manual: the template, the bench, a page a cell (doc/cells), the results (doc/results, generated) and the design review |
+| doc | the reference manual: the template, the bench, a page a cell (doc/cells), the Liberty tables between grid points (doc/liberty.rst, generated), the results (doc/results, generated) and the design review |
