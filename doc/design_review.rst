@@ -290,7 +290,7 @@ the critical-charge bench and the test block are added with those parts.
        ``midpoint_ls_cc_1`` and ``midpoint_ls_dl_1`` hold the largest
        difference at both corners in every ``signoff run``. With the placed
        axes they read 5.59 % and 3.19 % at the typical corner and 4.88 % and
-       3.45 % at the slow one (``make lib`` before revision TBD_REVISION, in
+       3.45 % at the slow one (``make lib`` at revision 49a1489, in
        ``doc/liberty.rst``), above the 2 % limit, and stand in
        ``signoff/pending``. The largest are output transitions, whose bends
        along both axes leave about 3 % each at the best 7-point placement of
@@ -302,4 +302,10 @@ the critical-charge bench and the test block are added with those parts.
      - Each hold is found once for each cell, corner and state, not at every
        point, and every step is priced from timed runs on 2 cores.
      - ``.ci/run`` prints the characterisation's wall time on every landing.
-       TBD_TIMING
+       On a clean clone at revision 49a1489 the characterisation step
+       (extraction, hold series, 85 runs a cell and corner, the page) took
+       221 s on 8 cores and 505 s held to 2 cores (``taskset -c 0,1``),
+       against the plan's 12 minutes. One ls_dl_1 run of that build (slew
+       3.6 ns, load 0.037 pF), run again alone, takes 6.8 s of one core at the
+       typical corner (8.3 us simulated, for its 1.6 and 6.4 us holds) and
+       2.0 s at the slow one.

@@ -10,7 +10,8 @@ source [file join $char_test::root char verilog.tcl]
 source [file join $char_test::root char midpoint.tcl]
 
 # a characterisation on a two by two grid into the scratch folder, with the
-# given simulator; returns the error and whether a Liberty file is left
+# given simulator; returns the error and whether a Liberty file and a
+# midpoint file are left
 proc char_test::characterise {simulator {corner typ_1p20V_25C} {config signoff/escal.limits.toml}} {
     variable root
     variable scratch

@@ -207,6 +207,14 @@ Leakage, IN low (pW)                        398             3901
 Leakage, IN high (pW)                       362             3670
 ==========================================  ==============  ================
 
+Each table point costs one transient of up to 8.3 us at a 0.5 ns step limit
+(ls_dl_1 at the typical corner, 6.8 s of one core for the deck of slew 3.6 ns
+and load 0.037 pF, run again alone from the clean-clone run below), and each
+cell and corner takes 49 grid points, 36 midpoints, a leakage run and its hold
+series. On a clean clone at revision 49a1489 the characterise step of
+``.ci/run`` (``make lib verilog``, extraction included) took 221 s on 8 cores
+and 505 s held to 2 cores (``taskset -c 0,1``).
+
 signoff's logic, liberty and arcs checks simulate the extracted netlist again
 at both corners and compare it with these files. The split of internal energy
 between the rising and falling tables, which signoff does not simulate, is
