@@ -128,6 +128,9 @@ proc midpoint::report {cell setting} {
         }
     }
     lassign $point slew load
+    if {![dict size $ours]} {
+        error "$results_file gives no figures of $cell at slew $slew ns, load $load pF"
+    }
     set theirs [resimulate $cell $setting $slew $load $held]
     set disagreement [disagreement $ours $theirs]
     lappend lines "* run again on signoff's netlist at slew $slew ns, load $load pF"

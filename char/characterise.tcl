@@ -86,9 +86,12 @@ proc escal::char::find_holds {corner nets} {
                 dict lappend delays [list $name low] [list $hold [expr {[dict get $values delay_rise] * 1e9}]]
             }
             foreach state {high low} {
+                # a longer round can overturn a hold that an earlier one took
                 set found [least_hold "$name at $corner_name, held $state" [dict get $delays [list $name $state]]]
                 if {[llength $found]} {
                     dict set holds $name $state $found
+                } elseif {[dict exists $holds $name $state]} {
+                    dict unset holds $name $state
                 }
             }
         }

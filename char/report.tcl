@@ -17,6 +17,7 @@ proc escal::report::page {run corners} {
     variable work
     variable output
     set groups [concat $escal::char::timing_groups $escal::char::energy_groups]
+    set floor "[format %g [expr {1000 * $escal::char::midpoint_floor_ns}]] ps"
     set rows {}
     set hold_rows {}
     foreach corner $corners {
@@ -34,10 +35,10 @@ proc escal::report::page {run corners} {
             set row [list $cell $corner]
             foreach group $groups {
                 set largest [escal::char::largest_difference $items [list $group]]
-                lappend row [expr {[llength $largest] ? [cell_of $largest] : "within 2 ps"}]
+                lappend row [expr {[llength $largest] ? [cell_of $largest] : "within $floor"}]
             }
             set largest [escal::char::largest_difference $items]
-            lappend row [expr {[llength $largest] ? [format %.2f [lindex $largest 5]] : "within 2 ps"}]
+            lappend row [expr {[llength $largest] ? [format %.2f [lindex $largest 5]] : "within $floor"}]
             lappend rows $row
         }
         foreach hold [dict get $holds rows] {
@@ -61,7 +62,7 @@ proc escal::report::page {run corners} {
     append text "figure is compared with the table as OpenSTA interpolates it, linearly in\n"
     append text "both index values between the four grid points around the midpoint. The\n"
     append text "specification's limit is 2 % of ngspice's figure, and a timing figure\n"
-    append text "within 2 ps meets it whatever its share. Energy is the internal energy of\n"
+    append text "within $floor meets it whatever its share. Energy is the internal energy of\n"
     append text "the rise_power and fall_power tables.\n\n"
     append text [results::title "Largest difference at the midpoints" -] \n
     append text "Each entry is the largest difference in percent of ngspice's figure, with\n"

@@ -239,6 +239,12 @@ proc char_test::leakage {values} {
     file delete -force $char_test::scratch
 } -match glob -result {1 {ls_cc_1 at typ_1p20V_25C, held high: the delay still moved from 6.4 ns to 12.8 ns between holds of 6400 and 12800 ns, and no hold up to 12800 ns is confirmed} 0 0}
 
+::tcltest::test char-5.10 {a hold that a later round overturns is not kept} -body {
+    char_test::characterise [file join $char_test::cases char_ngspice_late_move.sh]
+} -cleanup {
+    file delete -force $char_test::scratch
+} -match glob -result {1 {ls_cc_1 at typ_1p20V_25C, held high: the delay still moved from 11 ns to 12 ns between holds of 6400 and 12800 ns*} 0 0}
+
 ::tcltest::test char-5.9 {a characterisation leaves its Liberty file, midpoints and holds} -body {
     set outcome [char_test::characterise ngspice]
     set midpoints [escal::char::read_results $char_test::scratch/char/typ_1p20V_25C/midpoints.tsv]
