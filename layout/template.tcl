@@ -285,10 +285,11 @@ proc escal::contact_gap {w} {
 # A MOS with vertical gate fingers. (x, y) is the lower left corner of its
 # channel and w the width of one finger. A finger narrower than a contact
 # gets dog-bone pads at its columns, set back from the gate so the poly
-# keeps Gat.d to them. Cuts stop at cut_top where a rail crosses the finger.
+# keeps Gat.d to them. Where a rail crosses the finger, cuts stop at cut_top
+# below it or start at cut_bottom above it.
 # Returns a dict with the x of each source/drain column (left to right), the
 # x span of each gate, and the channel's extent.
-proc escal::mos {type x y w l fingers {cut_top ""}} {
+proc escal::mos {type x y w l fingers {cut_top ""} {cut_bottom ""}} {
     variable contact
     variable diff_contact_enclosure
     lassign [device_layers $type] diff fet cut
@@ -325,6 +326,9 @@ proc escal::mos {type x y w l fingers {cut_top ""}} {
     }
     if {$cut_top ne ""} {
         set cuts_top [expr {min($cuts_top, $cut_top)}]
+    }
+    if {$cut_bottom ne ""} {
+        set cuts_bottom [expr {max($cuts_bottom, $cut_bottom)}]
     }
     foreach column $columns {
         contact_column $cut $column $cuts_bottom $cuts_top

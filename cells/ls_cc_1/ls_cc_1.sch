@@ -62,39 +62,39 @@ C {devices/iopin.sym} -260 -160 2 0 {name=p3 lab=VDDL sim_pinnumber=3}
 C {devices/iopin.sym} 20 -200 2 0 {name=p4 lab=VDD sim_pinnumber=4}
 C {devices/iopin.sym} -260 100 2 0 {name=p5 lab=VSS sim_pinnumber=5}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -100 0 0 {name=M7
-l=0.13u
-w=2.4u
-ng=1
+l=0.33u
+w=7.36u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 40 0 0 {name=M8
-l=0.5u
-w=0.15u
+l=0.8u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 40 0 1 {name=M1
-l=0.3u
-w=2u
-ng=4
+l=0.6u
+w=5u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 40 0 0 {name=M2
-l=0.3u
+l=0.5u
 w=2u
-ng=4
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 -100 0 0 {name=M3
-l=2u
+l=1u
 w=0.15u
 ng=1
 m=1
@@ -102,7 +102,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 1 {name=M4
-l=2u
+l=3.5u
 w=0.15u
 ng=1
 m=1

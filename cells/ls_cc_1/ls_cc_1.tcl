@@ -5,99 +5,109 @@ escal::begin ls_cc_1 2 17 {IN OUT VDDL VDD VSS}
 escal::rails
 escal::bar VDDL
 
-# VDD band on the right, VDDL island on the left
-set band [escal::nwell_band 5.33]
-escal::island 2.10 1.75 3.53 5.50 $band
-escal::psd_band 0 5.33
-escal::psd_band 1 5.33
-escal::rail_tap ntap 1 7.10 $escal::cell_width
+# VDDL island in the middle, as wide as M7's two fingers need; the VDD band
+# on the right, grown up into the top row over M4's long channel
+set band [escal::nwell_band 6.24]
+escal::island 2.10 1.79 4.44 6.66 $band
+escal::well_extension 6.24 3.78 7.16 6.66 $band
+escal::psd_band 0 6.24
+escal::psd_band 1 6.24
+escal::rail_tap ntap 1 7.75 $escal::cell_width
+# pSD between the two rows' bands, over M4's channel and M3's VDD contact
+escal::implant 6.24 3.60 7.72 3.96
 
-# VDDL inverter, M7 in the island above M8 on one gate
-# the rail crosses M7, so its cuts stay below the rail
-set m7 [escal::mos pmos 2.41 2.06 2.40 0.13 1 3.29]
-set m8 [escal::mos nmos 2.195 0.515 0.15 0.50 1]
-rect poly 2.565 0.335 3.065 1.51
-rect poly 2.75 1.81 2.88 4.64
-escal::tap ntap 2.41 4.96 3.22 5.26
+# M7, the VDDL inverter's pull-up: two fingers across the VDD rail, so their
+# cuts start above it; pSD runs 0.31 past the gates before the island tap
+set m7 [escal::mos pmos 2.41 2.10 3.68 0.33 2 "" 4.23]
+escal::gate_caps $m7 above
+escal::implant 2.41 5.78 4.13 6.09
+escal::tap ntap 2.41 6.12 4.13 6.42
 
-# input pair and their gate bars
-set m1 [escal::mos nmos 3.645 0.48 0.50 0.30 4]
+# M1 on IN, five fingers along the bottom row, clear of the neighbours' VDD
+# wells at the left edge; its gate bar joins M7's gates and M8's gate
+set m1 [escal::mos nmos 0.61 0.48 1.00 0.60 5]
 escal::gate_caps $m1 below
-foreach gate [dict get $m1 gates] {rect poly [lindex $gate 0] 0.98 [lindex $gate 1] 1.51}
-rect poly 2.565 1.51 [lindex [dict get $m1 gates] end 1] 1.81
-poly_contact 3.36 1.66
+foreach gate [dict get $m1 gates] {rect poly [lindex $gate 0] 1.48 [lindex $gate 1] 1.55}
+rect poly 0.95 1.55 5.47 1.75
+foreach gate [dict get $m7 gates] {rect poly [lindex $gate 0] 1.55 [lindex $gate 1] 2.10}
 
-set m2 [escal::mos nmos 3.80 6.12 0.50 0.30 4]
+# M8, the VDDL inverter's pull-down, its gate across, above M1's first VSS
+# column; its gate reaches the bar beside its VSS contact, where IN lands
+set m8 [escal::mos_across nmos 0.61 1.90 0.30 0.80]
+rect poly 0.98 1.75 1.40 3.04
+poly_contact 1.25 2.00
+
+# M2 on INB, one finger between the island and the VDD band in the top row
+set m2 [escal::mos nmos 4.75 5.00 2.00 0.50 1]
 escal::gate_caps $m2 above
-foreach gate [dict get $m2 gates] {rect poly [lindex $gate 0] 6.05 [lindex $gate 1] 6.12}
-rect poly 3.35 5.75 [lindex [dict get $m2 gates] end 1] 6.05
-poly_contact 3.50 5.90
+rect poly 5.09 4.45 5.59 5.00
+poly_contact 5.34 4.60
 
-# cross-coupled loads, their long gates across the VDD rail
-set m3 [escal::mos_across pmos 5.80 2.06 0.15 2.00]
-set m4 [escal::mos_across pmos 6.49 2.76 0.15 2.00]
-rect poly 5.25 2.95 5.70 3.25
-poly_contact 5.40 3.10
-poly_contact 6.96 4.60
+# M4, load on N2 with its gate on N1: a long channel across the VDD rail
+set m4 [escal::mos_across pmos 6.55 2.06 0.15 3.50]
+rect poly 6.05 2.70 6.46 2.90
+poly_contact 5.95 2.80
+
+# M3, load on N1 with its gate on N2: its VDD contact sits on the rail
+set m3 [escal::mos_across pmos 7.24 3.63 0.15 1.00]
+rect poly 7.64 4.35 7.81 4.65
+poly_contact 7.81 4.50
 
 # output inverter
-set m5 [escal::mos pmos 7.15 2.06 1.12 0.13 1]
-set m6 [escal::mos nmos 7.15 0.48 0.74 0.13 1]
-rect poly 7.49 0.30 7.62 3.36
-rect poly 7.40 1.60 7.49 1.90
-poly_contact 7.25 1.75
+set m5 [escal::mos pmos 7.11 2.06 1.12 0.13 1]
+set m6 [escal::mos nmos 7.11 0.48 0.74 0.13 1]
+rect poly 7.45 0.30 7.58 3.36
+rect poly 7.36 1.60 7.45 1.90
+poly_contact 7.21 1.75
 
-# VSS and VDD straps
-rect metal1 3.205 0 3.365 0.72
-foreach x {3.795 5.155 6.515} {rect metal1 [expr {$x - 0.08}] 0 [expr {$x + 0.08}] 0.96}
-rect metal1 7.22 0 7.38 1.20
-foreach x {3.95 5.31 6.67} {rect metal1 [expr {$x - 0.08}] 6.14 [expr {$x + 0.08}] 7.56}
-rect metal1 5.87 3.78 6.03 4.78
-rect metal1 6.56 2.78 6.72 3.78
-rect metal1 7.22 2.08 7.38 3.78
+# VSS straps: M1's sources, M6, M8 through M1's first column, M2 to the top rail
+foreach x {0.76 2.72 4.68} {rect metal1 [expr {$x - 0.08}] 0 [expr {$x + 0.08}] 0.55}
+rect metal1 0.68 0.50 0.84 2.10
+rect metal1 7.18 0 7.34 1.20
+rect metal1 4.82 6.90 4.98 7.56
 
-# VDDL to the island tap and M7
-via1 0.48 5.11
-rect metal1 0.335 5.03 3.215 5.19
-via1 3.07 5.11
-via1 3.07 3.15
-rect metal2 2.97 3.00 3.17 5.26
+# VDD straps: M4's source and M5's source up to the rail
+rect metal1 6.62 2.13 6.78 3.78
+rect metal1 7.18 2.08 7.34 3.78
 
-# INB: M7 and M8 drains to the M2 gate
-rect metal1 2.265 0.46 2.425 2.00
-rect metal1 2.265 1.84 2.64 2.00
-rect metal1 2.48 1.84 2.64 3.34
-via1 2.345 1.20
-rect metal2 2.245 1.05 2.445 6.00
-rect metal2 2.245 5.80 3.60 6.00
-via1 3.50 5.90
+# VDDL: the bar to the island tap on Metal2; M7's sources up to the tap
+rect metal2 0.38 6.15 2.66 6.35
+via1 2.56 6.25
+foreach x {2.56 3.98} {rect metal1 [expr {$x - 0.08}] 5.70 [expr {$x + 0.08}] 6.25}
 
-# N1: M1 drain, M3 drain, the output inverter gate, and the M4 gate over the rail
-foreach x {4.475 5.835} {rect metal1 [expr {$x - 0.08}] 0.50 [expr {$x + 0.08}] 1.83}
-rect metal1 4.395 1.67 7.38 1.83
-rect metal1 5.87 1.67 6.03 2.34
-via1 6.96 1.75
-via1 6.96 4.60
-rect metal2 6.86 1.60 7.06 4.75
+# INB: M8's drain, M7's drain and M2's gate, on Metal2 across the VDD rail
+rect metal1 0.68 3.15 1.75 3.31
+via1 1.60 3.23
+rect metal2 1.50 3.08 1.70 4.70
+rect metal2 1.50 4.50 5.44 4.70
+via1 3.27 4.60
+via1 5.34 4.60
 
-# N2: M2 drain, M4 drain, and the M3 gate under the rail
-foreach x {4.63 5.99} {rect metal1 [expr {$x - 0.08}] 5.27 [expr {$x + 0.08}] 6.60}
-rect metal1 4.55 5.27 6.72 5.43
-via1 5.40 5.35
-via1 5.40 3.10
-rect metal2 5.30 2.95 5.50 5.50
+# N1: M1's drains, the output inverter's gates, M4's gate, and M3's drain on
+# Metal2 down past M5
+foreach x {1.74 3.70 5.66} {rect metal1 [expr {$x - 0.08}] 1.40 [expr {$x + 0.08}] 1.82}
+rect metal1 1.66 1.66 7.15 1.82
+rect metal1 5.87 1.66 6.03 2.88
+via1 7.00 1.75
+rect metal2 6.90 1.60 7.10 5.37
+via1 7.00 5.22
+rect metal1 6.85 5.07 7.47 5.37
+
+# N2: M2's drain, M4's drain and M3's gate
+rect metal1 5.70 6.07 7.89 6.23
+rect metal1 7.73 4.42 7.89 6.23
 
 # OUT
 rect metal1 7.60 0.46 7.89 3.13
 
 # names
-escal::name INB metal1 2.40 1.92
-escal::name N1 metal1 5.00 1.75
-escal::name N2 metal1 6.30 5.35
+escal::name INB metal1 1.20 3.23
+escal::name N1 metal1 4.00 1.74
+escal::name N2 metal1 6.40 6.15
 
 # pins
-rect metal1 3.21 1.51 3.51 1.81
-escal::pin IN signal input metal1 3.21 1.51 3.51 1.81
+rect metal1 1.10 1.85 1.40 2.15
+escal::pin IN signal input metal1 1.10 1.85 1.40 2.15
 escal::pin OUT signal output metal1 7.60 0.46 7.89 3.13
 
 escal::finish
