@@ -19,7 +19,7 @@ N -380 -230 -380 -250 {lab=VDDL}
 N -380 -170 -380 -150 {lab=INB}
 N -380 -200 -360 -200 {lab=VDDL}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -200 0 0 {name=M11
-l=0.25u
+l=0.4u
 w=5.8u
 ng=2
 m=1
@@ -179,8 +179,8 @@ N 980 -190 980 -210 {lab=VDD}
 N 980 -130 980 -110 {lab=OUT}
 N 980 -160 1000 -160 {lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -160 0 0 {name=M10
-l=0.5u
-w=0.15u
+l=0.3u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -195,7 +195,7 @@ N 980 -30 980 -50 {lab=OUT}
 N 980 30 980 50 {lab=VSS}
 N 980 0 1000 0 {lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M9
-l=1u
+l=0.5u
 w=0.75u
 ng=1
 m=1
