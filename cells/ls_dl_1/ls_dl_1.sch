@@ -19,7 +19,7 @@ N -380 -230 -380 -250 {lab=VDDL}
 N -380 -170 -380 -150 {lab=INB}
 N -380 -200 -360 -200 {lab=VDDL}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -200 0 0 {name=M11
-l=0.4u
+l=0.25u
 w=5.8u
 ng=2
 m=1
@@ -84,7 +84,7 @@ N 180 -270 180 -250 {lab=N5}
 N 180 -300 200 -300 {lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -300 0 0 {name=M7
 l=0.3u
-w=2.0u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -116,7 +116,7 @@ N 180 10 180 30 {lab=N1}
 N 180 -20 200 -20 {lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -20 0 0 {name=M5
 l=0.3u
-w=2.0u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -132,7 +132,7 @@ N 580 -270 580 -250 {lab=N6}
 N 580 -300 600 -300 {lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -300 0 0 {name=M8
 l=0.3u
-w=2.0u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -164,7 +164,7 @@ N 580 10 580 30 {lab=N2}
 N 580 -20 600 -20 {lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -20 0 0 {name=M6
 l=0.3u
-w=2.0u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -195,8 +195,8 @@ N 980 -30 980 -50 {lab=OUT}
 N 980 30 980 50 {lab=VSS}
 N 980 0 1000 0 {lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M9
-l=1.0u
-w=1.5u
+l=1u
+w=0.75u
 ng=1
 m=1
 model=sg13_lv_nmos
