@@ -179,8 +179,8 @@ N 980 -190 980 -210 {lab=VDD}
 N 980 -130 980 -110 {lab=OUT}
 N 980 -160 1000 -160 {lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -160 0 0 {name=M10
-l=0.5u
-w=0.15u
+l=0.3u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -89,10 +89,10 @@ via1 7.11 4.93
 
 # M10, the output pull-up, below the rail tap with its source strapped up to
 # the rail; its gate contact sits between it and M3
-set m10 [escal::mos_across pmos 7.49 2.12 0.15 0.50]
-rect metal1 7.56 3.20 7.72 3.78
-rect poly 7.30 2.59 7.45 2.89
-poly_contact 7.225 2.74
+set m10 [escal::mos_across pmos 7.49 2.12 0.30 0.30]
+rect metal1 7.56 2.90 7.72 3.78
+rect poly 7.30 2.46 7.45 2.76
+poly_contact 7.225 2.66
 
 # VSS straps
 rect metal1 1.17 0 1.33 1.98
