@@ -32,8 +32,9 @@ namespace eval escal::char {
     # crowd where the output transitions bend: where the input ramp starts to
     # set the output edge, and where the load starts to set it. The slew axis
     # reaches past the slowest edge of the kit's sg13g2_inv_1 on VDDL into the
-    # input of ls_cc_1 (test char-8.1).
-    variable slews {0.1 0.28 0.8 2.2 6.0 18.0 50.0}
+    # input of ls_cc_1 (test char-8.1), with two points past 20 ns, where a
+    # single step from 18 to 50 ns left up to 36 % at the midpoint.
+    variable slews {0.1 0.28 0.8 2.2 3.6 10.0 20.0 30.0 50.0}
     variable loads {0.001 0.003 0.008 0.016 0.037 0.11 0.3}
 
     # the kit's own tables reach this load (pF)

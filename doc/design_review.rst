@@ -309,3 +309,109 @@ the critical-charge bench and the test block are added with those parts.
        3.6 ns, load 0.037 pF), run again alone, takes 6.8 s of one core at the
        typical corner (8.3 us simulated, for its 1.6 and 6.4 us holds) and
        2.0 s at the slow one.
+
+Review of the 9 x 7 Liberty tables for the re-sized shifters
+------------------------------------------------------------
+
+The re-size of ls_cc_1 for the slow cold die raised its input capacitance
+from 11 to 39.6 fF, so the kit's sg13g2_inv_1 on VDDL = 0.40 V drives it with
+a 39.7 ns edge at the typical corner, past the plan's 20 ns axis. A trial
+7-point axis to 50 ns (0.1, 0.28, 0.8, 2.2, 6, 18, 50 ns) left up to 36 % at
+the midpoint between 18 and 50 ns. The change gives the slew axis nine points,
+0.1, 0.28, 0.8, 2.2, 3.6, 10, 20, 30 and 50 ns, against the plan's 7 x 7 over
+0.1 to 20 ns. It was given with the requirements and the plan to one reviewer
+who had no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - ls_cc_1 cell_rise at 1.73 fF: scaling the 36 % of the 18 to 50 ns cell
+       by (s - a)(b - s), about 15 % would stay at the 38.7 ns midpoint, and
+       about 3.7 % in the 10 to 20 and 20 to 30 ns cells.
+     - blocks release
+     - None in the axis: the run does not bear the estimate out. At the
+       38.7 ns midpoints the largest differences are 1.47 % (ls_cc_1,
+       fall_power, slow) and 4.66 % (ls_dl_1, rise_transition, slow); the
+       largest of ls_cc_1, 10.36 %, lies at 1.33 ns. The rows stay open.
+     - ``midpoint_ls_cc_1`` and ``midpoint_ls_dl_1`` in every ``signoff
+       run``, standing in ``signoff/pending`` with their figures;
+       ``doc/liberty.rst``.
+   * - The 3.6 ns point sits where no miss was reported, while above 10 ns
+       the delay is near linear in slew.
+     - minor
+     - Kept: the points up to 20 ns are the placement swept for the first
+       cells, and no sweep has been run for the re-sized ones.
+     - none yet
+   * - A cell_fall near zero or negative at 50 ns (a VDDL inverter tripping
+       early on a slow falling IN) would fail any relative limit.
+     - wrong figure
+     - None needed: every delay in both files is positive and grows with
+       slew; at 50 ns ls_cc_1 gives 22.7 to 29.8 ns at the typical corner.
+     - the built Liberty files; signoff's arcs check re-simulates delays.
+   * - A weaker VDDL driver (two series PMOS) or block wiring takes IN past
+       50 ns, and OpenSTA extrapolates unchecked.
+     - wrong figure
+     - Already answered: each input pin carries ``max_transition`` at the
+       axis' last index (now 50 ns), so STA reports the overrun.
+     - ``char/liberty.tcl``; the committed Liberty files.
+   * - Below VDDL = 0.40 V the driver's edge grows about 4 times each 50 mV;
+       no axis follows it.
+     - minor
+     - None in the axis: the Liberty files hold the cells at VDDL = 0.40 V,
+       as each cell page says.
+     - the cell pages.
+   * - On a slow die at -40 C the kit inverter's edge into 39.6 fF is of the
+       order of microseconds; a cold Liberty would need its own axis.
+     - wrong figure (next corner)
+     - Left to the cold slow Liberty corner, an open item.
+     - ``plan:corner:slow_cold_liberty`` in ``signoff/pending``.
+   * - ls_dl_1's input capacitance was not quoted; a larger input would
+       leave the axis unnoticed.
+     - wrong figure
+     - ls_dl_1 gives 24.3 fF (24.9 ns from sg13g2_inv_1 at the typical
+       corner). Test char-8.1 now drives each shifter's built input
+       capacitance and fails when any edge passes the axis.
+     - tests/char.test, char-8.1.
+   * - Cells with 1.2 V inputs (ls_hv_1, iso_lo_1, inv_1) never use the top
+       of a 50 ns axis, and edges below 0.1 ns are extrapolated.
+     - cost
+     - None now: only the two shifters are characterised. The axis of the
+       row cells is set when they land.
+     - none yet
+   * - Runs rise from 85 to 111 a cell and corner (about 31 %), and the
+       change quotes counts, not a time on 2 cores.
+     - costs budget
+     - Timed on a clean clone held to 2 cores.
+     - the closing figures of this issue's CI run.
+   * - At 50 ns a hold counted from the previous ramp's start would be 83 ns
+       short.
+     - minor
+     - None needed: each state is held for its hold plus four ramps from the
+       start of the previous edge (``escal::char::edge_times``).
+     - tests/char.test (edge times).
+   * - ORFS merges Liberty for ABC from the first file's header, so ESCAL's
+       templates could be dropped; the 7 x 7 trial does not cover 9 x 7.
+     - minor (unproven)
+     - Every table carries its own index_1 and index_2. OpenSTA and Yosys
+       read the 9 x 7 files in signoff's liberty check; ORFS is taken up with
+       the test block.
+     - signoff's liberty check in every run.
+   * - A kit driver on IN inside a block is timed with the kit's 1.20 V
+       Liberty, so STA sees an edge under 1 ns and misses the VDDL driver's
+       delay.
+     - wrong figure
+     - Left to the block's user guide and constraints, which land with the
+       test block.
+     - none yet
+   * - The input is 3.6 times larger: charging 39.6 fF from VDDL costs about
+       6.3 fJ a cycle, which ``energy_fj`` does not count, so the comparison
+       rewards large inputs. A narrower M1 with longer loads was not tried.
+     - wrong figure
+     - Not fixed in this change: the cell pages quote the input capacitance,
+       and the smaller input is left open.
+     - none yet

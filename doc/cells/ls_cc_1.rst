@@ -23,8 +23,9 @@ VSS    ground     0 V            Metal1 rails
 The Liberty files hold the cell at VDDL = 0.40 V. Their
 ``input_voltage_range`` of 0.40 to 0.50 V is the range over which the
 specification holds ls_cc_1 (least convertible VDDL at most 400 mV, bench up
-to 500 mV). On the bench its least convertible VDDL is 310.6 mV at the
-typical corner and 256.2 mV at the slow one (results page of ls_cc_1).
+to 500 mV). On the bench its least convertible VDDL is 273.1 mV at the
+typical corner, 216.9 mV at the slow one and 383.8 mV on a slow die at
+-40 C (results page of ls_cc_1).
 
 Circuit
 -------
@@ -39,51 +40,91 @@ inverts the cell.
 ======  ================================  ============  ===========  =======
 Device  Role                              Type          W / L (um)   Fingers
 ======  ================================  ============  ===========  =======
-M7      VDDL inverter pull-up, makes INB  sg13_lv_pmos  2.40 / 0.13  1
-M8      VDDL inverter pull-down           sg13_lv_nmos  0.15 / 0.50  1
-M1      input NMOS on IN, pulls N1        sg13_lv_nmos  2.00 / 0.30  4
-M2      input NMOS on INB, pulls N2       sg13_lv_nmos  2.00 / 0.30  4
-M3      load on N1, gate on N2            sg13_lv_pmos  0.15 / 2.00  1
-M4      load on N2, gate on N1            sg13_lv_pmos  0.15 / 2.00  1
+M7      VDDL inverter pull-up, makes INB  sg13_lv_pmos  7.36 / 0.33  2
+M8      VDDL inverter pull-down           sg13_lv_nmos  0.30 / 0.80  1
+M1      input NMOS on IN, pulls N1        sg13_lv_nmos  5.00 / 0.60  5
+M2      input NMOS on INB, pulls N2       sg13_lv_nmos  2.00 / 0.50  1
+M3      load on N1, gate on N2            sg13_lv_pmos  0.15 / 1.00  1
+M4      load on N2, gate on N1            sg13_lv_pmos  0.15 / 3.50  1
 M5      output pull-up                    sg13_lv_pmos  1.12 / 0.13  1
 M6      output pull-down                  sg13_lv_nmos  0.74 / 0.13  1
 ======  ================================  ============  ===========  =======
 
-The sizes have these reasons:
+The cell is sized for the hardest condition of the specification, VDDL =
+0.40 V on a slow die (ss, 1.08 V) at -40 C, where the first ls_cc_1 did not
+convert. The sizes rest on these device facts:
 
-* The input NMOS see only VDDL on their gates, and must still pull N1 or N2
-  below the switching point against a PMOS whose gate is at VSS. The loads
-  are therefore minimum width with a 2.0 um channel, drawn with the gate
-  across the VDD rail so that the long channel fits the row.
-* M1 and M2 are drawn above minimum length because the kit's low-voltage NMOS
-  show a strong reverse short-channel effect below threshold, so a longer
-  channel carries more current at a 0.40 V gate. Each is four 0.5 um fingers,
-  because pSD.j keeps NMOS gates 0.48 um from the VSS edge and 1.0 um fingers
-  do not fit.
-* In the VDDL inverter the PMOS is the weaker device at a near-threshold
-  supply, so M7 is wide and M8 narrow and long, which keeps INB swinging from
-  rail to rail down to about 0.2 V.
-* M5 and M6 have the widths of the kit's sg13g2_inv_1, so OUT drives a block
+* **Length of the near-threshold NMOS.** M1 and M2 see only VDDL on their
+  gates. The kit's low-voltage NMOS shows a strong reverse short-channel
+  effect below threshold: on a slow die at -40 C and a 0.40 V gate it carries
+  0.76 uA/um at L = 0.30 um and 1.44 uA/um at 0.50 um (the architecture's
+  section "Near-threshold drive in SG13G2", single operating points of the
+  kit's models). The first ls_cc_1 drew them at 0.30 um and did not convert
+  there (least convertible VDDL 438.1 mV, run at revision c87e2ac below);
+  M1 is now at 0.60 um and M2 at 0.50 um. M2 is the longest single finger
+  that fits between the VDDL island and the VDD band (NW.d on both sides).
+* **The VDDL inverter's ratio.** The falling edge of OUT waits for INB to
+  rise, and M7 raises it from a 0.40 V gate drive, where the kit's PMOS is
+  the weakest device of the path: 0.008 uA/um at L = 0.13 um and about
+  0.03 uA/um at 0.30 to 0.50 um on a slow die at -40 C (same section). M7 is
+  therefore drawn at L = 0.33 um, in two 3.68 um fingers that share their
+  drain (INB), as wide as the island's window holds, while M8 stays narrow and
+  long so that it does not hold INB down while IN falls. The same fact sets
+  ls_dl_1's M11 (its page, attempts 1 and 3).
+* **The loads' lengths.** Each edge is an input NMOS pulling a node against
+  a load PMOS whose gate is still at VSS. On the falling edge M2 fights M4,
+  and M2 is small because it loads INB, so M4 is long (3.50 um, the longest
+  channel that crosses the VDD rail within the band and its extension). M3
+  only has to hold N1 high against M1's leakage and to pull N1 up once N2
+  falls, which is the last step of the falling edge, so it is short
+  (1.00 um); M1, which does not load INB, is made wide enough to win against
+  it on the rising edge.
+* M5 and M6 keep the widths of the kit's sg13g2_inv_1, so OUT drives a block
   load as the kit's smallest inverter does.
 
-The sizes came from schematic-level ngspice runs made while the cell was
-drawn, which are not committed, and predate the cold rows of the
-specification. On the bench, in ``signoff run signoff/escal.toml --only spec``
-at revision c87e2ac (``make results``), the extracted cell gives the figures
-below. The results page of ls_cc_1 has every step.
+The sizes were found in scratch sweeps of the schematic with the bench's
+stimulus, which are not committed. With M1 at 5.0/0.60 um in four fingers,
+M2 at 2.0/0.60 um, M3 at 0.15/1.0 um and M7 at 5.0/0.50 um in one finger, M4
+at 3.0, 4.0 and 4.5 um gave 50.5, 44.7 and 43.6 ns of falling delay at the
+cold condition; the same M7 in two fingers, whose shared drain puts about
+half the junction of one finger on INB, gave 40.3 ns. The cost is the
+input: the pin's capacitance rose from 11.1 to about 40 fF (Liberty files
+below), so the slew axis now reaches 50 ns (test char-8.1).
 
-====================================  ===============  ===============  ================
-Figure                                typ_1p20V_25C    slow_1p08V_125C  slow, -40 C
-====================================  ===============  ===============  ================
-Least convertible VDDL (mV)           310.6            256.2            438.1
-Delay at 0.40 V, rising (ns)          4.585            3.862            does not convert
-Delay at 0.40 V, falling (ns)         11.07            11.48            does not convert
-Energy at 0.40 V (fJ)                 39.33            26.04            does not convert
-Static power at 0.40 V (nW)           0.3921           3.788            does not convert
-====================================  ===============  ===============  ================
+Sizing attempts
+---------------
 
-ls_cc_1 does not convert 0.40 V on a slow die at -40 C, so its cold rows stand
-in ``signoff/pending`` until the cell is re-sized.
+The specification allows three attempts at the cold rows, each a committed
+bench run. ls_cc_1 met every row in the first.
+
+=======  ==========  =============================================  ================
+Attempt  Revision    Sizes                                          Netlist
+=======  ==========  =============================================  ================
+first    c87e2ac     M7 2.40/0.13, M8 0.15/0.50, M1 and M2          extracted
+drawn                2.00/0.30 in 4 fingers, M3 and M4 0.15/2.00
+1        cff8887     the table above                                extracted
+=======  ==========  =============================================  ================
+
+Figures of the project's bench (``signoff run signoff/escal.toml --only
+spec``; results page of ls_cc_1):
+
+==================================  ============  ============  ============  ============  ============  ============
+Figure                              typ, first    typ, 1        slow, first   slow, 1       cold, first   cold, 1
+==================================  ============  ============  ============  ============  ============  ============
+Least convertible VDDL (mV)         310.6         273.1         256.2         216.9         438.1         383.8
+Delay at 0.40 V, rising (ns)        4.585         3.606         3.862         2.704         no convert    6.867
+Delay at 0.40 V, falling (ns)       11.07         8.058         11.48         8.480         no convert    36.50
+Energy at 0.40 V (fJ)               39.33         44.71         26.04         32.13         no convert    44.85
+Static power at 0.40 V (nW)         0.3921        1.137         3.788         13.78         no convert    0.009084
+==================================  ============  ============  ============  ============  ============  ============
+
+"typ" is typ_1p20V_25C, "slow" slow_1p08V_125C and "cold" ss, 1.08 V,
+-40 C. Every binding row of ls_cc_1 holds in attempt 1, the cold ones with
+27 % margin on the falling delay. The wider devices leak more: static power
+at the typical corner rose from 0.39 to 1.14 nW (limit 10 nW), and at the
+slow corner, which no row binds, from 3.8 to 13.8 nW. The least convertible
+VDDL on the cold die, 383.8 mV, leaves 16 mV below the 0.40 V at which the
+cold rows are held.
 
 Liberty and Verilog views
 -------------------------
@@ -102,20 +143,20 @@ slow_1p08V_125C     mos_ss  1.08 V  0.40 V  125 C   lib/escal_slow_1p08V_125C.li
 ==================  ======  ======  ======  ======  ===============================
 
 The slow Liberty corner is not the worst case for ls_cc_1. Below threshold
-the input NMOS conduct more at 125 C than at 25 C, so the cell converts more
-easily and switches sooner at the slow corner than at a slow, cold one, where
-it does not convert at all (test char-5.4 characterises it at ss, 1.08 V,
--40 C, and OUT stays low after IN rises). The slow file is therefore optimistic for
-conversion and delay, and a block that must work on a slow die in the cold
-cannot be timed with it.
+the input NMOS conduct more at 125 C than at 25 C, so the cell switches
+sooner at the slow corner than at a slow, cold one: on the bench its falling
+delay is 8.48 ns at the slow corner and 36.50 ns on a slow die at -40 C. The
+slow file is therefore optimistic for delay, and a block that must work on a
+slow die in the cold cannot be timed with it; a cold slow Liberty corner is an
+open item (``plan:corner:slow_cold_liberty``).
 
-Each table is indexed by input slew and output load, 7 by 7 as in the kit's
-Liberty files:
+Each table is indexed by input slew and output load, 9 by 7 (the kit's
+Liberty files are 7 by 7):
 
 =================  ===============================================================
 Axis               Points
 =================  ===============================================================
-Input slew (ns)    0.1, 0.28, 0.8, 2.2, 3.6, 10, 20, from 20 to 80 % of the VDDL swing
+Input slew (ns)    0.1, 0.28, 0.8, 2.2, 3.6, 10, 20, 30, 50, from 20 to 80 % of the VDDL swing
 Output load (pF)   0.001, 0.003, 0.008, 0.016, 0.037, 0.11, 0.3
 =================  ===============================================================
 
@@ -123,18 +164,26 @@ Delays run from IN at 50 % of VDDL to OUT at 50 % of VDD, and slews from 20 to
 80 % of each pin's own swing, as in the kit's stdcell Liberty. The input is a
 straight ramp. The load axis reaches the kit's 0.3 pF. The slew axis reaches
 the slowest edge of a VDDL driver: the kit's sg13g2_inv_1 on VDDL = 0.40 V
-into IN gives 12.2 ns at the typical corner and 8.5 ns at the slow one (test
-char-8.1, run by ``make test``).
+into IN gives 39.7 ns at the typical corner and 28.7 ns at the slow one (test
+char-8.1, run by ``make test`` on the Liberty files of revision cff8887). The
+first ls_cc_1, with 11 fF on IN, took 12.2 and 8.5 ns, and the axis then
+ended at 20 ns with 7 points.
 
 OpenSTA interpolates a table linearly in the index values between grid points,
 so the points are placed where the figures bend, and no two neighbours are
 more than 3 times apart (the characteriser refuses a wider step). The points
-came from scratch runs of both shifters at both corners, 25 slews at three
-loads and 25 loads at three slews, which put the bends of the output
+came from scratch runs of the first two shifters at both corners, 25 slews at
+three loads and 25 loads at three slews, which put the bends of the output
 transitions between 2 and 10 ns of input slew (where the input ramp starts to
-set the output edge) and between 3 and 40 fF of load. The axes are that
+set the output edge) and between 3 and 40 fF of load. The axes were that
 placement, rounded, which gave the least largest chord error at the
-log-midpoints of those sweeps (about 3 % along each axis alone). The
+log-midpoints of those sweeps (about 3 % along each axis alone). For the
+re-sized cells the axis gained 30 and 50 ns. A trial 7-point axis of 0.1,
+0.28, 0.8, 2.2, 6, 18 and 50 ns, every step within 3 times, left up to 36 %
+at the midpoint between 18 and 50 ns (cell_rise at 30 ns and 1.73 fF, in a
+scratch ``make lib`` at revision 5315977), so the top of the axis takes two
+steps of 1.5 and 1.67 times. No new sweep has been run to place the points
+for the re-sized cells. The
 characteriser also simulates the log-midpoint of every grid cell, and the
 generated page ``doc/liberty.rst`` gives, for each cell, corner and table, the
 largest difference from the interpolated table there. The specification's

@@ -24,8 +24,9 @@ VSS    ground     0 V            Metal1 rails
 The Liberty files hold the cell at VDDL = 0.40 V. Their
 ``input_voltage_range`` of 0.20 to 0.50 V is the range over which the
 specification holds ls_dl_1 (least convertible VDDL at most 200 mV, bench up
-to 500 mV). On the bench its least convertible VDDL is 175.6 mV at the
-typical corner and 96.88 mV at the slow one (results page of ls_dl_1).
+to 500 mV). On the bench its least convertible VDDL is 183.1 mV at the
+typical corner, 87.5 mV at the slow one and 350 mV on a slow die at -40 C
+(results page of ls_dl_1).
 
 Circuit
 -------
@@ -56,10 +57,10 @@ the top diodes lower the voltage across each stack, and with it the leakage,
 when the stack is idle. Because the output is taken from one side only,
 swapping IN and INB at the core inverts the cell.
 
-======  ==================================  ============  ===========  =======
+======  ==================================  ============  ===========  ==================================  ============  ===========  =======
 Device  Role                                Type          W / L (um)   Fingers
 ======  ==================================  ============  ===========  =======
-M11     VDDL inverter pull-up, makes INB    sg13_lv_pmos  5.80 / 0.13  2
+M11     VDDL inverter pull-up, makes INB    sg13_lv_pmos  5.80 / 0.25  2
 M12     VDDL inverter pull-down             sg13_lv_nmos  0.50 / 1.00  1
 M1      input NMOS on IN, pulls N1          sg13_lv_nmos  3.00 / 0.50  4
 M2      input NMOS on INB, pulls N2         sg13_lv_nmos  3.00 / 0.50  4
@@ -67,73 +68,101 @@ M7, M8  top diodes, from VDD                sg13_lv_pmos  0.50 / 0.30  1
 M3      load on the N1 side, gate on N2     sg13_lv_pmos  0.15 / 0.50  1
 M4      load on the N2 side, gate on N1     sg13_lv_pmos  0.15 / 0.50  1
 M5, M6  current-limiter diodes              sg13_lv_pmos  0.50 / 0.30  1
-M9      output pull-down, gate on N1        sg13_lv_nmos  0.75 / 0.50  1
+M9      output pull-down, gate on N1        sg13_lv_nmos  0.75 / 1.00  1
 M10     output pull-up, gate on N3          sg13_lv_pmos  0.30 / 0.30  1
 ======  ==================================  ============  ===========  =======
 
-The sizes have these reasons:
+The sizes rest on these device facts:
 
-* M1 and M2 see only VDDL on their gates, so they are drawn at L = 0.5 um,
-  where the kit's low-voltage NMOS carries the most current below threshold
-  (the architecture's section "Near-threshold drive in SG13G2").
-* The least convertible VDDL at the typical corner is set by the VDDL
-  inverter, whose PMOS must raise INB, with M2's gates on it, from a 0.2 V
-  gate drive. M11 is as wide as the island holds, in two fingers that share
-  their drain, and at L = 0.13 um, where the typical PMOS is strongest. M12 is
-  narrow and long, so that INB still rises at the lowest VDDL.
-* M9 is at L = 0.5 um for the same reason as M1, because with IN low its gate
-  rests at N1, two diode drops below VDD. M10 is small and at L = 0.3 um,
-  because with IN low it leaks with the top diode's drop across its gate, and
-  a wider M10 also burned more energy in the slow transitions at 0.2 V.
-* M3 and M4 at 0.15 / 0.50 um and the diodes at 0.50 / 0.30 um keep each
-  stack in one column 0.5 um wide. Among the sizes tried, longer loads (1.0 to
-  3.0 um) slowed the falling edge at 0.2 V, and with 2.0 / 0.3 um top diodes
-  and 1.0 / 0.3 um limiters the energy per transition at 0.2 V rose to 50 to
-  66 fJ, because more current flows through a stack during the slow
-  transitions.
+* **Length of the near-threshold NMOS.** M1 and M2 see only VDDL on their
+  gates, so they are drawn at L = 0.5 um, where the kit's low-voltage NMOS
+  carries the most current at a 0.40 V gate on a slow die at -40 C (1.44 uA/um
+  against 0.025 uA/um at 0.13 um; the architecture's section "Near-threshold
+  drive in SG13G2"). M9's gate rests at N1 with IN low, two diode drops below
+  VDD, which on a cold slow die is about 0.3 V (a scratch run of the
+  schematic), so M9 too works below
+  threshold and is drawn at L = 1.0 um (1.58 uA/um in the same table).
+* **The VDDL inverter's ratio.** The falling edge of OUT waits for INB to
+  rise, and M11 raises it from a 0.40 V gate drive, where the kit's PMOS is
+  weakest: 0.008 uA/um at L = 0.13 um and about 0.03 uA/um at 0.30 to
+  0.50 um on a slow die at -40 C, against 0.53 and 0.43 uA/um at the typical
+  corner (same section). The first ls_dl_1 drew M11 at 0.13 um, where the
+  typical PMOS is strongest; at 0.40 um alone (attempt 1) the cold falling
+  delay on the schematic fell from 288.7 to 208.1 ns, while the least
+  convertible VDDL at the typical corner rose from 168.1 to 183.1 mV. M11 is
+  drawn at 0.25 um, as wide as the island holds, in two fingers that share
+  their drain. M12 stays narrow and long, so that INB still rises at the
+  lowest VDDL.
+* **The loads' and diodes' sizes.** With IN low, N1 is charged through the
+  top diode M7, the load M3 and the limiter M5, and rests two diode drops
+  below VDD. Wider diodes lower those drops and speed the cold falling edge
+  (attempt 2: 2.0 um diodes gave 96.65 ns on the schematic), but more current
+  then flows through a stack during the slow transitions at VDDL = 0.20 V,
+  and the energy there rose to 60.93 fJ against the specification's 50 fJ.
+  The loads and diodes therefore keep their first sizes, 0.15 / 0.50 um and
+  0.50 / 0.30 um, which also keep each stack in one column 0.5 um wide.
+* M10 stays at 0.30 / 0.30 um. At 0.15 / 0.50 um, which weakens its fight
+  with M9 at -40 C, OUT rose only to 0.956 V within the characteriser's window
+  into 0.3 pF at slow_1p08V_125C (the drawing at revision e893557), so the
+  characteriser refused it.
 
-The sizes came from schematic-level ngspice runs made while the cell was drawn,
-which are not committed: the kit's sg13g2_inv_1 as the load on its own supply,
-1 MHz input with 10 ns edges, three periods, at tt and 25 C, ss and 125 C, and
-ss and -40 C. On the extracted netlist of the committed layout the same runs
-gave the figures below. They are scratch runs of this kind, made before the
-project's bench existed; the bench's figures follow them.
+Sizing attempts
+---------------
 
-===============================================  =============  =============
-Figure (extracted netlist, scratch runs)         tt, 25 C       ss, 125 C
-===============================================  =============  =============
-Delay at VDDL = 0.40 V, OUT rising / falling     5.0 / 14.4 ns  5.1 / 17.3 ns
-Lowest VDDL that converted, of the steps tried   0.18 V (0.17   0.12 V
-                                                 V did not)
-Energy per transition at VDDL = 0.20 V           38 fJ
-===============================================  =============  =============
+The specification binds both delays at VDDL = 0.40 V on a slow die (ss,
+1.08 V) at -40 C to 50 ns. The falling delay is out of reach: three attempts
+with W and L alone left it at 96.65 ns or more, and the one that came
+nearest broke the energy row at VDDL = 0.20 V. The row stands in
+``signoff/pending`` with its figure, and its spec row carries the three
+records as ``out_of_reach``. No limit was changed.
 
-At 0.18 V the typical falling edge took about 420 ns of the 490 ns half
-period, so the margin to the 200 mV limit is small. At ss, 1.08 V, -40 C the
-extracted netlist did not convert 0.40 V. After IN falls, INB takes about
-130 ns to rise, N1 then settles only about 0.3 V above VSS, and M9 does not
-pull OUT below 10 % of VDD within the half period.
+=======  ==========  ===================================================  ==============
+Attempt  Revision    Sizes (W / L in um; the rest as first drawn)         Drawn
+=======  ==========  ===================================================  ==============
+first    c87e2ac     M11 5.80/0.13, M9 0.75/0.50, M10 0.30/0.30           yes
+1        a7558a9     M11 5.80/0.40                                        no
+2        660e8e6     M11 5.80/0.40, top and limiter diodes 2.00/0.30,     no
+                     M9 1.50/1.00, M10 0.15/0.50
+3        cff8887     M11 5.80/0.25, M9 0.75/1.00                          yes, the cell
+=======  ==========  ===================================================  ==============
 
-On the bench, in ``signoff run signoff/escal.toml --only spec`` at revision
-c87e2ac (``make results``), whose integration is tighter than the scratch
-runs' (Gear, reltol 1e-4), the extracted cell gives:
+Attempts 1 and 2 were run on the schematic with the project's benches
+(``signoff sim signoff/escal.toml step_ls_dl_1 --schematic`` and
+``vmin_ls_dl_1``, at each condition below); attempt 2 breaks the energy row
+and neither meets the cold row on the schematic, whose figures lack the
+wiring's capacitance, so neither was drawn. For a like comparison the first
+cell and attempt 3 were run the same way on their schematics (revisions
+4466bad and 5315977, which hold the same schematics as c87e2ac and
+cff8887), and attempt 3 also on its extracted netlist (``signoff run
+signoff/escal.toml --only spec`` at revision cff8887, results page of
+ls_dl_1).
 
-====================================  ===============  ===============  ================
-Figure                                typ_1p20V_25C    slow_1p08V_125C  slow, -40 C
-====================================  ===============  ===============  ================
-Least convertible VDDL (mV)           175.6            96.88            400.6
-Delay at 0.40 V, rising (ns)          4.807            4.926            12.83
-Delay at 0.40 V, falling (ns)         14.23            17.03            372.5
-Energy at 0.40 V (fJ)                 22.49            17.1             not measured
-Static power at 0.40 V (nW)           1.312            13.98            not measured
-Energy at 0.20 V (fJ)                 40.91            18.78            does not convert
-====================================  ===============  ===============  ================
+=============================  =========  =========  =========  =========  ==========
+Figure, schematic              first      1          2          3          3, extracted
+=============================  =========  =========  =========  =========  ==========
+typ, least conv. VDDL (mV)     168.1      183.1      188.8      177.5      183.1
+typ, rise / fall (ns)          4.45/11.9  4.45/12.2  6.70/10.7  4.83/12.9  5.01/14.9
+typ, energy at 0.40 V (fJ)     18.64      18.75      25.49      20.93      24.31
+typ, static at 0.40 V (nW)     1.314      1.300      1.241      1.346      1.345
+typ, energy at 0.20 V (fJ)     32.76      35.21      60.93      36.71      43.24
+slow, least conv. VDDL (mV)    83.75      80.00      104.4      78.13      87.50
+slow, rise / fall (ns)         4.43/13.7  4.43/13.6  8.41/11.4  4.93/14.9  5.21/17.7
+slow, energy at 0.40 V (fJ)    13.84      13.89      20.69      15.72      18.54
+slow, static at 0.40 V (nW)    13.98      13.95      13.61      14.16      14.16
+cold, least conv. VDDL (mV)    378.1      340.6      329.4      340.6      350.0
+cold, rise (ns)                12.00      12.05      16.59      12.21      12.70
+cold, fall (ns)                288.7      208.1      96.65      187.8      232.7
+=============================  =========  =========  =========  =========  ==========
 
-At -40 C the cell converts 0.40 V only just: the falling edge takes 372.5 ns of
-the 490 ns half period, and the least convertible VDDL there is 400.6 mV. Its
-held states there were still drifting by more than 1 % per microsecond after
-50 us, so the bench gives no static power or energy. The falling-delay row at
--40 C stands in ``signoff/pending`` until the cell is re-sized.
+"typ" is typ_1p20V_25C, "slow" slow_1p08V_125C and "cold" ss, 1.08 V,
+-40 C, all at VDDL = 0.40 V unless the row says otherwise. The first cell's
+extracted figures at revision c87e2ac were 372.5 ns of cold falling delay,
+400.6 mV of least convertible VDDL on the cold die and 40.91 fJ at 0.20 V.
+On the cold die the bench gives no static power or energy for any attempt:
+the held states still drift by more than 1 % between the last two
+microseconds of a 50 us hold. Attempt 3 holds every typical and slow row,
+with 13.5 % margin on the energy at 0.20 V (43.24 of 50 fJ) and 8.4 % on the
+least convertible VDDL at the typical corner (183.1 of 200 mV).
 
 Differences from the paper
 --------------------------
@@ -169,8 +198,8 @@ the slow corner 0.2 us and 0.8 us. At the table's first point and the typical
 corner, the rising delay after a 6.4 us low hold is 1.5512 ns, and 1.5515 ns
 after 12.8 us; after the former 200 ns it was 1.4528 ns, 6.4 % short
 (``doc/liberty.rst`` and the scratch runs that priced the holds). The slow Liberty corner is optimistic for
-ls_dl_1 as for ls_cc_1, and more so, because ls_dl_1 does not convert at ss,
-1.08 V, -40 C.
+ls_dl_1 as for ls_cc_1, and more so: on the bench its falling delay is
+17.70 ns at the slow corner and 232.7 ns on a slow die at -40 C.
 
 Figures from the committed Liberty files, made by ``make lib`` and held equal
 to CI's rebuild by signoff's rebuilt check (delays between grid points as
