@@ -335,9 +335,12 @@ who had no part in it.
        about 3.7 % in the 10 to 20 and 20 to 30 ns cells.
      - blocks release
      - None in the axis: the run does not bear the estimate out. At the
-       38.7 ns midpoints the largest differences are 1.47 % (ls_cc_1,
-       fall_power, slow) and 4.66 % (ls_dl_1, rise_transition, slow); the
-       largest of ls_cc_1, 10.36 %, lies at 1.33 ns. The rows stay open.
+       midpoints of the 20 to 30 and 30 to 50 ns cells the largest
+       differences are 3.16 and 4.07 % for ls_cc_1 (typical) and 3.27 and
+       4.66 % for ls_dl_1 (slow), all in rise_transition, read from the
+       build of revision 678e7a4 with ``escal::char::midpoint_differences``;
+       the largest of ls_cc_1, 10.36 %, lies at 1.33 ns. The rows stay
+       open.
      - ``midpoint_ls_cc_1`` and ``midpoint_ls_dl_1`` in every ``signoff
        run``, standing in ``signoff/pending`` with their figures;
        ``doc/liberty.rst``.
