@@ -14,7 +14,7 @@ module ls_cc_1 (OUT, IN);
     assign OUT = IN;
 
     specify
-        (IN => OUT) = (4.598, 11.148);
+        (IN => OUT) = (3.626, 8.105);
     endspecify
 endmodule
 `endcelldefine
@@ -27,7 +27,7 @@ module ls_dl_1 (OUT, IN);
     assign OUT = IN;
 
     specify
-        (IN => OUT) = (5.284, 14.607);
+        (IN => OUT) = (5.585, 15.417);
     endspecify
 endmodule
 `endcelldefine

@@ -249,11 +249,11 @@ OpenSTA interpolates them):
 ==========================================  ==============  ================
 Figure                                      typ_1p20V_25C   slow_1p08V_125C
 ==========================================  ==============  ================
-Delay, OUT rising, 6 ns slew, 5 fF (ns)     4.60            3.87
-Delay, OUT falling, 6 ns slew, 5 fF (ns)    11.15           11.53
-IN capacitance (fF)                         11.08           10.61
-Leakage, IN low (pW)                        398             3901
-Leakage, IN high (pW)                       362             3670
+Delay, OUT rising, 6 ns slew, 5 fF (ns)     3.63            2.72
+Delay, OUT falling, 6 ns slew, 5 fF (ns)    8.11            8.47
+IN capacitance (fF)                         39.64           39.97
+Leakage, IN low (pW)                        1528            18678
+Leakage, IN high (pW)                       721             8876
 ==========================================  ==============  ================
 
 Each table point costs one transient of up to 8.3 us at a 0.5 ns step limit

@@ -195,9 +195,10 @@ the page of ls_cc_1 for the method). Its diode nodes settle over
 microseconds, so its states are held longer before the measured edges: at the
 typical corner 1.6 us high before the fall and 6.4 us low before the rise, at
 the slow corner 0.2 us and 0.8 us. At the table's first point and the typical
-corner, the rising delay after a 6.4 us low hold is 1.5512 ns, and 1.5515 ns
-after 12.8 us; after the former 200 ns it was 1.4528 ns, 6.4 % short
-(``doc/liberty.rst`` and the scratch runs that priced the holds). The slow Liberty corner is optimistic for
+corner, the rising delay after a 6.4 us low hold is 1.6854 ns, and 1.6873 ns
+after 12.8 us (``doc/liberty.rst``). For the first ls_dl_1 the rising delay
+after the former 200 ns was 6.4 % short of its settled value (the scratch
+runs that priced the holds). The slow Liberty corner is optimistic for
 ls_dl_1 as for ls_cc_1, and more so: on the bench its falling delay is
 17.70 ns at the slow corner and 232.7 ns on a slow die at -40 C.
 
@@ -208,20 +209,20 @@ OpenSTA interpolates them):
 ==========================================  ==============  ================
 Figure                                      typ_1p20V_25C   slow_1p08V_125C
 ==========================================  ==============  ================
-Delay, OUT rising, 6 ns slew, 5 fF (ns)     5.28            5.69
-Delay, OUT falling, 6 ns slew, 5 fF (ns)    14.61           17.47
-Delay, OUT rising, 6 ns slew, 0.3 pF (ns)   32.92           48.85
-OUT rise time, 6 ns slew, 0.3 pF (ns)       30.37           46.11
-IN capacitance (fF)                         21.74           21.15
-Leakage, IN low (pW)                        1444            14916
-Leakage, IN high (pW)                       1156            13046
+Delay, OUT rising, 6 ns slew, 5 fF (ns)     5.59            6.03
+Delay, OUT falling, 6 ns slew, 5 fF (ns)    15.42           18.43
+Delay, OUT rising, 6 ns slew, 0.3 pF (ns)   33.07           48.94
+OUT rise time, 6 ns slew, 0.3 pF (ns)       30.14           45.76
+IN capacitance (fF)                         24.28           24.05
+Leakage, IN low (pW)                        1502            14923
+Leakage, IN high (pW)                       1163            13398
 ==========================================  ==============  ================
 
 OUT is driven by a small split-gate inverter, so its edges slow down quickly
 with load. Into 0.3 pF its rise time at the typical corner (30 ns) is about
 twenty times that of the kit's sg13g2_inv_1 (1.2 to 1.7 ns in the kit's typical
 Liberty file), so a net with a heavy load should be buffered after the
-shifter. IN loads its VDDL driver with 21 fF, about seven sg13g2_inv_1 inputs
+shifter. IN loads its VDDL driver with 24 fF, about eight sg13g2_inv_1 inputs
 (2.87 fF each), most of it the gates of M11, M1 and M12.
 
 The leakage is read after each state has been held for 50 us, because the
