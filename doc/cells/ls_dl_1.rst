@@ -114,7 +114,8 @@ The specification binds both delays at VDDL = 0.40 V on a slow die (ss,
 with W and L alone left it at 96.65 ns or more, and the one that came
 nearest broke the energy row at VDDL = 0.20 V. The row stands in
 ``signoff/pending`` with its figure, and its spec row carries the three
-records as ``out_of_reach``. No limit was changed.
+records as ``out_of_reach`` (``doc/attempts/ls_dl_1_1.rst`` to
+``ls_dl_1_3.rst``). No limit was changed.
 
 =======  ==========  ===================================================  ==============
 Attempt  Revision    Sizes (W / L in um; the rest as first drawn)         Drawn
