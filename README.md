@@ -49,4 +49,4 @@ signoff/pending lists every figure not yet met, with its reason, and every cell,
 | lef, lib, verilog | the committed LEF, Liberty and Verilog views, copied from build/ by `make views` |
 | signoff | escal.toml, escal.limits.toml (the specification's corners and limits), escal.stretch.toml (generated stretch rows) and pending |
 | tests | tcltest files, with inputs written by the project in tests/cases and planted faults in tests/faults |
-| doc | the reference manual: the template, the bench, a page a cell (doc/cells), the Liberty tables between grid points (doc/liberty.rst, generated), the results (doc/results, generated) and the design review |
+| doc | the reference manual: the template, the bench, a page a cell (doc/cells), the Liberty tables between grid points (doc/liberty.rst, generated), the results (doc/results, generated), the records of sizing attempts that a spec row names as out of reach (doc/attempts) and the design review |
