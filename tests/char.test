@@ -372,13 +372,13 @@ proc char_test::leakage {values} {
 # The kit's sg13g2_inv_1 on VDDL = 0.40 V into the input capacitance that
 # the built Liberty file gives a shifter, at each Liberty corner. Its slowest
 # edge must lie on the slew axis.
-proc char_test::driver_slew {corner_name name} {
+proc char_test::driver_slew {corner_name shifter} {
     variable root
     variable scratch
     set corner [escal::char::corner [file join $root signoff escal.limits.toml] $corner_name]
     set library [escal::char::read_liberty [file join $root build lib escal_$corner_name.lib]]
     foreach cell [escal::char::groups $library cell] {
-        if {[lindex $cell 2 0] eq $name} {
+        if {[lindex $cell 2 0] eq $shifter} {
             foreach pin [escal::char::groups $cell pin] {
                 if {[lindex $pin 2 0] eq "IN"} {
                     set load [escal::char::attribute $pin capacitance]
@@ -387,7 +387,7 @@ proc char_test::driver_slew {corner_name name} {
         }
     }
     set vddl [escal::char::supply_value $corner VDDL]
-    set lines [list "* sg13g2_inv_1 on VDDL into $name's input" {*}[escal::char::model_lines $corner]]
+    set lines [list "* sg13g2_inv_1 on VDDL into $shifter's input" {*}[escal::char::model_lines $corner]]
     lappend lines ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     lappend lines "xdriver out in vddl 0 sg13g2_inv_1" "vvddl vddl 0 $vddl"
     lappend lines "vin in 0 pwl(0 0 10n 0 10.1n $vddl 500n $vddl 500.1n 0)" "cin out 0 ${load}p"
@@ -396,7 +396,7 @@ proc char_test::driver_slew {corner_name name} {
         lappend lines ".meas tran $name trig v(out) val=[expr {$from * $vddl}] $sense=1 targ v(out) val=[expr {$to * $vddl}] $sense=1"
     }
     lappend lines ".end"
-    set folder [file join $scratch driver_${name}_$corner_name]
+    set folder [file join $scratch driver_${shifter}_$corner_name]
     escal::char::run_folder $folder "[join $lines \n]\n"
     escal::char::run_all [list $folder]
     set values [escal::char::measures $folder {fall rise}]
