@@ -95,7 +95,7 @@ Sizing attempts
 ---------------
 
 The specification allows three attempts at the cold rows, each a committed
-bench run. ls_cc_1 met every row in the first.
+bench run. ls_cc_1 met every bench row in the first.
 
 =======  ==========  =============================================  ================
 Attempt  Revision    Sizes                                          Netlist
