@@ -389,8 +389,11 @@ who had no part in it.
    * - Runs rise from 85 to 111 a cell and corner (about 31 %), and the
        change quotes counts, not a time on 2 cores.
      - costs budget
-     - Timed on a clean clone held to 2 cores.
-     - the closing figures of this issue's CI run.
+     - Timed on a clean clone held to 2 cores: at revision 5a52d02 the
+       characterise step took 689 s (505 s with 7 x 7 at 49a1489) and the
+       whole ``.ci/run`` 1082 s, within the plan's 45-minute target.
+     - ``.ci/run`` prints the characterisation's wall time on every
+       landing.
    * - At 50 ns a hold counted from the previous ramp's start would be 83 ns
        short.
      - minor

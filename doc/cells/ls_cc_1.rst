@@ -256,13 +256,15 @@ Leakage, IN low (pW)                        1528            18678
 Leakage, IN high (pW)                       721             8876
 ==========================================  ==============  ================
 
-Each table point costs one transient of up to 8.3 us at a 0.5 ns step limit
-(ls_dl_1 at the typical corner, 6.8 s of one core for the deck of slew 3.6 ns
-and load 0.037 pF, run again alone from the clean-clone run below), and each
-cell and corner takes 49 grid points, 36 midpoints, a leakage run and its hold
-series. On a clean clone at revision 49a1489 the characterise step of
-``.ci/run`` (``make lib verilog``, extraction included) took 221 s on 8 cores
-and 505 s held to 2 cores (``taskset -c 0,1``).
+Each table point costs one transient of up to 9.2 us at a 0.5 ns step limit
+(ls_dl_1 at the typical corner and 50 ns of slew: its 1.6 and 6.4 us holds,
+the 200 ns window and twelve ramps of 83 ns), and each cell and corner takes
+63 grid points, 48 midpoints, a leakage run and its hold series. On a clean
+clone held to 2 cores (``taskset -c 0,1``) the characterise step of
+``.ci/run`` (``make lib verilog``, extraction included) took 689 s at
+revision 5a52d02 with the 9 x 7 tables, against 505 s at revision 49a1489
+with 7 x 7; the whole of ``.ci/run`` took 1082 s. At 49a1489 one ls_dl_1 run
+(slew 3.6 ns, load 0.037 pF), run again alone, took 6.8 s of one core.
 
 signoff's logic, liberty and arcs checks simulate the extracted netlist again
 at both corners and compare it with these files. The split of internal energy
