@@ -57,7 +57,7 @@ the top diodes lower the voltage across each stack, and with it the leakage,
 when the stack is idle. Because the output is taken from one side only,
 swapping IN and INB at the core inverts the cell.
 
-======  ==================================  ============  ===========  ==================================  ============  ===========  =======
+======  ==================================  ============  ===========  =======
 Device  Role                                Type          W / L (um)   Fingers
 ======  ==================================  ============  ===========  =======
 M11     VDDL inverter pull-up, makes INB    sg13_lv_pmos  5.80 / 0.25  2
