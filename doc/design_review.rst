@@ -127,8 +127,9 @@ Two cases were raised against the plan after it was issued. Both held.
        tap_1 on its island side has an untied band.
      - breaks a requirement
      - Every two-row shifter carries a VDD ntap1 under its middle rail, over
-       the part of its band that no device crosses (ls_cc_1: x = 7.10 to
-       8.16 um).
+       the part of its band that no device crosses (ls_cc_1: x = 7.75 to
+       8.16 um since the re-size for the slow cold die, 7.10 to 8.16 um
+       before).
      - The KLayout LVS of ls_cc_1 abutted to tap_1 fails without the tie, and
        the ``[[fault]]`` entry ``ls_cc_1_vdd_tap_cut`` plants exactly that in
        every ``signoff run``. signoff's drc and abutment checks pass without
@@ -220,7 +221,8 @@ cell with OpenROAD's tapcell, but did not see the project's cells.
        0.54 um wide, under NW.a (0.62 um).
      - breaks a requirement
      - None needed: no such piece is drawn. A shifter's band starts 1.80 um
-       right of its island (ls_cc_1: x = 5.33 um, ls_dl_1: x = 5.84 um), and
+       right of its island (ls_cc_1: x = 6.24 um, ls_dl_1: x = 6.08 um since
+       the re-size for the slow cold die; 5.33 and 5.84 um before), and
        nothing lies left of the island.
      - ``signoff run``, drc and abutment of ls_cc_1 and ls_dl_1.
    * - The band piece that holds the extension reaches no tie when tap_1 sits
@@ -228,7 +230,9 @@ cell with OpenROAD's tapcell, but did not see the project's cells.
      - blocks the mission
      - Already handled: every two-row shifter carries its own VDD ntap1 under
        the middle rail (second review of the plan). ls_dl_1's runs from
-       x = 7.75 um to the edge and ties the extension, which is the same well.
+       x = 7.20 um to the edge (7.75 um before the re-size) and ties the
+       extension, which is the same well; ls_cc_1's, from x = 7.75 um, ties
+       the extension over its M4 in the same way.
      - ``make lvs-klayout`` on ls_dl_1. The ``[[fault]]`` entry
        ``ls_dl_1_vdd_tap_cut`` removes the tie, and the kit's LVS of the cell
        abutted to tap_1 then fails, in every ``signoff run``.
