@@ -68,8 +68,9 @@ build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/escal.tom
 
 CHARACTERISER := $(filter-out char/midpoint.tcl char/report.tcl,$(wildcard char/*.tcl))
 
-# the revision that a generated page names
-REVISION = $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- || echo " with uncommitted changes")
+# the revision that a generated page names; the generated pages themselves,
+# which a build rewrites, do not count as changes to it
+REVISION = $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- . ':!doc/liberty.rst' ':!doc/results' || echo " with uncommitted changes")
 
 lib: $(CORNERS:%=build/lib/escal_%.lib) doc/liberty.rst
 

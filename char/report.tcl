@@ -1,10 +1,12 @@
 set here [file dirname [file normalize [info script]]]
+source [file join $here characterise.tcl]
 source [file join $here midpoint.tcl]
 source [file join [file dirname $here] bench results.tcl]
 
 namespace eval escal::report {
     variable work build/char
     variable output build/lib
+    variable config [file join [file dirname $here] signoff escal.limits.toml]
 }
 
 proc escal::report::cell_of {point} {
@@ -16,6 +18,7 @@ proc escal::report::cell_of {point} {
 proc escal::report::page {run corners} {
     variable work
     variable output
+    variable config
     set groups [concat $escal::char::timing_groups $escal::char::energy_groups]
     set floor "[format %g [expr {1000 * $escal::char::midpoint_floor_ns}]] ps"
     set rows {}
@@ -23,10 +26,10 @@ proc escal::report::page {run corners} {
     foreach corner $corners {
         set results [escal::char::read_results [file join $work $corner midpoints.tsv]]
         set holds [escal::char::read_results [file join $work $corner holds.tsv]]
+        set setting [escal::char::corner $config $corner]
         foreach path [list midpoints.tsv holds.tsv] data [list $results $holds] {
-            if {[dict get $data corner name] ne $corner} {
-                error "[file join $work $corner $path] was made at [dict get $data corner name], not at $corner"
-            }
+            escal::char::check_corner [file join $work $corner $path] $data $corner \
+                [dict get $setting process] [dict get $setting vdd] [dict get $setting temp]
         }
         set library [escal::char::read_liberty [file join $output escal_$corner.lib]]
         set cells [lsort -unique [lmap row [dict get $results rows] {dict get $row cell}]]
@@ -72,7 +75,7 @@ proc escal::report::page {run corners} {
     append text [results::title "Holds before the measured edges" -] \n
     append text "Each state is held before its measured edge (high before the fall, low\n"
     append text "before the rise) for the least hold of a doubling series after which no\n"
-    append text "longer hold moves that edge's delay by more than 0.2 %. The series runs at\n"
+    append text "longer hold moves that edge's delay by more than [format %g [expr {100 * $escal::char::hold_drift}]] %. The series runs at\n"
     append text "the table's first point, the smallest slew and load, where the delays are\n"
     append text "shortest. The moved column is the largest move by any longer hold in the\n"
     append text "series.\n\n"

@@ -314,9 +314,10 @@ namespace eval midpoint_test {
 
 # the page of the tables between grid points
 
-# a scratch build folder with the case files at the typical corner; edit
-# names a file to leave out
-proc midpoint_test::page {{leave {}}} {
+# a scratch build folder with the case files at the typical corner; leave
+# names a file to leave out, and holds_corner replaces the holds file's
+# corner line
+proc midpoint_test::page {{leave {}} {holds_corner {}}} {
     variable cases
     variable scratch
     set work [file join $scratch build char]
@@ -328,6 +329,11 @@ proc midpoint_test::page {{leave {}}} {
         if {[file tail $target] ne $leave} {
             file copy -force [file join $cases $source] $target
         }
+    }
+    if {$holds_corner ne ""} {
+        set path [file join $work typ_1p20V_25C holds.tsv]
+        set lines [split [escal::char::read_text $path] \n]
+        escal::char::write_text $path [join [lreplace $lines 0 0 $holds_corner] \n]
     }
     set escal::report::work $work
     set escal::report::output $output
@@ -357,5 +363,11 @@ proc midpoint_test::page {{leave {}}} {
 } -cleanup {
     file delete -force $midpoint_test::scratch
 } -match glob -result {1 {no Liberty file *}}
+
+::tcltest::test midpoint-5.4 {a holds file made at another temperature stops the page} -body {
+    midpoint_test::page {} "corner typ_1p20V_25C process tt vdd 1.2 temp 125"
+} -cleanup {
+    file delete -force $midpoint_test::scratch
+} -match glob -result {1 {*holds.tsv was made at typ_1p20V_25C (tt, 1.2 V, 125 C), not at typ_1p20V_25C (tt, 1.2 V, 25 C)}}
 
 ::tcltest::cleanupTests
