@@ -1,6 +1,6 @@
-CELLS := tap_1 ls_cc_1 ls_dl_1
+CELLS := tap_1 fill_1 fill_2 fill_4 inv_1 tie_1 iso_lo_1 ls_cc_1 ls_dl_1
 # cells with devices; a cell with none drops out of the KLayout comparison
-LVS_CELLS := ls_cc_1 ls_dl_1
+LVS_CELLS := inv_1 tie_1 iso_lo_1 ls_cc_1 ls_dl_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 # cells on the stepped and vmin benches
 BENCHED := ls_cc_1 ls_dl_1
