@@ -1,6 +1,8 @@
 CELLS := tap_1 fill_1 fill_2 fill_4 inv_1 tie_1 iso_lo_1 ls_cc_1 ls_dl_1
 # cells with devices; a cell with none drops out of the KLayout comparison
 LVS_CELLS := inv_1 tie_1 iso_lo_1 ls_cc_1 ls_dl_1
+# fillers, each checked between tap_1 and inv_1
+FILLERS := fill_1 fill_2 fill_4
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 # cells on the stepped and vmin benches
 BENCHED := ls_cc_1 ls_dl_1
@@ -110,8 +112,10 @@ results: all
 
 # checks
 
-lvs-klayout: all
+# needs only the netlists and GDS, so it runs before characterisation
+lvs-klayout: netlist layouts
 	@for cell in $(LVS_CELLS); do tclsh layout/klayout_lvs.tcl $$cell || exit 1; done
+	@for filler in $(FILLERS); do tclsh layout/klayout_lvs.tcl inv_1 --filler $$filler || exit 1; done
 
 test: all
 	tclsh tests/all.tcl

@@ -39,12 +39,23 @@ parser.add_argument('cell_gds')
 parser.add_argument('tap_gds')
 parser.add_argument('output')
 parser.add_argument('--tap', default='tap_1')
+parser.add_argument('--filler', nargs=2, metavar=('NAME', 'GDS'),
+                    help='a filler column between the tap column and the cell')
 args = parser.parse_args()
 
 cell_layout, cell_top = read_top(args.cell_gds, args.cell)
 tap_layout, tap_top = read_top(args.tap_gds, args.tap)
 cell_box = boundary(cell_layout, cell_top, args.cell_gds)
 tap_box = boundary(tap_layout, tap_top, args.tap_gds)
+columns = [(args.tap, tap_top, tap_box)]
+if args.filler:
+    filler_name, filler_gds = args.filler
+    filler_layout, filler_top = read_top(filler_gds, filler_name)
+    filler_box = boundary(filler_layout, filler_top, filler_gds)
+    if abs(filler_box.height() - tap_box.height()) > cell_layout.dbu / 2:
+        fail('filler %s is %.3f um tall, not one %.3f um tap row'
+             % (filler_name, filler_box.height(), tap_box.height()))
+    columns.append((filler_name, filler_top, filler_box))
 
 # row count from the prBoundary
 rows = round(cell_box.height() / tap_box.height())
@@ -57,23 +68,26 @@ output.dbu = cell_layout.dbu
 top = output.create_cell(args.cell + '_tapped')
 cell = output.create_cell(args.cell)
 cell.copy_tree(cell_top)
-tap = output.create_cell(args.tap)
-tap.copy_tree(tap_top)
-
 top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans()))
 
-# tap column left of the cell, odd rows mirrored about x
-x = cell_box.left - tap_box.right
-for row in range(rows):
-    if row % 2 == 0:
-        y = cell_box.bottom + row * tap_box.height() - tap_box.bottom
-        trans = db.DTrans(db.DTrans.R0, db.DVector(x, y))
-    else:
-        y = cell_box.bottom + (row + 1) * tap_box.height() + tap_box.bottom
-        trans = db.DTrans(db.DTrans.M0, db.DVector(x, y))
-    top.insert(db.DCellInstArray(tap.cell_index(), trans))
+# columns leftward from the cell, the filler first if there is one, odd rows
+# mirrored about x
+right = cell_box.left
+for name, source, box in reversed(columns):
+    column = output.create_cell(name)
+    column.copy_tree(source)
+    x = right - box.right
+    for row in range(rows):
+        if row % 2 == 0:
+            y = cell_box.bottom + row * box.height() - box.bottom
+            trans = db.DTrans(db.DTrans.R0, db.DVector(x, y))
+        else:
+            y = cell_box.bottom + (row + 1) * box.height() + box.bottom
+            trans = db.DTrans(db.DTrans.M0, db.DVector(x, y))
+        top.insert(db.DCellInstArray(column.cell_index(), trans))
+    right -= box.width()
 
-outline = db.DBox(cell_box.left - tap_box.width(), cell_box.bottom, cell_box.right, cell_box.top)
+outline = db.DBox(right, cell_box.bottom, cell_box.right, cell_box.top)
 top.shapes(output.layer(*BOUNDARY)).insert(outline)
 
 output.write(args.output)

@@ -3,7 +3,7 @@ namespace eval klayout_lvs {
     variable tap tap_1
     variable limit 300
     variable mos_models {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
-    variable usage {usage: tclsh layout/klayout_lvs.tcl CELL ?--netlist PATH? ?--work DIR? ?--deck PATH? ?--timeout SECONDS?}
+    variable usage {usage: tclsh layout/klayout_lvs.tcl CELL ?--filler NAME? ?--netlist PATH? ?--work DIR? ?--deck PATH? ?--timeout SECONDS?}
 }
 
 proc klayout_lvs::read_text {path} {
@@ -82,8 +82,14 @@ proc klayout_lvs::deck_netlist {source cell target} {
     return $ports
 }
 
-proc klayout_lvs::wrapper_netlist {path cell ports tap tap_ports rows} {
-    set text "* $cell with $rows $tap abutted on its left edge\n"
+# A filler holds no device, so the schematic leaves it out. Its rails and
+# well only join the tap's to the cell's.
+proc klayout_lvs::wrapper_netlist {path cell ports tap tap_ports rows filler} {
+    set text "* $cell with $rows $tap abutted on its left edge"
+    if {$filler ne ""} {
+        append text ", $filler between them"
+    }
+    append text "\n"
     append text ".include $cell.spice\n"
     append text ".include $tap.spice\n\n"
     append text ".subckt ${cell}_tapped [join $ports]\n"
@@ -358,6 +364,7 @@ proc klayout_lvs::run {cell options} {
     set work [dict get $options work]
     set deck [dict get $options deck]
     set limit [dict get $options timeout]
+    set filler [dict get $options filler]
 
     # tools
     foreach variable {PDK_ROOT PYTHON_EXE} {
@@ -383,6 +390,12 @@ proc klayout_lvs::run {cell options} {
     if {$cell ne $tap} {
         lappend inputs $tap_gds $tap_netlist
     }
+    if {$filler ne ""} {
+        if {$cell eq $tap} {
+            error "a filler goes between $tap and a cell, not beside $tap alone"
+        }
+        lappend inputs build/gds/$filler.gds
+    }
     foreach path $inputs {
         if {![file isfile $path]} {
             error "missing $path"
@@ -405,11 +418,15 @@ proc klayout_lvs::run {cell options} {
         set layout $work/$top.gds
         set schematic $work/$top.spice
         set tap_ports [deck_netlist $tap_netlist $tap $work/$tap.spice]
-        run_tool 120 $work/abut_tap.out $python [file join $here abut_tap.py] $cell $gds $tap_gds $layout
+        set columns {}
+        if {$filler ne ""} {
+            set columns [list --filler $filler build/gds/$filler.gds]
+        }
+        run_tool 120 $work/abut_tap.out $python [file join $here abut_tap.py] $cell $gds $tap_gds $layout {*}$columns
         if {![regexp -line {^rows ([0-9]+)$} [read_text $work/abut_tap.out] -> rows] || $rows < 1} {
             error "abut_tap.py gave no row count (see $work/abut_tap.out)"
         }
-        wrapper_netlist $schematic $cell $ports $tap $tap_ports $rows
+        wrapper_netlist $schematic $cell $ports $tap $tap_ports $rows $filler
     }
 
     # deck
@@ -422,11 +439,11 @@ proc klayout_lvs::main {arguments} {
     variable usage
     variable limit
     set cell {}
-    set options [dict create netlist {} work {} deck {} timeout $limit]
+    set options [dict create filler {} netlist {} work {} deck {} timeout $limit]
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments argument]
         switch -- $argument {
-            --netlist - --work - --deck - --timeout {
+            --filler - --netlist - --work - --deck - --timeout {
                 if {[llength $arguments] == 0} {
                     puts stderr $usage
                     exit 1
@@ -451,19 +468,25 @@ proc klayout_lvs::main {arguments} {
     if {[dict get $options netlist] eq ""} {
         dict set options netlist build/netlist/$cell.spice
     }
+    set name $cell
+    set folder $cell
+    if {[dict get $options filler] ne ""} {
+        append name " with [dict get $options filler]"
+        append folder _[dict get $options filler]
+    }
     if {[dict get $options work] eq ""} {
-        dict set options work build/lvs/$cell
+        dict set options work build/lvs/$folder
     }
 
     if {[catch {run $cell $options} result]} {
-        puts "klayout-lvs $cell: $result"
+        puts "klayout-lvs $name: $result"
         exit 1
     }
     if {$result ne "match"} {
-        puts "klayout-lvs $cell: unexpected verdict '$result'"
+        puts "klayout-lvs $name: unexpected verdict '$result'"
         exit 1
     }
-    puts "klayout-lvs $cell: match"
+    puts "klayout-lvs $name: match"
     exit 0
 }
 

@@ -61,6 +61,18 @@ proc klayout_lvs_test::widen_first_device {source target} {
     file delete -force $klayout_lvs_test::scratch
 } -match glob -result {1 {klayout-lvs ls_cc_1: *timed out*}}
 
+::tcltest::test klayout_lvs-2.3 {inv_1 with fill_1 between it and tap_1 matches} -body {
+    klayout_lvs_test::runner inv_1 --filler fill_1 --work [file join $klayout_lvs_test::scratch work]
+} -cleanup {
+    file delete -force $klayout_lvs_test::scratch
+} -result {0 {klayout-lvs inv_1 with fill_1: match}}
+
+::tcltest::test klayout_lvs-2.4 {a filler column that holds devices fails} -body {
+    klayout_lvs_test::runner inv_1 --filler tie_1 --work [file join $klayout_lvs_test::scratch work]
+} -cleanup {
+    file delete -force $klayout_lvs_test::scratch
+} -match glob -result {1 {klayout-lvs inv_1 with tie_1: netlists do not match*}}
+
 ::tcltest::test klayout_lvs-3.1 {the result reader accepts a well-formed match} -body {
     dict get [klayout_lvs::read_lvsdb [file join $klayout_lvs_test::cases klayout_lvs_match.lvsdb.txt] ls_cc_1_tapped] verdict
 } -result match
