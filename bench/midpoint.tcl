@@ -57,17 +57,17 @@ proc midpoint::group_lines {items} {
 
 # The figures of one midpoint run on signoff's netlist, under signoff's
 # header, with the characteriser's holds, by Liberty group.
-proc midpoint::resimulate {cell setting slew load holds} {
+proc midpoint::resimulate {cell setting slew load holds {pin ""}} {
     set netlist [dict get $setting netlist]
     set ports [escal::char::subckt_ports $netlist $cell]
     set head [list ".include \"[file normalize [dict get $setting header]]\""]
     set folder [file join [file normalize [dict get $setting folder]] resimulated]
-    escal::char::run_folder $folder [escal::char::timing_deck $cell $setting $netlist $ports $slew $load $holds $head]
+    escal::char::run_folder $folder [escal::char::timing_deck $cell $setting $netlist $ports $slew $load $holds $head $pin]
     escal::char::run_all [list $folder]
     escal::char::check_settled $cell $setting $slew $load \
-        [escal::char::measures $folder {out_set out_low out_high}]
-    set values [escal::char::measures $folder [escal::char::measure_names $cell $ports]]
-    set figures [escal::char::timing_figures $cell $setting $ports $slew $load $values]
+        [escal::char::measures $folder {out_set out_low out_high}] $pin
+    set values [escal::char::measures $folder [escal::char::measure_names $cell $ports $pin]]
+    set figures [escal::char::timing_figures $cell $setting $ports $slew $load $values $pin]
     set found {}
     dict for {group key} $escal::char::midpoint_groups {
         dict set found $group [dict get $figures $key]
@@ -109,31 +109,33 @@ proc midpoint::report {cell setting} {
 
     set largest [escal::char::largest_difference $items]
     set percent [expr {[llength $largest] ? [lindex $largest 5] : 0.0}]
-    set point [expr {[llength $largest] ? [lrange $largest 1 2] : [lrange [lindex $items 0] 1 2]}]
+    set reported [expr {[llength $largest] ? $largest : [lindex $items 0]}]
+    lassign [lrange $reported 1 2] slew load
+    set pin [lindex $reported 7]
     set held {}
     foreach row [dict get $holds rows] {
-        if {[dict get $row cell] eq $cell} {
+        if {[dict get $row cell] eq $cell && [dict exists $row pin] && [dict get $row pin] eq $pin} {
             dict set held [dict get $row state] [dict get $row hold_ns]
         }
     }
     if {![dict exists $held high] || ![dict exists $held low]} {
-        error "$holds_file gives no hold of both states of $cell"
+        error "$holds_file gives no hold of both states of $cell from $pin"
     }
     set ours {}
     foreach row [dict get $results rows] {
-        if {[dict get $row cell] eq $cell && [list [dict get $row slew] [dict get $row load]] eq $point} {
+        if {[dict get $row cell] eq $cell && [dict get $row pin] eq $pin
+                && [dict get $row slew] == $slew && [dict get $row load] == $load} {
             foreach group [dict keys $escal::char::midpoint_groups] {
                 dict set ours $group [dict get $row $group]
             }
         }
     }
-    lassign $point slew load
     if {![dict size $ours]} {
-        error "$results_file gives no figures of $cell at slew $slew ns, load $load pF"
+        error "$results_file gives no figures of $cell from $pin at slew $slew ns, load $load pF"
     }
-    set theirs [resimulate $cell $setting $slew $load $held]
+    set theirs [resimulate $cell $setting $slew $load $held $pin]
     set disagreement [disagreement $ours $theirs]
-    lappend lines "* run again on signoff's netlist at slew $slew ns, load $load pF"
+    lappend lines "* run again on signoff's netlist from $pin at slew $slew ns, load $load pF"
     lappend lines "resimulated_pct = [format %.4f $disagreement]"
     if {$disagreement > $agreement_pct} {
         error "[join $lines \n]\nthe characteriser's figures differ from a run on signoff's netlist by\

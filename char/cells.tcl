@@ -23,7 +23,46 @@ namespace eval escal::char {
             input_range {0.20 0.50}
             output_range {1.08 1.20}
         }
+        inv_1 {
+            footprint inv
+            input A
+            input_supply VDD
+            output Y
+            output_supply VDD
+            function !A
+            sense negative
+            axes row
+        }
+        iso_lo_1 {
+            footprint iso_lo
+            inputs {IN ISO}
+            input_supply VDD
+            output OUT
+            output_supply VDD
+            function IN&!ISO
+            isolation {enable ISO data IN}
+            dont_use 1
+            arcs {
+                IN {sense positive side {ISO 0}}
+                ISO {sense negative side {IN 1}}
+            }
+            axes row
+        }
+        tie_1 {
+            footprint tie
+            ties {HI 1 LO 0}
+            output_supply VDD
+        }
         tap_1 {
+            physical 1
+        }
+        fill_1 {
+            physical 1
+        }
+        fill_2 {
+            physical 1
+        }
+        fill_4 {
             physical 1
         }
     }
@@ -36,6 +75,10 @@ namespace eval escal::char {
     # single step from 18 to 50 ns left up to 36 % at the midpoint.
     variable slews {0.1 0.28 0.8 2.2 3.6 10.0 20.0 30.0 50.0}
     variable loads {0.001 0.003 0.008 0.016 0.037 0.11 0.3}
+
+    # Cells whose inputs swing to VDD take the kit's own slew range, from its
+    # first to its last index, so that a kit driver's edge lies on the axis.
+    variable row_slews {0.0186 0.05 0.12 0.28 0.64 1.263 2.5074}
 
     # the kit's own tables reach this load (pF)
     variable least_top_load 0.3
@@ -91,4 +134,117 @@ proc escal::char::check_grid {slews loads} {
     if {[lindex $loads end] < $least_top_load} {
         error "the loads stop at [lindex $loads end] pF, short of the kit's $least_top_load pF"
     }
+}
+
+# the slew and load axes of a cell's tables
+proc escal::char::axes {name} {
+    variable slews
+    variable loads
+    variable row_slews
+    set cell [cell $name]
+    if {[dict exists $cell axes] && [dict get $cell axes] eq "row"} {
+        return [list $row_slews $loads]
+    }
+    return [list $slews $loads]
+}
+
+proc escal::char::tie {name} {
+    return [dict exists [cell $name] ties]
+}
+
+# the input pins of a cell, in the order its leakage states count them
+proc escal::char::inputs {name} {
+    set cell [cell $name]
+    if {[dict exists $cell inputs]} {
+        return [dict get $cell inputs]
+    }
+    if {[dict exists $cell input]} {
+        return [list [dict get $cell input]]
+    }
+    return {}
+}
+
+proc escal::char::outputs {name} {
+    set cell [cell $name]
+    if {[dict exists $cell ties]} {
+        return [dict keys [dict get $cell ties]]
+    }
+    return [list [dict get $cell output]]
+}
+
+# The arcs of a cell, by input pin. Each arc holds its input and output, the
+# supplies their swings come from, its sense, and the level (0 or 1) that
+# every other input is held at so that the arc goes through.
+proc escal::char::arcs {name} {
+    set cell [cell $name]
+    if {[tie $name] || [physical $name]} {
+        return {}
+    }
+    if {[dict exists $cell arcs]} {
+        set given [dict get $cell arcs]
+    } else {
+        set sense [expr {[dict exists $cell sense] ? [dict get $cell sense] : "positive"}]
+        set given [list [dict get $cell input] [dict create sense $sense side {}]]
+    }
+    set found {}
+    dict for {pin arc} $given {
+        if {[dict get $arc sense] ni {positive negative}} {
+            error "$name: the arc from $pin has sense '[dict get $arc sense]'"
+        }
+        set others [lmap other [inputs $name] {expr {$other eq $pin ? [continue] : $other}}]
+        if {[lsort [dict keys [dict get $arc side]]] ne [lsort $others]} {
+            error "$name: the arc from $pin must hold [join $others {, }], not [join [dict keys [dict get $arc side]] {, }]"
+        }
+        dict set found $pin [dict create input $pin input_supply [dict get $cell input_supply] \
+            output [dict get $cell output] output_supply [dict get $cell output_supply] \
+            sense [dict get $arc sense] side [dict get $arc side]]
+    }
+    return $found
+}
+
+# one arc of a cell; with no pin, the cell's only arc
+proc escal::char::arc {name {pin ""}} {
+    set arcs [arcs $name]
+    if {$pin eq ""} {
+        if {[dict size $arcs] != 1} {
+            error "$name has [dict size $arcs] arcs, so the arc's input must be named"
+        }
+        return [lindex [dict values $arcs] 0]
+    }
+    if {![dict exists $arcs $pin]} {
+        error "$name has no arc from $pin"
+    }
+    return [dict get $arcs $pin]
+}
+
+# The output's level, 0 or 1, that a Liberty function gives for the inputs'
+# levels; only the operators ! & | ^ and parentheses are read.
+proc escal::char::evaluate {function levels} {
+    set expression ""
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^()]|\S} $function] {
+        if {[regexp {^[A-Za-z_]} $token]} {
+            append expression [level $token $levels]
+        } elseif {$token in {0 1 ! ^ ( )}} {
+            append expression $token
+        } elseif {$token in {& |}} {
+            append expression " $token$token "
+        } else {
+            error "function '$function' holds '$token', which the characteriser does not read"
+        }
+    }
+    if {[catch {expr "($expression) ? 1 : 0"} value]} {
+        error "function '$function' does not read as an expression"
+    }
+    return $value
+}
+
+proc escal::char::level {pin levels} {
+    if {![dict exists $levels $pin]} {
+        error "no level of $pin"
+    }
+    set value [dict get $levels $pin]
+    if {$value ni {0 1}} {
+        error "$pin is at '$value', not 0 or 1"
+    }
+    return $value
 }

@@ -49,60 +49,89 @@ proc escal::char::run_path {corner_name name leaf} {
     return [file normalize [file join $work $corner_name $name $leaf]]
 }
 
-# The hold of each state of each cell, from a series of runs at the table's
-# first point. nets maps each cell to its netlist and ports; the result maps
-# each cell to a record of its high and of its low state.
+# a run's folder within its cell's; a cell with more than one arc gives each
+# arc's runs the input's name
+proc escal::char::arc_leaf {name pin leaf} {
+    return [expr {[dict size [arcs $name]] > 1 ? "${pin}_$leaf" : $leaf}]
+}
+
+# the words that name an arc in a message
+proc escal::char::arc_text {name pin} {
+    if {[dict size [arcs $name]] > 1} {
+        return "$name from $pin"
+    }
+    return $name
+}
+
+# The hold of each state of each arc of each cell, from a series of runs at
+# the table's first point. nets maps each cell to its netlist and ports; the
+# result maps each cell and arc input to a record of its high and of its
+# low state.
 proc escal::char::find_holds {corner nets} {
-    variable slews
-    variable loads
     variable simulator
     variable hold_round
-    set slew [lindex $slews 0]
-    set load [lindex $loads 0]
     set corner_name [dict get $corner name]
     set series [hold_series]
-    set open [dict keys $nets]
+    set open {}
+    dict for {name net} $nets {
+        foreach pin [dict keys [arcs $name]] {
+            lappend open [list $name $pin]
+        }
+    }
     set delays {}
     set holds {}
     for {set first 0} {[llength $open] && $first < [llength $series]} {incr first $hold_round} {
         set round [lrange $series $first [expr {$first + $hold_round - 1}]]
         set folders {}
-        foreach name $open {
+        foreach key $open {
+            lassign $key name pin
             lassign [dict get $nets $name] netlist ports
+            lassign [axes $name] slews loads
             foreach hold $round {
-                set folder [run_path $corner_name $name hold[number $hold]]
-                run_folder $folder [timing_deck $name $corner $netlist $ports $slew $load [list high $hold low $hold]]
+                set folder [run_path $corner_name $name [arc_leaf $name $pin hold[number $hold]]]
+                run_folder $folder [timing_deck $name $corner $netlist $ports [lindex $slews 0] [lindex $loads 0] \
+                    [list high $hold low $hold] {} $pin]
                 lappend folders $folder
             }
         }
         run_all $folders $simulator
 
-        foreach name $open {
+        foreach key $open {
+            lassign $key name pin
+            lassign [axes $name] slews loads
+            set arc [arc $name $pin]
             foreach hold $round {
-                set folder [run_path $corner_name $name hold[number $hold]]
-                check_settled $name $corner $slew $load [measures $folder {out_set out_low out_high}]
+                set folder [run_path $corner_name $name [arc_leaf $name $pin hold[number $hold]]]
+                check_settled $name $corner [lindex $slews 0] [lindex $loads 0] \
+                    [measures $folder {out_set out_low out_high}] $pin
                 set values [measures $folder {delay_fall delay_rise}]
-                dict lappend delays [list $name high] [list $hold [expr {[dict get $values delay_fall] * 1e9}]]
-                dict lappend delays [list $name low] [list $hold [expr {[dict get $values delay_rise] * 1e9}]]
+                foreach {state input_edge} {high fall low rise} {
+                    set delay [dict get $values delay_[output_edge $arc $input_edge]]
+                    dict lappend delays [list $name $pin $state] [list $hold [expr {$delay * 1e9}]]
+                }
             }
             foreach state {high low} {
                 # a longer round can overturn a hold that an earlier one took
-                set found [least_hold "$name at $corner_name, held $state" [dict get $delays [list $name $state]]]
+                set found [least_hold "[arc_text $name $pin] at $corner_name, held $state" \
+                    [dict get $delays [list $name $pin $state]]]
                 if {[llength $found]} {
-                    dict set holds $name $state $found
-                } elseif {[dict exists $holds $name $state]} {
-                    dict unset holds $name $state
+                    dict set holds $name $pin $state $found
+                } elseif {[dict exists $holds $name $pin $state]} {
+                    dict unset holds $name $pin $state
                 }
             }
         }
-        set open [lmap name $open {expr {[dict exists $holds $name high] && [dict exists $holds $name low] ? [continue] : $name}}]
+        set open [lmap key $open {
+            expr {[dict exists $holds {*}$key high] && [dict exists $holds {*}$key low] ? [continue] : $key}
+        }]
     }
 
-    foreach name $open {
+    foreach key $open {
+        lassign $key name pin
         foreach state {high low} {
-            if {![dict exists $holds $name $state]} {
-                lassign [lrange [dict get $delays [list $name $state]] end-1 end] shorter longer
-                error "$name at $corner_name, held $state: the delay still moved from\
+            if {![dict exists $holds $name $pin $state]} {
+                lassign [lrange [dict get $delays [list $name $pin $state]] end-1 end] shorter longer
+                error "[arc_text $name $pin] at $corner_name, held $state: the delay still moved from\
                     [number [lindex $shorter 1]] ns to [number [lindex $longer 1]] ns between holds of\
                     [number [lindex $shorter 0]] and [number [lindex $longer 0]] ns, and no hold up to\
                     [number [lindex $series end]] ns is confirmed"
@@ -118,11 +147,8 @@ proc escal::char::characterise {corner_name cells} {
     variable extracted
     variable work
     variable output
-    variable slews
-    variable loads
     variable simulator
 
-    check_grid $slews $loads
     set corner [corner $config $corner_name]
     set target [file join $output [library_name $corner].lib]
     set results [file join $work $corner_name]
@@ -140,6 +166,7 @@ proc escal::char::characterise {corner_name cells} {
         if {[physical $name]} {
             continue
         }
+        check_grid {*}[axes $name]
         set netlist [file join $extracted $name.spice]
         set ports [subckt_ports $netlist $name]
         dict set nets $name [list $netlist $ports]
@@ -160,14 +187,18 @@ proc escal::char::characterise {corner_name cells} {
         run_folder $folder [leakage_deck $name $corner $netlist $ports]
         dict set leaks $name $folder
         lappend folders $folder
-        set held [dict create high [lindex [dict get $holds $name high] 0] low [lindex [dict get $holds $name low] 0]]
-        foreach {kind slew_axis load_axis} [list grid $slews $loads midpoint [midpoints $slews] [midpoints $loads]] {
-            foreach slew $slew_axis {
-                foreach load $load_axis {
-                    set folder [run_path $corner_name $name s${slew}_l$load]
-                    run_folder $folder [timing_deck $name $corner $netlist $ports $slew $load $held]
-                    lappend runs [list $kind $name $slew $load $folder]
-                    lappend folders $folder
+        lassign [axes $name] slews loads
+        foreach pin [dict keys [arcs $name]] {
+            set record [dict get $holds $name $pin]
+            set held [dict create high [lindex [dict get $record high] 0] low [lindex [dict get $record low] 0]]
+            foreach {kind slew_axis load_axis} [list grid $slews $loads midpoint [midpoints $slews] [midpoints $loads]] {
+                foreach slew $slew_axis {
+                    foreach load $load_axis {
+                        set folder [run_path $corner_name $name [arc_leaf $name $pin s${slew}_l$load]]
+                        run_folder $folder [timing_deck $name $corner $netlist $ports $slew $load $held {} $pin]
+                        lappend runs [list $kind $name $pin $slew $load $folder]
+                        lappend folders $folder
+                    }
                 }
             }
         }
@@ -176,11 +207,11 @@ proc escal::char::characterise {corner_name cells} {
 
     set tables {grid {} midpoint {}}
     foreach run $runs {
-        lassign $run kind name slew load folder
+        lassign $run kind name pin slew load folder
         set ports [lindex [dict get $nets $name] 1]
-        check_settled $name $corner $slew $load [measures $folder {out_set out_low out_high}]
-        set values [measures $folder [measure_names $name $ports]]
-        dict set tables $kind $name "$slew $load" [timing_figures $name $corner $ports $slew $load $values]
+        check_settled $name $corner $slew $load [measures $folder {out_set out_low out_high}] $pin
+        set values [measures $folder [measure_names $name $ports $pin]]
+        dict set tables $kind $name $pin "$slew $load" [timing_figures $name $corner $ports $slew $load $values $pin]
     }
     set leakages {}
     dict for {name folder} $leaks {
@@ -194,8 +225,9 @@ proc escal::char::characterise {corner_name cells} {
         if {[physical $name]} {
             lappend parts [physical_cell $name [dict get $areas $name]]
         } else {
-            lappend parts [shifter_cell $name [dict get $areas $name] [dict get $supplies $name] \
-                [dict get $tables grid $name] [dict get $leakages $name]]
+            set grids [expr {[dict exists $tables grid $name] ? [dict get $tables grid $name] : {}}]
+            lappend parts [logic_cell $name [dict get $areas $name] [dict get $supplies $name] \
+                $grids [dict get $leakages $name]]
         }
     }
     lappend parts "\}"
@@ -219,30 +251,33 @@ proc escal::char::corner_line {corner} {
 
 proc escal::char::midpoint_text {corner figures} {
     variable midpoint_groups
-    set lines [list [corner_line $corner] [join [list cell slew load {*}[dict keys $midpoint_groups]] \t]]
-    dict for {name points} $figures {
-        dict for {point values} $points {
-            lassign $point slew load
-            set row [list $name $slew $load]
-            foreach key [dict values $midpoint_groups] {
-                lappend row [number [dict get $values $key]]
+    set lines [list [corner_line $corner] [join [list cell pin slew load {*}[dict keys $midpoint_groups]] \t]]
+    dict for {name arcs} $figures {
+        dict for {pin points} $arcs {
+            dict for {point values} $points {
+                lassign $point slew load
+                set row [list $name $pin $slew $load]
+                foreach key [dict values $midpoint_groups] {
+                    lappend row [number [dict get $values $key]]
+                }
+                lappend lines [join $row \t]
             }
-            lappend lines [join $row \t]
         }
     }
     return "[join $lines \n]\n"
 }
 
 proc escal::char::hold_text {corner holds} {
-    variable slews
-    variable loads
     set lines [list [corner_line $corner] \
-        [join {cell state slew load hold_ns delay_ns longer_hold_ns longer_delay_ns moved_pct} \t]]
-    dict for {name states} $holds {
-        dict for {state record} $states {
-            lassign $record hold delay longer later moved
-            lappend lines [join [list $name $state [lindex $slews 0] [lindex $loads 0] [number $hold] \
-                [number $delay] [number $longer] [number $later] [number [expr {100 * $moved}]]] \t]
+        [join {cell pin state slew load hold_ns delay_ns longer_hold_ns longer_delay_ns moved_pct} \t]]
+    dict for {name arcs} $holds {
+        lassign [axes $name] slews loads
+        dict for {pin states} $arcs {
+            dict for {state record} $states {
+                lassign $record hold delay longer later moved
+                lappend lines [join [list $name $pin $state [lindex $slews 0] [lindex $loads 0] [number $hold] \
+                    [number $delay] [number $longer] [number $later] [number [expr {100 * $moved}]]] \t]
+            }
         }
     }
     return "[join $lines \n]\n"

@@ -23,6 +23,7 @@ proc escal::char::library_name {corner} {
 
 proc escal::char::liberty_header {corner} {
     variable slews
+    variable row_slews
     variable loads
     variable delay_threshold
     variable slew_lower
@@ -55,12 +56,14 @@ proc escal::char::liberty_header {corner} {
     lappend lines "  operating_conditions ($name) \{"
     lappend lines "    process : 1;" "    temperature : [dict get $corner temp];" "    voltage : [dict get $corner vdd];" "  \}"
     lappend lines "  default_operating_conditions : $name;"
-    lappend lines "  lu_table_template (delay_template) \{"
-    lappend lines "    variable_1 : input_net_transition;" "    variable_2 : total_output_net_capacitance;"
-    lappend lines "    index_1 ([index $slews]);" "    index_2 ([index $loads]);" "  \}"
-    lappend lines "  power_lut_template (energy_template) \{"
-    lappend lines "    variable_1 : input_transition_time;" "    variable_2 : total_output_net_capacitance;"
-    lappend lines "    index_1 ([index $slews]);" "    index_2 ([index $loads]);" "  \}"
+    foreach {prefix axis} [list "" $slews row_ $row_slews] {
+        lappend lines "  lu_table_template (${prefix}delay_template) \{"
+        lappend lines "    variable_1 : input_net_transition;" "    variable_2 : total_output_net_capacitance;"
+        lappend lines "    index_1 ([index $axis]);" "    index_2 ([index $loads]);" "  \}"
+        lappend lines "  power_lut_template (${prefix}energy_template) \{"
+        lappend lines "    variable_1 : input_transition_time;" "    variable_2 : total_output_net_capacitance;"
+        lappend lines "    index_1 ([index $axis]);" "    index_2 ([index $loads]);" "  \}"
+    }
     return [join $lines \n]
 }
 
@@ -87,73 +90,118 @@ proc escal::char::physical_cell {name area} {
     return [join $lines \n]
 }
 
-# A level shifter's cell group. grid holds the figures of every table
-# point, keyed by "slew load"; leakage holds leakage_low and leakage_high.
-proc escal::char::shifter_cell {name area supplies grid leakage} {
-    variable slews
-    variable loads
+# the table templates of a cell, by its axes
+proc escal::char::templates {name} {
     set cell [cell $name]
-    set input [dict get $cell input]
-    set output [dict get $cell output]
-    set first [dict get $grid "[lindex $slews 0] [lindex $loads 0]"]
+    set prefix [expr {[dict exists $cell axes] && [dict get $cell axes] eq "row" ? "row_" : ""}]
+    return [list ${prefix}delay_template ${prefix}energy_template]
+}
 
-    set low [dict get $leakage leakage_low]
-    set high [dict get $leakage leakage_high]
-    set rise_cap [dict get $first capacitance_rise]
-    set fall_cap [dict get $first capacitance_fall]
+# A cell group with logic. grids holds each arc's figures at every table
+# point, by the arc's input and then "slew load"; leakage holds each input
+# state's figure by the state's label. A level shifter is a cell whose input
+# swing comes from another supply than its output's.
+proc escal::char::logic_cell {name area supplies grids leakage} {
+    set cell [cell $name]
+    lassign [axes $name] slews loads
+    lassign [templates $name] delay_template energy_template
+    set supply [dict get $cell output_supply]
+    set shifter [expr {![tie $name] && [input_supply $name] ne $supply}]
 
     set lines [list "  cell ($name) \{" "    area : [number $area];"]
-    lappend lines "    cell_footprint : [dict get $cell footprint];" "    dont_use : true;"
-    lappend lines "    is_level_shifter : true;" "    level_shifter_type : LH;"
-    lappend lines "    input_voltage_range ([join [dict get $cell input_range] {, }]);"
-    lappend lines "    output_voltage_range ([join [dict get $cell output_range] {, }]);"
-    lappend lines "    cell_leakage_power : [number [expr {($low + $high) / 2.0}]];"
-    lappend lines "    leakage_power () \{" "      value : [number $low];" "      when : \"!$input\";" "    \}"
-    lappend lines "    leakage_power () \{" "      value : [number $high];" "      when : \"$input\";" "    \}"
-    lappend lines {*}[pg_pins $supplies [dict get $cell output_supply]]
-
-    lappend lines "    pin ($input) \{"
-    lappend lines "      direction : input;"
-    lappend lines "      related_power_pin : [dict get $cell input_supply];"
-    lappend lines "      related_ground_pin : VSS;"
-    lappend lines "      input_signal_level : [dict get $cell input_supply];"
-    lappend lines "      level_shifter_data_pin : true;"
-    lappend lines "      capacitance : [number [worst $rise_cap $fall_cap]];"
-    lappend lines "      rise_capacitance : [number $rise_cap];"
-    lappend lines "      fall_capacitance : [number $fall_cap];"
-    lappend lines "      max_transition : [number [lindex $slews end]];"
-    lappend lines "    \}"
-
-    set others [lmap supply $supplies {expr {$supply eq "VSS" ? "VSS" : "!$supply"}}]
-    lappend lines "    pin ($output) \{"
-    lappend lines "      direction : output;"
-    lappend lines "      function : \"[dict get $cell function]\";"
-    lappend lines "      related_power_pin : [dict get $cell output_supply];"
-    lappend lines "      related_ground_pin : VSS;"
-    lappend lines "      power_down_function : \"[join $others { + }]\";"
-    lappend lines "      max_capacitance : [number [lindex $loads end]];"
-    lappend lines "      timing () \{"
-    lappend lines "        related_pin : \"$input\";"
-    lappend lines "        timing_sense : positive_unate;"
-    lappend lines "        timing_type : combinational;"
-    foreach {group key} {cell_rise delay_rise rise_transition slew_rise cell_fall delay_fall fall_transition slew_fall} {
-        lappend lines [table 8 $group delay_template [grid_rows $grid $key]]
+    lappend lines "    cell_footprint : [dict get $cell footprint];"
+    if {$shifter || ([dict exists $cell dont_use] && [dict get $cell dont_use])} {
+        lappend lines "    dont_use : true;"
     }
-    lappend lines "      \}"
-    lappend lines "      internal_power () \{"
-    lappend lines "        related_pin : \"$input\";"
-    foreach {group key} {rise_power internal_rise fall_power internal_fall} {
-        lappend lines [table 8 $group energy_template [grid_rows $grid $key]]
+    if {$shifter} {
+        lappend lines "    is_level_shifter : true;" "    level_shifter_type : LH;"
+        lappend lines "    input_voltage_range ([join [dict get $cell input_range] {, }]);"
+        lappend lines "    output_voltage_range ([join [dict get $cell output_range] {, }]);"
     }
-    lappend lines "      \}"
-    lappend lines "    \}"
+    if {[dict exists $cell isolation]} {
+        lappend lines "    is_isolation_cell : true;"
+    }
+    set states [leakage_states $name]
+    set total 0.0
+    foreach state $states {
+        set total [expr {$total + [dict get $leakage leakage_[state_label $state]]}]
+    }
+    lappend lines "    cell_leakage_power : [number [expr {$total / [llength $states]}]];"
+    if {[llength [inputs $name]]} {
+        foreach state $states {
+            lappend lines "    leakage_power () \{" "      value : [number [dict get $leakage leakage_[state_label $state]]];" \
+                "      when : \"[state_when $state]\";" "    \}"
+        }
+    }
+    lappend lines {*}[pg_pins $supplies $supply]
+
+    set isolation [expr {[dict exists $cell isolation] ? [dict get $cell isolation] : {}}]
+    foreach input [inputs $name] {
+        set first [dict get $grids $input "[lindex $slews 0] [lindex $loads 0]"]
+        set rise_cap [dict get $first capacitance_rise]
+        set fall_cap [dict get $first capacitance_fall]
+        lappend lines "    pin ($input) \{"
+        lappend lines "      direction : input;"
+        lappend lines "      related_power_pin : [input_supply $name];"
+        lappend lines "      related_ground_pin : VSS;"
+        if {$shifter} {
+            lappend lines "      input_signal_level : [input_supply $name];"
+            lappend lines "      level_shifter_data_pin : true;"
+        }
+        if {[dict exists $isolation enable] && [dict get $isolation enable] eq $input} {
+            lappend lines "      isolation_cell_enable_pin : true;"
+        }
+        if {[dict exists $isolation data] && [dict get $isolation data] eq $input} {
+            lappend lines "      isolation_cell_data_pin : true;"
+        }
+        lappend lines "      capacitance : [number [worst $rise_cap $fall_cap]];"
+        lappend lines "      rise_capacitance : [number $rise_cap];"
+        lappend lines "      fall_capacitance : [number $fall_cap];"
+        lappend lines "      max_transition : [number [lindex $slews end]];"
+        lappend lines "    \}"
+    }
+
+    set others [lmap port $supplies {expr {$port eq "VSS" ? "VSS" : "!$port"}}]
+    foreach output [outputs $name] {
+        lappend lines "    pin ($output) \{"
+        lappend lines "      direction : output;"
+        if {[tie $name]} {
+            lappend lines "      function : \"[dict get $cell ties $output]\";"
+        } else {
+            lappend lines "      function : \"[dict get $cell function]\";"
+        }
+        lappend lines "      related_power_pin : $supply;"
+        lappend lines "      related_ground_pin : VSS;"
+        lappend lines "      power_down_function : \"[join $others { + }]\";"
+        lappend lines "      max_capacitance : [number [lindex $loads end]];"
+        dict for {pin arc} [arcs $name] {
+            if {[dict get $arc output] ne $output} {
+                continue
+            }
+            set grid [dict get $grids $pin]
+            lappend lines "      timing () \{"
+            lappend lines "        related_pin : \"$pin\";"
+            lappend lines "        timing_sense : [dict get $arc sense]_unate;"
+            lappend lines "        timing_type : combinational;"
+            foreach {group key} {cell_rise delay_rise rise_transition slew_rise cell_fall delay_fall fall_transition slew_fall} {
+                lappend lines [table 8 $group $delay_template [grid_rows $name $grid $key]]
+            }
+            lappend lines "      \}"
+            lappend lines "      internal_power () \{"
+            lappend lines "        related_pin : \"$pin\";"
+            foreach {group key} {rise_power internal_rise fall_power internal_fall} {
+                lappend lines [table 8 $group $energy_template [grid_rows $name $grid $key]]
+            }
+            lappend lines "      \}"
+        }
+        lappend lines "    \}"
+    }
     lappend lines "  \}"
     return [join $lines \n]
 }
 
-proc escal::char::grid_rows {grid key} {
-    variable slews
-    variable loads
+proc escal::char::grid_rows {name grid key} {
+    lassign [axes $name] slews loads
     set rows {}
     foreach slew $slews {
         lappend rows [lmap load $loads {dict get $grid "$slew $load" $key}]

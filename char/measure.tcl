@@ -122,10 +122,9 @@ proc escal::char::node {port} {
     return [string tolower $port]
 }
 
-# the ports that are neither the input nor the output, VSS among them
+# the ports that are no signal of the cell, VSS among them
 proc escal::char::cell_supplies {name ports} {
-    set cell [cell $name]
-    set signals [list [dict get $cell input] [dict get $cell output]]
+    set signals [concat [inputs $name] [outputs $name]]
     return [lmap port $ports {expr {$port in $signals ? [continue] : $port}}]
 }
 
@@ -142,24 +141,36 @@ proc escal::char::dut_lines {name corner netlist ports title {head {}}} {
     return $lines
 }
 
-# The deck for one table point: the cell from its extracted netlist, a
-# ramp on its input, a capacitor on its output, each state held as holds
-# gives.
-proc escal::char::timing_deck {name corner netlist ports slew load {holds {}} {head {}}} {
+# The output's edge that an input edge makes through an arc
+proc escal::char::output_edge {arc input_edge} {
+    if {[dict get $arc sense] eq "positive"} {
+        return $input_edge
+    }
+    return [expr {$input_edge eq "rise" ? "fall" : "rise"}]
+}
+
+# The deck for one table point of one arc: the cell from its extracted
+# netlist, a ramp on the arc's input, every other input held where the arc
+# goes through, a capacitor on the output, each state held as holds gives.
+# The input falls first, then rises; figures are named by the output's edge.
+proc escal::char::timing_deck {name corner netlist ports slew load {holds {}} {head {}} {pin ""}} {
     variable delay_threshold
     variable slew_lower
     variable slew_upper
     variable standing
     variable max_step
-    set cell [cell $name]
-    set input [dict get $cell input]
-    set output [dict get $cell output]
-    set in_high [supply_value $corner [dict get $cell input_supply]]
-    set out_high [supply_value $corner [dict get $cell output_supply]]
+    set arc [arc $name $pin]
+    set input [dict get $arc input]
+    set output [dict get $arc output]
+    set in_high [supply_value $corner [dict get $arc input_supply]]
+    set out_high [supply_value $corner [dict get $arc output_supply]]
     lassign [edge_times $slew $holds] t1 t2 t3 t4 ramp
     set window [energy_window $slew]
 
-    set lines [dut_lines $name $corner $netlist $ports "slew $slew ns, load $load pF" $head]
+    set lines [dut_lines $name $corner $netlist $ports "$input to $output, slew $slew ns, load $load pF" $head]
+    dict for {side level} [dict get $arc side] {
+        lappend lines "v[node $side] [node $side] 0 [expr {$level * $in_high}]"
+    }
     set points [list 0 0]
     foreach {start level} [list $t1 $in_high $t2 0 $t3 $in_high] {
         set before [expr {$level == 0 ? $in_high : 0}]
@@ -175,20 +186,22 @@ proc escal::char::timing_deck {name corner netlist ports slew load {holds {}} {h
     set middle [expr {$delay_threshold / 100.0}]
     set lower [expr {$slew_lower / 100.0}]
     set upper [expr {$slew_upper / 100.0}]
-    foreach {edge sense start} [list fall fall $t2 rise rise $t3] {
-        set from [expr {$sense eq "rise" ? $lower : $upper}]
-        set to [expr {$sense eq "rise" ? $upper : $lower}]
-        lappend lines ".meas tran delay_$edge trig v($in) val=[expr {$middle * $in_high}] $sense=1 td=[ns $start]\
-            targ v($out) val=[expr {$middle * $out_high}] $sense=1 td=[ns $start]"
-        lappend lines ".meas tran slew_$edge trig v($out) val=[expr {$from * $out_high}] $sense=1 td=[ns $start]\
-            targ v($out) val=[expr {$to * $out_high}] $sense=1 td=[ns $start]"
+    foreach {input_edge start} [list fall $t2 rise $t3] {
+        set edge [output_edge $arc $input_edge]
+        set from [expr {$edge eq "rise" ? $lower : $upper}]
+        set to [expr {$edge eq "rise" ? $upper : $lower}]
+        lappend lines ".meas tran delay_$edge trig v($in) val=[expr {$middle * $in_high}] $input_edge=1 td=[ns $start]\
+            targ v($out) val=[expr {$middle * $out_high}] $edge=1 td=[ns $start]"
+        lappend lines ".meas tran slew_$edge trig v($out) val=[expr {$from * $out_high}] $edge=1 td=[ns $start]\
+            targ v($out) val=[expr {$to * $out_high}] $edge=1 td=[ns $start]"
     }
     lappend lines ".meas tran out_set find v($out) at=[ns $t2]"
     lappend lines ".meas tran out_low find v($out) at=[ns $t3]"
     lappend lines ".meas tran out_high find v($out) at=[ns $t4]"
-    foreach port [charged_ports $name $ports] {
+    foreach port [charged_ports $name $ports $input] {
         set source v[node $port]
-        foreach {edge from} [list fall $t2 rise $t3] {
+        foreach {input_edge from} [list fall $t2 rise $t3] {
+            set edge [output_edge $arc $input_edge]
             set to [expr {$from + $window}]
             lappend lines ".meas tran q_${source}_$edge integ i($source) from=[ns $from] to=[ns $to]"
             lappend lines ".meas tran i_${source}_$edge avg i($source) from=[ns [expr {$to - $standing}]] to=[ns $to]"
@@ -204,26 +217,21 @@ proc escal::char::energy_window {slew} {
     return [expr {$settle + 4 * [ramp $slew]}]
 }
 
-# supplies with a voltage, and the input
-proc escal::char::charged_ports {name ports} {
-    set cell [cell $name]
-    set found {}
-    foreach port $ports {
-        if {$port eq [dict get $cell output] || [string toupper $port] eq "VSS"} {
-            continue
-        }
-        lappend found $port
+# supplies with a voltage, and the arc's input
+proc escal::char::charged_ports {name ports {input ""}} {
+    if {$input eq ""} {
+        set input [dict get [arc $name] input]
     }
-    return $found
+    return [concat [supply_ports $name $ports] [list $input]]
 }
 
-proc escal::char::measure_names {name ports} {
+proc escal::char::measure_names {name ports {pin ""}} {
     set names {}
     foreach edge {fall rise} {
         lappend names delay_$edge slew_$edge
     }
     lappend names out_set out_low out_high
-    foreach port [charged_ports $name $ports] {
+    foreach port [charged_ports $name $ports [dict get [arc $name $pin] input]] {
         foreach edge {fall rise} {
             lappend names q_v[node $port]_$edge i_v[node $port]_$edge
         }
@@ -236,34 +244,39 @@ proc escal::char::worst {first second} {
     return [expr {max($first, $second)}]
 }
 
-# OUT at each named moment must sit within the settle band of the rail it
-# was driven to (1 high, 0 low), or the run is refused.
-proc escal::char::check_band {name corner where wanted values} {
+# An output at each named moment must sit within the settle band of the
+# rail it was driven to (1 high, 0 low), or the run is refused.
+proc escal::char::check_band {name corner where output supply wanted values} {
     variable settle_band
-    set cell [cell $name]
-    set out_high [supply_value $corner [dict get $cell output_supply]]
+    set out_high [supply_value $corner $supply]
     set band [expr {$settle_band * $out_high}]
     foreach {key want} $wanted {
         set volts [dict get $values $key]
         if {$want ? $volts < $out_high - $band : $volts > $band} {
-            error "$where: [dict get $cell output] is at [format %.3f $volts] V where it must have settled [expr {$want ? "high" : "low"}]"
+            error "$where: $output is at [format %.3f $volts] V where it must have settled [expr {$want ? "high" : "low"}]"
         }
     }
 }
 
 # Every held state must sit within the settle band of its rail, or the
-# point is refused.
-proc escal::char::check_settled {name corner slew load values} {
+# point is refused. The arc's input is high at the first and last moment
+# and low at the middle one.
+proc escal::char::check_settled {name corner slew load values {pin ""}} {
+    set arc [arc $name $pin]
+    set high [expr {[dict get $arc sense] eq "positive"}]
+    set low [expr {!$high}]
     check_band $name $corner "$name at [dict get $corner name], slew $slew ns, load $load pF" \
-        {out_set 1 out_low 0 out_high 1} $values
+        [dict get $arc output] [dict get $arc output_supply] \
+        [list out_set $high out_low $low out_high $high] $values
 }
 
-# The figures of one table point, in ns, pF, pJ and pW.
-proc escal::char::timing_figures {name corner ports slew load values} {
-    set cell [cell $name]
-    set in_high [supply_value $corner [dict get $cell input_supply]]
-    set out_high [supply_value $corner [dict get $cell output_supply]]
-    check_settled $name $corner $slew $load $values
+# The figures of one table point, in ns, pF, pJ and pW. Capacitance is
+# named by the input's edge, every other figure by the output's.
+proc escal::char::timing_figures {name corner ports slew load values {pin ""}} {
+    set arc [arc $name $pin]
+    set in_high [supply_value $corner [dict get $arc input_supply]]
+    set out_high [supply_value $corner [dict get $arc output_supply]]
+    check_settled $name $corner $slew $load $values $pin
 
     set figures {}
     foreach edge {fall rise} {
@@ -272,7 +285,9 @@ proc escal::char::timing_figures {name corner ports slew load values} {
     }
 
     set window [expr {[energy_window $slew] * 1e-9}]
-    foreach edge {fall rise} {
+    set input v[node [dict get $arc input]]
+    foreach input_edge {fall rise} {
+        set edge [output_edge $arc $input_edge]
         set energy 0.0
         foreach port [supply_ports $name $ports] {
             set volts [supply_value $corner $port]
@@ -280,9 +295,8 @@ proc escal::char::timing_figures {name corner ports slew load values} {
             set charge [expr {[dict get $values q_v[node $port]_$edge] - $amperes * $window}]
             set energy [expr {$energy - $volts * $charge}]
         }
-        set input v[node [dict get $cell input]]
         set charge [expr {[dict get $values q_${input}_$edge] - [dict get $values i_${input}_$edge] * $window}]
-        dict set figures capacitance_$edge [expr {abs($charge) / $in_high * 1e12}]
+        dict set figures capacitance_$input_edge [expr {abs($charge) / $in_high * 1e12}]
         dict set figures energy_$edge [expr {$energy * 1e12}]
     }
     # the load's own C V^2 comes from the supply on the rising edge
@@ -291,15 +305,73 @@ proc escal::char::timing_figures {name corner ports slew load values} {
     return $figures
 }
 
-# times of the leakage run: the rise into the high state, the fall into the
-# low state, and the end, in ns
-proc escal::char::leakage_times {} {
+# The input states of the leakage run, each a dict of levels by input pin:
+# high then low for a cell with one input, every combination for more, and
+# one state with none for a cell with no input.
+proc escal::char::leakage_states {name} {
+    set pins [inputs $name]
+    set states {}
+    for {set count [expr {(1 << [llength $pins]) - 1}]} {$count >= 0} {incr count -1} {
+        set state {}
+        set bit [llength $pins]
+        foreach pin $pins {
+            incr bit -1
+            dict set state $pin [expr {($count >> $bit) & 1}]
+        }
+        lappend states $state
+    }
+    return $states
+}
+
+# a state's name in measures: high or low for one input, else its levels
+proc escal::char::state_label {state} {
+    if {[dict size $state] == 0} {
+        return held
+    }
+    if {[dict size $state] == 1} {
+        return [expr {[lindex [dict values $state] 0] ? "high" : "low"}]
+    }
+    return [join [lmap {pin value} $state {string cat [node $pin] $value}] _]
+}
+
+proc escal::char::state_text {state} {
+    if {[dict size $state] == 0} {
+        return "with no input"
+    }
+    return "with [join [lmap {pin value} $state {string cat $pin [expr {$value ? " high" : " low"}]}] { and }]"
+}
+
+# a state's condition in Liberty's when
+proc escal::char::state_when {state} {
+    return [join [lmap {pin value} $state {expr {$value ? $pin : "!$pin"}}] &]
+}
+
+# Times of the leakage run: the start of each state's edge, and the end, in
+# ns. Every state is held for the leakage hold after its edge.
+proc escal::char::leakage_times {count} {
     variable lead
     variable slews
     variable leak_hold
     set ramp [ramp [lindex $slews 0]]
-    set fall [expr {$lead + $ramp + $leak_hold}]
-    return [list $lead $fall [expr {$fall + $ramp + $leak_hold}] $ramp]
+    set starts {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend starts [expr {$lead + $index * ($ramp + $leak_hold)}]
+    }
+    return [list $starts [expr {$lead + $count * ($ramp + $leak_hold)}] $ramp]
+}
+
+# the level that every output must settle to in a state
+proc escal::char::expected_outputs {name state} {
+    set cell [cell $name]
+    if {[tie $name]} {
+        return [dict get $cell ties]
+    }
+    return [list [dict get $cell output] [evaluate [dict get $cell function] $state]]
+}
+
+proc escal::char::input_supply {name} {
+    set cell [cell $name]
+    return [expr {[dict exists $cell input_supply] ? [dict get $cell input_supply] : "VDD"}]
 }
 
 # The leakage run of one cell: an input edge into each state, the state held,
@@ -309,29 +381,39 @@ proc escal::char::leakage_deck {name corner netlist ports} {
     variable leak_window
     variable leak_step
     set cell [cell $name]
-    set input [dict get $cell input]
-    set output [dict get $cell output]
-    set in_high [supply_value $corner [dict get $cell input_supply]]
-    lassign [leakage_times] rise fall end ramp
+    set states [leakage_states $name]
+    set in_high [supply_value $corner [input_supply $name]]
+    lassign [leakage_times [llength $states]] starts end ramp
 
     set lines [dut_lines $name $corner $netlist $ports "leakage in each held state"]
-    set points [list 0 0 [ns $rise] 0 [ns [expr {$rise + $ramp}]] $in_high \
-        [ns $fall] $in_high [ns [expr {$fall + $ramp}]] 0]
-    lappend lines "v[node $input] [node $input] 0 pwl([join $points])"
-    lappend lines "cload [node $output] 0 [lindex $loads 0]p"
+    foreach input [inputs $name] {
+        set points [list 0 0]
+        set previous 0
+        foreach state $states start $starts {
+            set level [expr {[dict get $state $input] * $in_high}]
+            lappend points [ns $start] $previous [ns [expr {$start + $ramp}]] $level
+            set previous $level
+        }
+        lappend lines "v[node $input] [node $input] 0 pwl([join $points])"
+    }
+    foreach output [outputs $name] {
+        lappend lines "cload_[node $output] [node $output] 0 [lindex $loads 0]p"
+    }
     lappend lines ".option method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15"
     lappend lines ".tran 1n [ns $end] 0 [ns $leak_step]"
 
-    set out [node $output]
-    lappend lines ".meas tran out_high find v($out) at=[ns $fall]"
-    lappend lines ".meas tran out_low find v($out) at=[ns $end]"
-    foreach port [supply_ports $name $ports] {
-        set source v[node $port]
-        foreach {state stop} [list high $fall low $end] {
+    set stops [concat [lrange $starts 1 end] [list $end]]
+    foreach state $states stop $stops {
+        set label [state_label $state]
+        foreach output [outputs $name] {
+            lappend lines ".meas tran [node $output]_$label find v([node $output]) at=[ns $stop]"
+        }
+        foreach port [supply_ports $name $ports] {
+            set source v[node $port]
             set middle [expr {$stop - $leak_window}]
             set start [expr {$middle - $leak_window}]
-            lappend lines ".meas tran i_${source}_${state}_a avg i($source) from=[ns $start] to=[ns $middle]"
-            lappend lines ".meas tran i_${source}_${state}_b avg i($source) from=[ns $middle] to=[ns $stop]"
+            lappend lines ".meas tran i_${source}_${label}_a avg i($source) from=[ns $start] to=[ns $middle]"
+            lappend lines ".meas tran i_${source}_${label}_b avg i($source) from=[ns $middle] to=[ns $stop]"
         }
     }
     lappend lines ".end"
@@ -340,41 +422,48 @@ proc escal::char::leakage_deck {name corner netlist ports} {
 
 # supplies with a voltage
 proc escal::char::supply_ports {name ports} {
-    set input [dict get [cell $name] input]
-    return [lmap port [charged_ports $name $ports] {expr {$port eq $input ? [continue] : $port}}]
+    return [lmap port [cell_supplies $name $ports] {expr {[string toupper $port] eq "VSS" ? [continue] : $port}}]
 }
 
 proc escal::char::leakage_names {name ports} {
-    set names {out_high out_low}
-    foreach port [supply_ports $name $ports] {
-        foreach state {high low} {
-            lappend names i_v[node $port]_${state}_a i_v[node $port]_${state}_b
+    set names {}
+    foreach state [leakage_states $name] {
+        set label [state_label $state]
+        foreach output [outputs $name] {
+            lappend names [node $output]_$label
+        }
+        foreach port [supply_ports $name $ports] {
+            lappend names i_v[node $port]_${label}_a i_v[node $port]_${label}_b
         }
     }
     return $names
 }
 
-# Leakage in pW with the input low and high. OUT must sit in its settle band
-# at the end of each state, and the two windows must agree within the drift
-# share, or the state is refused as unsettled.
+# Leakage in pW in each input state, by the state's label. Every output must
+# sit in its settle band at the end of each state, and the two windows must
+# agree within the drift share, or the state is refused as unsettled.
 proc escal::char::leakage_figures {name corner ports values} {
     variable leak_drift
     set cell [cell $name]
     set where "$name at [dict get $corner name], leakage"
-    check_band $name $corner $where {out_high 1 out_low 0} $values
+    set supply [dict get $cell output_supply]
     set figures {}
-    foreach state {high low} {
+    foreach state [leakage_states $name] {
+        set label [state_label $state]
+        foreach {output want} [expected_outputs $name $state] {
+            check_band $name $corner $where $output $supply [list [node $output]_$label $want] $values
+        }
         set earlier 0.0
         set later 0.0
         foreach port [supply_ports $name $ports] {
             set volts [supply_value $corner $port]
-            set earlier [expr {$earlier - $volts * [dict get $values i_v[node $port]_${state}_a]}]
-            set later [expr {$later - $volts * [dict get $values i_v[node $port]_${state}_b]}]
+            set earlier [expr {$earlier - $volts * [dict get $values i_v[node $port]_${label}_a]}]
+            set later [expr {$later - $volts * [dict get $values i_v[node $port]_${label}_b]}]
         }
         if {abs($later - $earlier) > $leak_drift * abs($later)} {
-            error "$where: with [dict get $cell input] $state the power moved from [format %.4g [expr {$earlier * 1e12}]] pW to [format %.4g [expr {$later * 1e12}]] pW between the last two windows, so the state has not settled"
+            error "$where: [state_text $state] the power moved from [format %.4g [expr {$earlier * 1e12}]] pW to [format %.4g [expr {$later * 1e12}]] pW between the last two windows, so the state has not settled"
         }
-        dict set figures leakage_$state [expr {$later * 1e12}]
+        dict set figures leakage_$label [expr {$later * 1e12}]
     }
     return $figures
 }

@@ -44,7 +44,7 @@ proc escal::char::read_results {path {first cell}} {
         }
         set row {}
         foreach column $columns field $fields {
-            if {$column ni {cell state} && ![string is double -strict $field]} {
+            if {$column ni {cell pin state} && ![string is double -strict $field]} {
                 error "$path line $number gives $column as '$field', which is no number"
             }
             dict set row $column $field
@@ -64,8 +64,8 @@ proc escal::char::check_corner {path results name process vdd temp} {
     }
 }
 
-# The timing and power tables of a cell's one arc, by group name, with the
-# axes of their templates.
+# The timing and power tables of each arc of a cell, by the arc's input and
+# then by group name.
 proc escal::char::cell_tables {library name} {
     set found {}
     foreach cell [groups $library cell] {
@@ -75,9 +75,10 @@ proc escal::char::cell_tables {library name} {
         foreach pin [groups $cell pin] {
             foreach kind {timing internal_power} {
                 foreach arc [groups $pin $kind] {
+                    set input [attribute $arc related_pin]
                     foreach table [lindex $arc 3] {
                         if {[lindex $table 0] eq "group"} {
-                            dict set found [lindex $table 1] $table
+                            dict set found $input [lindex $table 1] $table
                         }
                     }
                 }
@@ -104,25 +105,33 @@ proc escal::char::midpoint_cell {axis value what} {
 
 # Every midpoint figure of one cell against the table. Each item holds the
 # group, the slew and load, ngspice's figure, the table's, the difference
-# in percent of ngspice's, and whether it counts against the limit (a timing
-# figure within the floor does not). Every grid cell must have exactly one
-# row.
+# in percent of ngspice's, whether it counts against the limit (a timing
+# figure within the floor does not), and the arc's input. Every grid cell of
+# every arc must have exactly one row.
 proc escal::char::midpoint_differences {library results name} {
     variable midpoint_floor_ns
     variable timing_groups
     variable energy_groups
-    set tables [cell_tables $library $name]
+    set arcs [cell_tables $library $name]
     set seen {}
     set items {}
     foreach row [dict get $results rows] {
         if {[dict get $row cell] ne $name} {
             continue
         }
+        if {![dict exists $row pin]} {
+            error "the results give no arc input of $name"
+        }
+        set pin [dict get $row pin]
+        if {![dict exists $arcs $pin]} {
+            error "the results give an arc of $name from $pin, which the library does not have"
+        }
+        set tables [dict get $arcs $pin]
         set slew [dict get $row slew]
         set load [dict get $row load]
         foreach group [concat $timing_groups $energy_groups] {
             if {![dict exists $tables $group]} {
-                error "$name has no $group table"
+                error "$name has no $group table from $pin"
             }
             if {![dict exists $row $group]} {
                 error "the results give no $group figure"
@@ -130,10 +139,10 @@ proc escal::char::midpoint_differences {library results name} {
             set table [dict get $tables $group]
             lassign [table_axes $library $table] slews loads
             set key [list [midpoint_cell $slews $slew slew] [midpoint_cell $loads $load load]]
-            if {[dict exists $seen $group $key]} {
-                error "the results give $name's $group twice in the grid cell at slew $slew ns, load $load pF"
+            if {[dict exists $seen $pin $group $key]} {
+                error "the results give $name's $group from $pin twice in the grid cell at slew $slew ns, load $load pF"
             }
-            dict set seen $group $key 1
+            dict set seen $pin $group $key 1
             set simulated [dict get $row $group]
             set read [interpolate $library $table $slew $load]
             if {$simulated == 0} {
@@ -142,15 +151,20 @@ proc escal::char::midpoint_differences {library results name} {
             set difference [expr {$read - $simulated}]
             set percent [expr {100.0 * abs($difference) / abs($simulated)}]
             set counts [expr {$group in $energy_groups || abs($difference) > $midpoint_floor_ns}]
-            lappend items [list $group $slew $load $simulated $read $percent $counts]
+            lappend items [list $group $slew $load $simulated $read $percent $counts $pin]
         }
     }
-    foreach group [concat $timing_groups $energy_groups] {
-        lassign [table_axes $library [dict get $tables $group]] slews loads
-        set wanted [expr {([llength $slews] - 1) * ([llength $loads] - 1)}]
-        set found [expr {[dict exists $seen $group] ? [dict size [dict get $seen $group]] : 0}]
-        if {$found != $wanted} {
-            error "the results give $name's $group at $found of its $wanted midpoints"
+    dict for {pin tables} $arcs {
+        foreach group [concat $timing_groups $energy_groups] {
+            if {![dict exists $tables $group]} {
+                error "$name has no $group table from $pin"
+            }
+            lassign [table_axes $library [dict get $tables $group]] slews loads
+            set wanted [expr {([llength $slews] - 1) * ([llength $loads] - 1)}]
+            set found [expr {[dict exists $seen $pin $group] ? [dict size [dict get $seen $pin $group]] : 0}]
+            if {$found != $wanted} {
+                error "the results give $name's $group from $pin at $found of its $wanted midpoints"
+            }
         }
     }
     return $items

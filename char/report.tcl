@@ -35,17 +35,20 @@ proc escal::report::page {run corners} {
         set cells [lsort -unique [lmap row [dict get $results rows] {dict get $row cell}]]
         foreach cell $cells {
             set items [escal::char::midpoint_differences $library $results $cell]
-            set row [list $cell $corner]
-            foreach group $groups {
-                set largest [escal::char::largest_difference $items [list $group]]
-                lappend row [expr {[llength $largest] ? [cell_of $largest] : "within $floor"}]
+            foreach pin [lsort -unique [lmap item $items {lindex $item 7}]] {
+                set mine [lmap item $items {expr {[lindex $item 7] eq $pin ? $item : [continue]}}]
+                set row [list $cell $pin $corner]
+                foreach group $groups {
+                    set largest [escal::char::largest_difference $mine [list $group]]
+                    lappend row [expr {[llength $largest] ? [cell_of $largest] : "within $floor"}]
+                }
+                set largest [escal::char::largest_difference $mine]
+                lappend row [expr {[llength $largest] ? [format %.2f [lindex $largest 5]] : "within $floor"}]
+                lappend rows $row
             }
-            set largest [escal::char::largest_difference $items]
-            lappend row [expr {[llength $largest] ? [format %.2f [lindex $largest 5]] : "within $floor"}]
-            lappend rows $row
         }
         foreach hold [dict get $holds rows] {
-            lappend hold_rows [list [dict get $hold cell] $corner [dict get $hold state] \
+            lappend hold_rows [list [dict get $hold cell] [dict get $hold pin] $corner [dict get $hold state] \
                 [dict get $hold hold_ns] [dict get $hold delay_ns] \
                 [dict get $hold longer_hold_ns] [dict get $hold longer_delay_ns] \
                 [format %.3f [dict get $hold moved_pct]]]
@@ -69,17 +72,18 @@ proc escal::report::page {run corners} {
     append text "the rise_power and fall_power tables.\n\n"
     append text [results::title "Largest difference at the midpoints" -] \n
     append text "Each entry is the largest difference in percent of ngspice's figure, with\n"
-    append text "the midpoint where it occurs. The last column is the figure of the\n"
-    append text "specification row (``midpoint_CELL.largest_pct``).\n\n"
-    append text [results::list_table [list Cell Corner {*}$groups Largest] $rows {8 12 12 12 12 12 12 12 8}] \n
+    append text "the midpoint where it occurs, for the arc from the input named. The last\n"
+    append text "column is the arc's largest, and the largest over a cell's arcs is the\n"
+    append text "figure of the specification row (``midpoint_CELL.largest_pct``).\n\n"
+    append text [results::list_table [list Cell Input Corner {*}$groups Largest] $rows {8 6 10 12 12 12 12 12 12 8}] \n
     append text [results::title "Holds before the measured edges" -] \n
-    append text "Each state is held before its measured edge (high before the fall, low\n"
-    append text "before the rise) for the least hold of a doubling series after which no\n"
+    append text "Each state of an arc's input is held before its measured edge (high\n"
+    append text "before the input falls, low before it rises) for the least hold of a doubling series after which no\n"
     append text "longer hold moves that edge's delay by more than [format %g [expr {100 * $escal::char::hold_drift}]] %. The series runs at\n"
     append text "the table's first point, the smallest slew and load, where the delays are\n"
     append text "shortest. The moved column is the largest move by any longer hold in the\n"
     append text "series.\n\n"
-    append text [results::list_table {Cell Corner State {Hold (ns)} {Delay (ns)} {Longer hold (ns)} {Delay (ns)} {Moved (%)}} \
+    append text [results::list_table {Cell Input Corner State {Hold (ns)} {Delay (ns)} {Longer hold (ns)} {Delay (ns)} {Moved (%)}} \
         $hold_rows]
     return $text
 }

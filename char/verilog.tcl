@@ -9,6 +9,8 @@ namespace eval escal::char {
     # about two inputs of the kit's inverter
     variable specify_slew 6.0
     variable specify_load 0.005
+    # cells on the row axis are read at a kit gate's edge instead
+    variable row_specify_slew 0.1
 }
 
 # Rounded to the timescale's 1 ps, so that the few-ppm spread between two
@@ -19,14 +21,23 @@ proc escal::char::picoseconds {nanoseconds} {
 
 # Liberty's operators in Verilog's spelling
 proc escal::char::verilog_expression {function} {
+    if {$function in {0 1}} {
+        return 1'b$function
+    }
     if {![regexp {^[A-Za-z0-9_!&|^*+() ]+$} $function]} {
         error "function '$function' holds a character the generator does not translate"
     }
     return [string map {! ~ * & + |} $function]
 }
 
-proc escal::char::verilog_module {library cell} {
+# where a table is read for its specify delay
+proc escal::char::specify_slew {table} {
     variable specify_slew
+    variable row_specify_slew
+    return [expr {[string match row_* [lindex $table 2 0]] ? $row_specify_slew : $specify_slew}]
+}
+
+proc escal::char::verilog_module {library cell} {
     variable specify_load
     set name [lindex $cell 2 0]
     set inputs {}
@@ -56,8 +67,10 @@ proc escal::char::verilog_module {library cell} {
     set arcs {}
     foreach pin $outputs {
         foreach timing [groups $pin timing] {
-            set rise [interpolate $library [lindex [groups $timing cell_rise] 0] $specify_slew $specify_load]
-            set fall [interpolate $library [lindex [groups $timing cell_fall] 0] $specify_slew $specify_load]
+            set rise_table [lindex [groups $timing cell_rise] 0]
+            set fall_table [lindex [groups $timing cell_fall] 0]
+            set rise [interpolate $library $rise_table [specify_slew $rise_table] $specify_load]
+            set fall [interpolate $library $fall_table [specify_slew $fall_table] $specify_load]
             lappend arcs "        ([attribute $timing related_pin] => [lindex $pin 2 0]) = ([picoseconds $rise], [picoseconds $fall]);"
         }
     }

@@ -101,6 +101,15 @@ proc char_test::figures {values} {
     escal::char::check_grid $escal::char::slews $escal::char::loads
 } -result {}
 
+::tcltest::test char-1.7 {the row cells' axes are taken, and span the kit's own slew index} -body {
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+    regexp {lu_table_template \(TIMING_DELAY_7x7ds1\) \{[^\}]*index_1 \("([^"]*)"\)} [escal::char::read_text $kit] -> index
+    set kit_slews [lmap value [split $index ,] {string trim $value}]
+    lassign [escal::char::axes inv_1] slews loads
+    list [escal::char::check_grid $slews $loads] [expr {[lindex $slews 0] == [lindex $kit_slews 0]}] \
+        [expr {[lindex $slews end] == [lindex $kit_slews end]}]
+} -result {{} 1 1}
+
 # table lookup
 
 ::tcltest::test char-2.1 {the last grid point of a table is read} -body {
@@ -326,6 +335,157 @@ proc char_test::leakage {values} {
     file delete -force $char_test::scratch
 } -result {1 1}
 
+# The same through an inverting arc: IN falling charges the node, and OUT
+# rises then, so the rising table holds C VDD^2.
+::tcltest::test char-6.2 {internal energy of an inverting arc against C VDD^2 of a known node} -setup {
+    dict set escal::char::cells char_cap_inverter {
+        input A input_supply VDD output X output_supply VDD function !A sense negative
+    }
+} -body {
+    set corner [char_test::corner]
+    set netlist [file join $char_test::cases char_cap_inverter.spice]
+    set ports {A X VDD VSS}
+    set folder [file join $char_test::scratch inverter]
+    escal::char::run_folder $folder [escal::char::timing_deck char_cap_inverter $corner $netlist $ports 0.1 0.001]
+    escal::char::run_all [list $folder]
+    set values [escal::char::measures $folder [escal::char::measure_names char_cap_inverter $ports]]
+    set figures [escal::char::timing_figures char_cap_inverter $corner $ports 0.1 0.001 $values]
+    set hand [expr {100e-3 * 1.2 * 1.2}]
+    set rise [expr {[dict get $figures internal_rise] / $hand}]
+    set fall [expr {[dict get $figures internal_fall] / $hand}]
+    list [expr {$rise > 0.95 && $rise < 1.2}] [expr {$fall < 0.2}] \
+        [expr {[dict get $figures delay_rise] > 0 && [dict get $figures delay_fall] > 0}]
+} -cleanup {
+    dict unset escal::char::cells char_cap_inverter
+    file delete -force $char_test::scratch
+} -result {1 1 1}
+
+# arcs and states
+
+::tcltest::test char-10.1 {an inverting arc measures the output's rise from the input's fall} -body {
+    set deck [escal::char::timing_deck inv_1 [char_test::corner] /dev/null {A Y VDD VSS} 0.1 0.001]
+    list [regexp {delay_rise trig v\(a\) val=0.6 fall=1 td=(\S+)\s+targ v\(y\) val=0.6 rise=1 td=(\S+)} $deck -> start same] \
+        [expr {$start eq $same}] [regexp {\.meas tran delay_fall trig v\(a\) val=0.6 rise=1} $deck]
+} -result {1 1 1}
+
+::tcltest::test char-10.2 {an arc holds every other input where it goes through} -body {
+    set deck [escal::char::timing_deck iso_lo_1 [char_test::corner] /dev/null {IN ISO OUT VDD VSS} 0.1 0.001 {} {} ISO]
+    list [regexp -line {^vin in 0 1.2$} $deck] [regexp -line {^viso iso 0 pwl} $deck] \
+        [regexp {delay_fall trig v\(iso\) val=0.6 rise=1} $deck] [regexp -line {^v(in|iso) .* 0 0\.0?$} $deck]
+} -result {1 1 1 0}
+
+::tcltest::test char-10.3 {an inverting arc must hold its output low while the input is high} -body {
+    set values {out_set 0.1199 out_low 1.0801 out_high 0.0}
+    set taken [catch {escal::char::check_settled inv_1 [char_test::corner] 0.1 0.001 $values} message]
+    set refused [catch {escal::char::check_settled inv_1 [char_test::corner] 0.1 0.001 [dict replace $values out_set 0.1201]} other]
+    list $taken $refused $other
+} -result {0 1 {inv_1 at typ_1p20V_25C, slew 0.1 ns, load 0.001 pF: Y is at 0.120 V where it must have settled low}}
+
+::tcltest::test char-10.4 {an inverting arc's input capacitance is named by the input's edge} -body {
+    # the input source gives 6 fC while A rises, which is the window of Y's fall
+    set values {
+        delay_fall 1e-10 slew_fall 1e-10 delay_rise 1e-10 slew_rise 1e-10
+        out_set 0.0 out_low 1.2 out_high 0.0
+        q_va_fall -6e-15 i_va_fall 0 q_va_rise 3e-15 i_va_rise 0
+        q_vvdd_fall -1e-15 i_vvdd_fall 0 q_vvdd_rise -2e-15 i_vvdd_rise 0
+    }
+    set figures [escal::char::timing_figures inv_1 [char_test::corner] {A Y VDD VSS} 0.1 0.001 $values]
+    list [format %.4f [dict get $figures capacitance_rise]] [format %.4f [dict get $figures capacitance_fall]]
+} -result {0.0050 0.0025}
+
+::tcltest::test char-10.5 {an arc that does not hold every other input is refused} -setup {
+    dict set escal::char::cells char_bad_arc {
+        inputs {A B} input_supply VDD output X output_supply VDD function A&B
+        arcs {A {sense positive side {}}}
+    }
+} -body {
+    list [catch {escal::char::arcs char_bad_arc} message] $message
+} -cleanup {
+    dict unset escal::char::cells char_bad_arc
+} -result {1 {char_bad_arc: the arc from A must hold B, not }}
+
+::tcltest::test char-10.6 {an arc of no known sense is refused} -setup {
+    dict set escal::char::cells char_bad_arc {
+        input A input_supply VDD output X output_supply VDD function A sense both
+    }
+} -body {
+    list [catch {escal::char::arcs char_bad_arc} message] $message
+} -cleanup {
+    dict unset escal::char::cells char_bad_arc
+} -result {1 {char_bad_arc: the arc from A has sense 'both'}}
+
+::tcltest::test char-10.7 {functions against their truth tables} -body {
+    set found {}
+    foreach {function levels} {IN&!ISO {IN 1 ISO 0} IN&!ISO {IN 1 ISO 1} IN&!ISO {IN 0 ISO 0} !A {A 0} !A {A 1}
+            1 {} 0 {} (A|B)&!C {A 0 B 1 C 0} A^B {A 1 B 1}} {
+        lappend found [escal::char::evaluate $function $levels]
+    }
+    set found
+} -result {1 0 0 1 0 1 0 1 0}
+
+::tcltest::test char-10.8 {a function with an operator not read, or a pin with no level, is refused} -body {
+    list [catch {escal::char::evaluate A+B {A 1 B 0}} first] $first \
+        [catch {escal::char::evaluate A&B {A 1}} second] $second \
+        [catch {escal::char::evaluate A& {A 1}} third] $third
+} -result {1 {function 'A+B' holds '+', which the characteriser does not read} 1 {no level of B} 1 {function 'A&' does not read as an expression}}
+
+::tcltest::test char-10.9 {leakage states: every combination of two inputs, one state of a tie} -body {
+    list [lmap state [escal::char::leakage_states iso_lo_1] {escal::char::state_when $state}] \
+        [lmap state [escal::char::leakage_states iso_lo_1] {escal::char::state_label $state}] \
+        [lmap state [escal::char::leakage_states tie_1] {escal::char::state_label $state}] \
+        [lmap state [escal::char::leakage_states ls_cc_1] {escal::char::state_label $state}]
+} -result {{IN&ISO IN&!ISO !IN&ISO !IN&!ISO} {in1_iso1 in1_iso0 in0_iso1 in0_iso0} held {high low}}
+
+# leakage of iso_lo_1 in its four states, 1.2 V at n nA in state n
+proc char_test::iso_held {} {
+    set values {}
+    set count 1
+    foreach label {in1_iso1 in1_iso0 in0_iso1 in0_iso0} out {0.0 1.2 0.0 0.0} {
+        dict set values out_$label $out
+        dict set values i_vvdd_${label}_a -${count}e-9
+        dict set values i_vvdd_${label}_b -${count}e-9
+        incr count
+    }
+    return $values
+}
+
+::tcltest::test char-10.10 {leakage of each of four states against a hand calculation} -body {
+    set figures [escal::char::leakage_figures iso_lo_1 [char_test::corner] {IN ISO OUT VDD VSS} [char_test::iso_held]]
+    lmap label {in1_iso1 in1_iso0 in0_iso1 in0_iso0} {format %.4g [dict get $figures leakage_$label]}
+} -result {1200 2400 3600 4800}
+
+::tcltest::test char-10.11 {an output that the function holds low, found high, is refused in its state} -body {
+    list [catch {escal::char::leakage_figures iso_lo_1 [char_test::corner] {IN ISO OUT VDD VSS} \
+        [dict replace [char_test::iso_held] out_in1_iso1 0.1201]} message] $message
+} -result {1 {iso_lo_1 at typ_1p20V_25C, leakage: OUT is at 0.120 V where it must have settled low}}
+
+::tcltest::test char-10.12 {a tie's outputs are held to their constants} -body {
+    set values {hi_held 1.0799 lo_held 0.0 i_vvdd_held_a -1e-9 i_vvdd_held_b -1e-9}
+    set refused [catch {escal::char::leakage_figures tie_1 [char_test::corner] {HI LO VDD VSS} $values} message]
+    set taken [escal::char::leakage_figures tie_1 [char_test::corner] {HI LO VDD VSS} [dict replace $values hi_held 1.0801]]
+    list $refused $message [format %.4g [dict get $taken leakage_held]]
+} -result {1 {tie_1 at typ_1p20V_25C, leakage: HI is at 1.080 V where it must have settled high} 1200}
+
+::tcltest::test char-10.13 {the clamp's Liberty marks its enable and data pins and both arcs} -body {
+    set point {capacitance_rise 0.002 capacitance_fall 0.002 delay_rise 0.1 delay_fall 0.1 slew_rise 0.1 slew_fall 0.1
+        internal_rise 0.001 internal_fall 0.001}
+    lassign [escal::char::axes iso_lo_1] slews loads
+    set grid {}
+    foreach slew $slews {
+        foreach load $loads {
+            dict set grid "$slew $load" $point
+        }
+    }
+    set leakage {leakage_in1_iso1 1 leakage_in1_iso0 2 leakage_in0_iso1 3 leakage_in0_iso0 4}
+    set text [escal::char::logic_cell iso_lo_1 8.0 {VDD VSS} [dict create IN $grid ISO $grid] $leakage]
+    list [regexp {is_isolation_cell : true} $text] [regexp {dont_use : true} $text] \
+        [regexp {pin \(ISO\) \{[^\}]*isolation_cell_enable_pin : true} $text] \
+        [regexp {pin \(IN\) \{[^\}]*isolation_cell_data_pin : true} $text] \
+        [regexp -all {timing_sense : (positive|negative)_unate} $text] \
+        [regexp {related_pin : "ISO";\s+timing_sense : negative_unate} $text] \
+        [regexp {cell_leakage_power : 2.5;} $text] [regexp {is_level_shifter} $text]
+} -result {1 1 1 1 2 1 1 0}
+
 # Verilog
 
 ::tcltest::test char-7.1 {specify delays are the typical table's entries at 6 ns and 5 fF, rise first} -body {
@@ -366,6 +526,24 @@ proc char_test::leakage {values} {
     set escal::char::specify_slew 6.0
     file delete -force $char_test::scratch
 } -result {{(A => X) = (1.270, 2.270);}}
+
+# A row-axis copy of the grid read at 1 ns, its first row, in place of 0.1
+# ns; a tie's constants are Verilog's one-bit values.
+::tcltest::test char-7.5 {a table on the row axis is read at the row cells' specify slew} -body {
+    file mkdir $char_test::scratch
+    set text [escal::char::read_text [file join $char_test::cases char_grid.lib]]
+    escal::char::write_text $char_test::scratch/row.lib [string map {delay_template row_delay_template} $text]
+    set escal::char::row_specify_slew 1.0
+    escal::char::verilog $char_test::scratch/row.lib $char_test::scratch/cells.v
+    regexp -inline {\(A => X\) = \([^)]*\);} [escal::char::read_text $char_test::scratch/cells.v]
+} -cleanup {
+    set escal::char::row_specify_slew 0.1
+    file delete -force $char_test::scratch
+} -result {{(A => X) = (1.120, 2.120);}}
+
+::tcltest::test char-7.6 {a tie's outputs are one-bit constants} -body {
+    list [escal::char::verilog_expression 1] [escal::char::verilog_expression 0] [escal::char::verilog_expression !A]
+} -result {1'b1 1'b0 ~A}
 
 # slew axis against a driver
 

@@ -99,7 +99,7 @@ proc midpoint_test::printed {output name} {
 # = 1.590946.
 ::tcltest::test midpoint-1.1 {the table between grid points against the bilinear formula} -body {
     set library [midpoint_test::library]
-    set table [dict get [escal::char::cell_tables $library grid_cell] cell_rise]
+    set table [dict get [escal::char::cell_tables $library grid_cell] A cell_rise]
     format %.6f [escal::char::interpolate $library $table [expr {sqrt(2)}] [expr {0.01 * sqrt(3)}]]
 } -cleanup {
     file delete -force $midpoint_test::scratch
@@ -107,7 +107,7 @@ proc midpoint_test::printed {output name} {
 
 ::tcltest::test midpoint-1.2 {the table at a grid point is the point's own value} -body {
     set library [midpoint_test::library]
-    set table [dict get [escal::char::cell_tables $library grid_cell] cell_fall]
+    set table [dict get [escal::char::cell_tables $library grid_cell] A cell_fall]
     escal::char::interpolate $library $table 2 0.09
 } -cleanup {
     file delete -force $midpoint_test::scratch
@@ -115,7 +115,7 @@ proc midpoint_test::printed {output name} {
 
 ::tcltest::test midpoint-1.3 {a slew just past the table's axis is refused} -body {
     set library [midpoint_test::library]
-    set table [dict get [escal::char::cell_tables $library grid_cell] cell_fall]
+    set table [dict get [escal::char::cell_tables $library grid_cell] A cell_fall]
     list [catch {escal::char::interpolate $library $table 4.001 0.05} message] $message
 } -cleanup {
     file delete -force $midpoint_test::scratch
@@ -236,19 +236,19 @@ namespace eval midpoint_test {
     midpoint_test::bench {apply {{lines} {lset lines 3 [join [lrange [split [lindex $lines 3] \t] 0 end-1] \t]; set lines}}}
 } -cleanup {
     file delete -force $midpoint_test::scratch
-} -match glob -result {1 {*line 4 has 8 fields for 9 columns*}}
+} -match glob -result {1 {*line 4 has 9 fields for 10 columns*}}
 
 ::tcltest::test midpoint-4.5 {a missing midpoint fails the bench rather than reading the others} -body {
     midpoint_test::bench {apply {{lines} {lrange $lines 0 end-1}}}
 } -cleanup {
     file delete -force $midpoint_test::scratch
-} -match glob -result {1 {*give grid_cell's cell_rise at 3 of its 4 midpoints*}}
+} -match glob -result {1 {*give grid_cell's cell_rise from A at 3 of its 4 midpoints*}}
 
 ::tcltest::test midpoint-4.6 {a midpoint given twice fails the bench} -body {
     midpoint_test::bench {apply {{lines} {lset lines end [lindex $lines end-1]; set lines}}}
 } -cleanup {
     file delete -force $midpoint_test::scratch
-} -match glob -result {1 {*give grid_cell's cell_rise twice*}}
+} -match glob -result {1 {*give grid_cell's cell_rise from A twice*}}
 
 ::tcltest::test midpoint-4.7 {a point that is no log-midpoint of the axes fails the bench} -body {
     midpoint_test::bench {midpoint_test::set_figure 0 load 0.02}
@@ -284,7 +284,13 @@ namespace eval midpoint_test {
     midpoint_test::bench {apply {{lines} {string map {grid_cell other_cell} $lines}}}
 } -cleanup {
     file delete -force $midpoint_test::scratch
-} -match glob -result {1 {*give grid_cell's cell_rise at 0 of its 4 midpoints*}}
+} -match glob -result {1 {*give grid_cell's cell_rise from A at 0 of its 4 midpoints*}}
+
+::tcltest::test midpoint-4.13 {a results row of an arc the library does not hold fails the bench} -body {
+    midpoint_test::bench {apply {{lines} {lset lines end [string map {"grid_cell\tA\t" "grid_cell\tB\t"} [lindex $lines end]]; set lines}}}
+} -cleanup {
+    file delete -force $midpoint_test::scratch
+} -match glob -result {1 {*an arc of grid_cell from B, which the library does not have*}}
 
 ::tcltest::test midpoint-4.12 {a zero from ngspice fails rather than dividing} -body {
     midpoint_test::bench {midpoint_test::set_figure 0 rise_power 0}
@@ -347,7 +353,7 @@ proc midpoint_test::page {{leave {}} {holds_corner {}}} {
     source [file join $midpoint_test::root char report.tcl]
 } -body {
     lassign [midpoint_test::page] status text
-    list $status [string match "*Run: the test run.*" $text] [regexp {\* - grid_cell\s+- typ_1p20V_25C\s+- low\s+- 1600} $text]
+    list $status [string match "*Run: the test run.*" $text] [regexp {\* - grid_cell\s+- A\s+- typ_1p20V_25C\s+- low\s+- 1600} $text]
 } -cleanup {
     file delete -force $midpoint_test::scratch
 } -result {0 1 1}
