@@ -1,11 +1,15 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root char spice.tcl]
-source [file join $root char liberty.tcl]
+source [file join $root bench midpoint.tcl]
 
 namespace eval capacitance {
     variable ours_path {build/lib/escal_{corner}.lib}
     variable kit_path {ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib}
+    variable holds_path {build/char/{corner}/holds.tsv}
+    variable kit_netlist {ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice}
     variable names {capacitance rise_capacitance fall_capacitance}
+    # the Liberty figures must agree with a run on signoff's netlist within
+    # this share (percent), or they are not this circuit's
+    variable agreement_pct 0.5
     # capacitive_load_unit, in fF
     variable units {ff 1.0 pf 1000.0}
 }
@@ -284,6 +288,83 @@ proc capacitance::report {cell kit_cell ours_file kit_file} {
     return [join $lines \n]
 }
 
+# The input capacitance of a cell by the characteriser's own deck at its
+# table's first point, with the holds given, in fF by the input's edge. The
+# kit's cell takes the record of the ESCAL cell it is compared with.
+proc capacitance::simulated {cell record netlist setting holds folder} {
+    if {![dict exists $escal::char::cells $cell]} {
+        dict set escal::char::cells $cell $record
+    }
+    set ports [escal::char::subckt_ports $netlist $cell]
+    foreach pin [concat [escal::char::inputs $cell] [escal::char::outputs $cell]] {
+        if {$pin ni $ports} {
+            fail "$netlist: $cell has no port $pin"
+        }
+    }
+    lassign [escal::char::axes $cell] slews loads
+    set slew [lindex $slews 0]
+    set load [lindex $loads 0]
+    set head [list ".include \"[file normalize [dict get $setting header]]\""]
+    escal::char::run_folder $folder [escal::char::timing_deck $cell $setting $netlist $ports $slew $load $holds $head]
+    escal::char::run_all [list $folder]
+    set values [escal::char::measures $folder [escal::char::measure_names $cell $ports]]
+    set figures [escal::char::timing_figures $cell $setting $ports $slew $load $values]
+    return [dict create rise_capacitance [expr {1000 * [dict get $figures capacitance_rise]}] \
+        fall_capacitance [expr {1000 * [dict get $figures capacitance_fall]}]]
+}
+
+# the holds of a cell's one arc, from the characteriser's holds file
+proc capacitance::holds {path setting cell} {
+    set results [escal::char::read_results $path]
+    escal::char::check_corner $path $results [dict get $setting name] \
+        [dict get $setting process] [dict get $setting vdd] [dict get $setting temp]
+    set held {}
+    foreach row [dict get $results rows] {
+        if {[dict get $row cell] eq $cell} {
+            dict set held [dict get $row state] [dict get $row hold_ns]
+        }
+    }
+    if {![dict exists $held high] || ![dict exists $held low]} {
+        fail "$path gives no hold of both states of $cell"
+    }
+    return $held
+}
+
+# The cell on signoff's netlist and the kit's cell on the kit's netlist, by
+# one deck. ESCAL's run must agree with its Liberty figures; the two runs
+# give the comparison by one method, whatever method either Liberty file
+# was made by.
+proc capacitance::compare_runs {cell kit_cell ours setting holds kit_netlist} {
+    variable agreement_pct
+    set folder [file normalize [dict get $setting folder]]
+    set record [escal::char::cell $cell]
+    set mine [simulated $cell $record [dict get $setting netlist] $setting $holds [file join $folder $cell]]
+    set theirs [simulated $kit_cell $record $kit_netlist $setting $holds [file join $folder $kit_cell]]
+    set lines {}
+    set disagreement 0.0
+    foreach name {rise_capacitance fall_capacitance} {
+        lappend lines [format "* %s by one deck: %s %.6g fF on signoff's netlist, %s %.6g fF on the kit's" \
+            $name $cell [dict get $mine $name] $kit_cell [dict get $theirs $name]]
+        set disagreement [expr {max($disagreement,
+            100.0 * abs([dict get $mine $name] - [dict get $ours $name]) / [dict get $ours $name])}]
+    }
+    lappend lines [format "resimulated_pct = %.4f" $disagreement]
+    if {$disagreement > $agreement_pct} {
+        fail "[join $lines \n]\n$cell's Liberty capacitance differs from a run on signoff's netlist by\
+            [format %.3f $disagreement] %, more than $agreement_pct %, so it is not this circuit's"
+    }
+    set largest {}
+    foreach name {rise_capacitance fall_capacitance} {
+        set percent [expr {100.0 * ([dict get $mine $name] - [dict get $theirs $name]) / [dict get $theirs $name]}]
+        lappend lines [format "simulated_%s_pct = %.4f" $name $percent]
+        if {$largest eq {} || abs($percent) > abs($largest)} {
+            set largest $percent
+        }
+    }
+    lappend lines [format "same_deck_pct = %.4f" $largest]
+    return [join $lines \n]
+}
+
 proc capacitance::path {template corner} {
     return [string map [list {{corner}} $corner] $template]
 }
@@ -293,16 +374,19 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: tclsh bench/capacitance.tcl CELL KIT_CELL"
         exit 2
     }
-    if {![info exists env(SIGNOFF_CORNER)] || $env(SIGNOFF_CORNER) eq ""} {
-        puts stderr "capacitance: SIGNOFF_CORNER is not set; signoff runs this bench at each corner"
-        exit 1
-    }
-    set corner $env(SIGNOFF_CORNER)
-    set ours_file [capacitance::path $capacitance::ours_path $corner]
-    set kit_file [file join $env(PDK_ROOT) [capacitance::path $capacitance::kit_path $corner]]
-    if {[catch {capacitance::report {*}$argv $ours_file $kit_file} result]} {
+    lassign $argv cell kit_cell
+    if {[catch {
+        set setting [midpoint::signoff_setting]
+        set corner [dict get $setting name]
+        set ours_file [capacitance::path $capacitance::ours_path $corner]
+        set kit_file [file join $env(PDK_ROOT) [capacitance::path $capacitance::kit_path $corner]]
+        set text [capacitance::report $cell $kit_cell $ours_file $kit_file]
+        set holds [capacitance::holds [capacitance::path $capacitance::holds_path $corner] $setting $cell]
+        append text \n [capacitance::compare_runs $cell $kit_cell [capacitance::ours $ours_file $cell] $setting $holds \
+            [file join $env(PDK_ROOT) $capacitance::kit_netlist]]
+    } result]} {
         puts stderr "capacitance: $result"
         exit 1
     }
-    puts $result
+    puts $text
 }

@@ -105,45 +105,72 @@ foreach {number what script expected} {
     ::tcltest::test capacitance-$number $what -body [list capacitance_test::failure $script] -result $expected
 }
 
-# the script as signoff runs it, from a project root with build/lib
+# the script as signoff runs it, from a project root with build/lib and the
+# characteriser's holds, on a netlist of inv_1 with the kit cell's devices
 
-proc capacitance_test::project {{library capacitance_inv_1.lib} {corner typ_1p20V_25C}} {
+proc capacitance_test::project {{library capacitance_inv_1_run.lib} {corner typ_1p20V_25C}} {
     variable scratch
     variable run
     set folder [file join $scratch project[incr run]]
-    file mkdir [file join $folder build lib]
+    file mkdir [file join $folder build lib] [file join $folder build char $corner] [file join $folder run]
     if {$library ne {}} {
         file copy [case $library] [file join $folder build lib escal_$corner.lib]
     }
+    file copy [case capacitance_holds.tsv] [file join $folder build char $corner holds.tsv]
     return $folder
 }
 
-proc capacitance_test::signoff {folder corner} {
+proc capacitance_test::signoff {folder corner {netlist capacitance_inv_1.spice}} {
     variable script
-    set command [list env SIGNOFF_CORNER=$corner tclsh $script inv_1 sg13g2_inv_1]
+    variable root
+    set settings [list SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.2 SIGNOFF_TEMP=25 SIGNOFF_VDDL=0.4 \
+        SIGNOFF_NETLIST=[case $netlist] SIGNOFF_DIR=[file join $folder run]]
+    set header [file join $folder header.spice]
+    set model_corner [escal::char::corner [file join $root signoff escal.limits.toml] typ_1p20V_25C]
+    escal::char::write_text $header "[join [escal::char::model_lines $model_corner] \n]\n"
+    lappend settings SIGNOFF_HEADER=$header
     if {$corner eq {}} {
-        set command [list env -u SIGNOFF_CORNER tclsh $script inv_1 sg13g2_inv_1]
+        set command [list env -u SIGNOFF_CORNER {*}$settings tclsh $script inv_1 sg13g2_inv_1]
+    } else {
+        set command [list env SIGNOFF_CORNER=$corner {*}$settings tclsh $script inv_1 sg13g2_inv_1]
     }
     set status [catch {exec sh -c "cd [list $folder] && [join $command]"} output]
     list $status [string map [list $folder FOLDER] $output]
 }
 
-::tcltest::test capacitance-4.1 {the typical corner against the kit's own file} -body {
-    lassign [capacitance_test::signoff [capacitance_test::project] typ_1p20V_25C] status output
-    list $status [lmap line [split $output \n] {expr {[string match {\**} $line] ? [continue] : $line}}]
-} -result {0 {{capacitance_pct = 4.6226} {rise_capacitance_pct = 2.7679} {fall_capacitance_pct = 6.5451} {difference_pct = 6.5451}}}
+proc capacitance_test::figures {output} {
+    lmap line [split $output \n] {expr {[string match {\**} $line] ? [continue] : $line}}
+}
 
-::tcltest::test capacitance-4.2 {the slow corner against the kit's own file: 2.7026, 2.75916 and 2.64605 fF} -body {
-    lassign [capacitance_test::signoff [capacitance_test::project capacitance_inv_1.lib slow_1p08V_125C] slow_1p08V_125C] status output
+::tcltest::test capacitance-4.1 {the typical corner against the kit's own file, and both cells by one deck} -body {
+    lassign [capacitance_test::signoff [capacitance_test::project] typ_1p20V_25C] status output
+    list $status [capacitance_test::figures $output]
+} -result {0 {{capacitance_pct = 30.7423} {rise_capacitance_pct = 28.4246} {fall_capacitance_pct = 33.1316} {difference_pct = 33.1316} {resimulated_pct = 0.0001} {simulated_rise_capacitance_pct = 0.0000} {simulated_fall_capacitance_pct = 0.0000} {same_deck_pct = 0.0000}}}
+
+# the run gives 3.74860 fF on the fall; 3.76750 fF is 0.502 % above it in
+# the Liberty figure's share, 3.76550 fF 0.449 %
+proc capacitance_test::fall_off {value} {
+    set folder [capacitance_test::project]
+    set path [file join $folder build lib escal_typ_1p20V_25C.lib]
+    escal::char::write_text $path [string map [list 0.0037486 $value] [escal::char::read_text $path]]
+    lassign [capacitance_test::signoff $folder typ_1p20V_25C] status output
     list $status [lindex [split $output \n] end]
-} -result {0 {difference_pct = 13.3765}}
+}
+
+::tcltest::test capacitance-4.2 {a Liberty figure just over 0.5 % off the run on signoff's netlist is not this circuit's} -body {
+    capacitance_test::fall_off 0.0037675
+} -match glob -result {1 {*differs from a run on signoff's netlist by 0.502 %, more than 0.5 %, so it is not this circuit's}}
+
+::tcltest::test capacitance-4.9 {a Liberty figure just under 0.5 % off the run is taken} -body {
+    capacitance_test::fall_off 0.0037655
+} -result {0 {same_deck_pct = 0.0000}}
 
 ::tcltest::test capacitance-4.3 {no ESCAL Liberty at the corner exits 1} -body {
     capacitance_test::signoff [capacitance_test::project {}] typ_1p20V_25C
 } -result {1 {capacitance: no Liberty file build/lib/escal_typ_1p20V_25C.lib}}
 
 ::tcltest::test capacitance-4.4 {a corner the kit has no file for exits 1} -body {
-    lassign [capacitance_test::signoff [capacitance_test::project capacitance_inv_1.lib nocorner] nocorner] status output
+    lassign [capacitance_test::signoff [capacitance_test::project capacitance_inv_1_run.lib nocorner] nocorner] status output
     list $status [string map [list $::env(PDK_ROOT) PDK_ROOT] $output]
 } -result {1 {capacitance: no Liberty file PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_nocorner.lib}}
 
@@ -154,6 +181,17 @@ proc capacitance_test::signoff {folder corner} {
 ::tcltest::test capacitance-4.6 {a garbled ESCAL Liberty exits 1} -body {
     lindex [capacitance_test::signoff [capacitance_test::project capacitance_inv_1_garbled.lib] typ_1p20V_25C] 0
 } -result 1
+
+::tcltest::test capacitance-4.7 {no holds file exits 1} -body {
+    set folder [capacitance_test::project]
+    file delete [file join $folder build char typ_1p20V_25C holds.tsv]
+    capacitance_test::signoff $folder typ_1p20V_25C
+} -result {1 {capacitance: no results file build/char/typ_1p20V_25C/holds.tsv; run make lib first}}
+
+::tcltest::test capacitance-4.8 {a netlist without the cell exits 1} -body {
+    lassign [capacitance_test::signoff [capacitance_test::project] typ_1p20V_25C char_cap_buffer.spice] status output
+    list $status $output
+} -match glob -result {1 {capacitance: *char_cap_buffer.spice holds no subcircuit inv_1}}
 
 ::tcltest::cleanupTests
 file delete -force $capacitance_test::scratch
