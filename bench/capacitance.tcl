@@ -1,0 +1,392 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench midpoint.tcl]
+
+namespace eval capacitance {
+    variable ours_path {build/lib/escal_{corner}.lib}
+    variable kit_path {ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib}
+    variable holds_path {build/char/{corner}/holds.tsv}
+    variable kit_netlist {ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice}
+    variable names {capacitance rise_capacitance fall_capacitance}
+    # the Liberty figures must agree with a run on signoff's netlist within
+    # this share (percent), or they are not this circuit's
+    variable agreement_pct 0.5
+    # capacitive_load_unit, in fF
+    variable units {ff 1.0 pf 1000.0}
+}
+
+proc capacitance::fail {message} {
+    error $message {} CAPACITANCE
+}
+
+proc capacitance::number {path what value} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        fail "$path: $what '$value' is no number"
+    }
+    return $value
+}
+
+proc capacitance::scale {path unit} {
+    variable units
+    if {[llength $unit] != 2} {
+        fail "$path: capacitive_load_unit '$unit' is not (number, unit)"
+    }
+    lassign $unit factor name
+    set name [string tolower $name]
+    if {![dict exists $units $name]} {
+        fail "$path: capacitive_load_unit in '$name', neither ff nor pf"
+    }
+    return [expr {[number $path capacitive_load_unit $factor] * [dict get $units $name]}]
+}
+
+# ESCAL's Liberty, through the characteriser's reader
+
+proc capacitance::ours {path cell} {
+    variable names
+    if {[catch {escal::char::read_liberty $path} library]} {
+        fail $library
+    }
+    set scale [scale $path [escal::char::attribute $library capacitive_load_unit]]
+    set found [lmap group [escal::char::groups $library cell] {
+        expr {[lindex $group 2] eq [list $cell] ? $group : [continue]}
+    }]
+    if {[llength $found] != 1} {
+        fail "$path holds [llength $found] cell groups $cell, not one"
+    }
+    set group [lindex $found 0]
+    foreach kind {bus bundle} {
+        if {[llength [escal::char::groups $group $kind]]} {
+            fail "$path: cell $cell has a $kind group, which is not read"
+        }
+    }
+    set inputs {}
+    foreach pin [escal::char::groups $group pin] {
+        set direction [lmap item [lindex $pin 3] {
+            expr {[lrange $item 0 1] eq {attribute direction} ? [lindex $item 2] : [continue]}
+        }]
+        if {[llength $direction] != 1} {
+            fail "$path: pin [lindex $pin 2] of $cell has [llength $direction] directions, not one"
+        }
+        if {[lindex $direction 0] eq "input"} {
+            lappend inputs $pin
+        }
+    }
+    if {[llength $inputs] != 1} {
+        fail "$path: cell $cell has [llength $inputs] input pins, not one"
+    }
+    set pin [lindex $inputs 0]
+    set values [dict create pin [lindex $pin 2]]
+    foreach name $names {
+        set given [lmap item [lindex $pin 3] {
+            expr {[lrange $item 0 1] eq [list attribute $name] ? [lindex $item 2] : [continue]}
+        }]
+        if {[llength $given] != 1} {
+            fail "$path: pin [lindex $pin 2] of $cell gives $name [llength $given] times, not once"
+        }
+        dict set values $name [expr {[number $path "$cell $name" [lindex $given 0]] * $scale}]
+    }
+    return $values
+}
+
+# The kit's Liberty. Only the library's capacitive_load_unit and the
+# cell's own group are read, and every token of that group must parse.
+
+proc capacitance::tokens {text start} {
+    set pattern {/\*.*?\*/|"[^"\n]*"|\\\n|[-+.A-Za-z0-9_!&|']+|[(){}:;,]|\S}
+    set found {}
+    foreach range [regexp -all -inline -indices -start $start $pattern $text] {
+        set token [string range $text {*}$range]
+        if {[string match /\\** $token] || $token eq "\\\n"} {
+            continue
+        }
+        lappend found [list $token [lindex $range 0]]
+    }
+    return $found
+}
+
+proc capacitance::line {text index} {
+    return [expr {[regexp -all \n [string range $text 0 $index]] + 1}]
+}
+
+# one group from the token at position: {NAME ARGUMENTS ITEMS}, each item
+# {attribute NAME VALUE}, {complex NAME ARGUMENTS} or {group ...}
+proc capacitance::group {path text tokens positionName} {
+    upvar 1 $positionName position
+    set word {^[-+.A-Za-z0-9_!&|']+$}
+    set name [lindex $tokens $position 0]
+    set arguments [arguments $path $text $tokens position]
+    expect $path $text $tokens position "\{"
+    set items {}
+    while {1} {
+        if {$position >= [llength $tokens]} {
+            fail "$path: group $name ($arguments) is never closed"
+        }
+        lassign [lindex $tokens $position] token at
+        if {$token eq "\}"} {
+            incr position
+            return [list $name $arguments $items]
+        }
+        if {![regexp $word $token]} {
+            fail "$path line [line $text $at]: '$token' where a name belongs"
+        }
+        set next [lindex $tokens $position+1 0]
+        if {$next eq ":"} {
+            incr position 2
+            lassign [lindex $tokens $position] value at
+            if {![regexp $word $value] && ![regexp {^"[^"]*"$} $value]} {
+                fail "$path line [line $text $at]: '$value' is no value of $token"
+            }
+            incr position
+            expect $path $text $tokens position ";"
+            lappend items [list attribute $token [string trim $value \"]]
+        } elseif {$next eq "("} {
+            set start $position
+            set values [arguments $path $text $tokens position]
+            if {[lindex $tokens $position 0] eq ";"} {
+                incr position
+                lappend items [list complex $token $values]
+            } else {
+                set position $start
+                lappend items [list group {*}[group $path $text $tokens position]]
+            }
+        } else {
+            fail "$path line [line $text $at]: '$next' after $token"
+        }
+    }
+}
+
+# NAME ( ARGUMENT, ... ), leaving position after the ')'
+proc capacitance::arguments {path text tokens positionName} {
+    upvar 1 $positionName position
+    incr position
+    expect $path $text $tokens position (
+    set values {}
+    set wanted value
+    while {1} {
+        if {$position >= [llength $tokens]} {
+            fail "$path: an argument list is never closed"
+        }
+        lassign [lindex $tokens $position] token at
+        incr position
+        if {$token eq ")" && $wanted ne "value after comma"} {
+            return $values
+        }
+        if {$wanted eq "comma"} {
+            if {$token ne ","} {
+                fail "$path line [line $text $at]: '$token' where ',' or ')' belongs"
+            }
+            set wanted "value after comma"
+            continue
+        }
+        if {![regexp {^[-+.A-Za-z0-9_!&|']+$} $token] && ![regexp {^"[^"]*"$} $token]} {
+            fail "$path line [line $text $at]: '$token' is no argument"
+        }
+        lappend values [string trim $token \"]
+        set wanted comma
+    }
+}
+
+proc capacitance::expect {path text tokens positionName wanted} {
+    upvar 1 $positionName position
+    if {$position >= [llength $tokens]} {
+        fail "$path ends where '$wanted' belongs"
+    }
+    lassign [lindex $tokens $position] token at
+    if {$token ne $wanted} {
+        fail "$path line [line $text $at]: '$token' where '$wanted' belongs"
+    }
+    incr position
+}
+
+proc capacitance::kit {path cell} {
+    variable names
+    if {![file readable $path]} {
+        fail "no Liberty file $path"
+    }
+    set text [escal::char::read_text $path]
+    set units [regexp -all -inline -line {^\s*capacitive_load_unit\s*\(([^)]*)\)\s*;\s*$} $text]
+    if {[llength $units] != 2} {
+        fail "$path gives capacitive_load_unit [expr {[llength $units] / 2}] times, not once"
+    }
+    set scale [scale $path [lmap part [split [lindex $units 1] ,] {string trim $part}]]
+    set starts [regexp -all -inline -indices -line "^\\s*cell\\s*\\(\\s*\"?$cell\"?\\s*\\)\\s*\\\{" $text]
+    if {[llength $starts] != 1} {
+        fail "$path holds [llength $starts] cell groups $cell, not one"
+    }
+    set tokens [tokens $text [lindex $starts 0 0]]
+    set position 0
+    lassign [group $path $text $tokens position] - - items
+
+    set inputs {}
+    foreach item $items {
+        lassign $item kind name
+        if {$kind eq "group" && $name in {bus bundle}} {
+            fail "$path: cell $cell has a $name group, which is not read"
+        }
+        if {$kind ne "group" || $name ne "pin"} {
+            continue
+        }
+        lassign $item - - pins body
+        if {[llength $pins] != 1} {
+            fail "$path: cell $cell has a pin group for '[join $pins {, }]', not for one pin"
+        }
+        set direction [lmap entry $body {expr {[lrange $entry 0 1] eq {attribute direction} ? [lindex $entry 2] : [continue]}}]
+        if {[llength $direction] != 1} {
+            fail "$path: pin $pins of $cell has [llength $direction] directions, not one"
+        }
+        if {[lindex $direction 0] eq "input"} {
+            lappend inputs [list $pins $body]
+        }
+    }
+    if {[llength $inputs] != 1} {
+        fail "$path: cell $cell has [llength $inputs] input pins, not one"
+    }
+    lassign [lindex $inputs 0] pin body
+    set values [dict create pin $pin]
+    foreach name $names {
+        set given [lmap entry $body {expr {[lrange $entry 0 1] eq [list attribute $name] ? [lindex $entry 2] : [continue]}}]
+        if {[llength $given] != 1} {
+            fail "$path: pin $pin of $cell gives $name [llength $given] times, not once"
+        }
+        dict set values $name [expr {[number $path "$cell $name" [lindex $given 0]] * $scale}]
+    }
+    return $values
+}
+
+# Each capacitance of ours in percent of the kit's, and the one of largest
+# magnitude; where two are equally large the first in names counts.
+proc capacitance::differences {ours theirs} {
+    variable names
+    set found {}
+    set largest {}
+    foreach name $names {
+        set kit [dict get $theirs $name]
+        if {$kit <= 0} {
+            fail "the kit's $name is $kit, so no percentage can be taken"
+        }
+        set percent [expr {100.0 * ([dict get $ours $name] - $kit) / $kit}]
+        dict set found ${name}_pct $percent
+        if {$largest eq {} || abs($percent) > abs($largest)} {
+            set largest $percent
+        }
+    }
+    dict set found difference_pct $largest
+    return $found
+}
+
+proc capacitance::report {cell kit_cell ours_file kit_file} {
+    set ours [ours $ours_file $cell]
+    set theirs [kit $kit_file $kit_cell]
+    set lines {}
+    foreach name [lrange [dict keys $ours] 1 end] {
+        lappend lines [format "* %s: %s pin %s %.6g fF, %s pin %s %.6g fF" $name \
+            $cell [dict get $ours pin] [dict get $ours $name] \
+            $kit_cell [dict get $theirs pin] [dict get $theirs $name]]
+    }
+    dict for {name value} [differences $ours $theirs] {
+        lappend lines [format "%s = %.4f" $name $value]
+    }
+    return [join $lines \n]
+}
+
+# The input capacitance of a cell by the characteriser's own deck at its
+# table's first point, with the holds given, in fF by the input's edge. The
+# kit's cell takes the record of the ESCAL cell it is compared with.
+proc capacitance::simulated {cell record netlist setting holds folder} {
+    if {![dict exists $escal::char::cells $cell]} {
+        dict set escal::char::cells $cell $record
+    }
+    set ports [escal::char::subckt_ports $netlist $cell]
+    foreach pin [concat [escal::char::inputs $cell] [escal::char::outputs $cell]] {
+        if {$pin ni $ports} {
+            fail "$netlist: $cell has no port $pin"
+        }
+    }
+    lassign [escal::char::axes $cell] slews loads
+    set slew [lindex $slews 0]
+    set load [lindex $loads 0]
+    set head [list ".include \"[file normalize [dict get $setting header]]\""]
+    escal::char::run_folder $folder [escal::char::timing_deck $cell $setting $netlist $ports $slew $load $holds $head]
+    escal::char::run_all [list $folder]
+    set values [escal::char::measures $folder [escal::char::measure_names $cell $ports]]
+    set figures [escal::char::timing_figures $cell $setting $ports $slew $load $values]
+    return [dict create rise_capacitance [expr {1000 * [dict get $figures capacitance_rise]}] \
+        fall_capacitance [expr {1000 * [dict get $figures capacitance_fall]}]]
+}
+
+# the holds of a cell's one arc, from the characteriser's holds file
+proc capacitance::holds {path setting cell} {
+    set results [escal::char::read_results $path]
+    escal::char::check_corner $path $results [dict get $setting name] \
+        [dict get $setting process] [dict get $setting vdd] [dict get $setting temp]
+    set held {}
+    foreach row [dict get $results rows] {
+        if {[dict get $row cell] eq $cell} {
+            dict set held [dict get $row state] [dict get $row hold_ns]
+        }
+    }
+    if {![dict exists $held high] || ![dict exists $held low]} {
+        fail "$path gives no hold of both states of $cell"
+    }
+    return $held
+}
+
+# The cell on signoff's netlist and the kit's cell on the kit's netlist, by
+# one deck. ESCAL's run must agree with its Liberty figures; the two runs
+# give the comparison by one method, whatever method either Liberty file
+# was made by.
+proc capacitance::compare_runs {cell kit_cell ours setting holds kit_netlist} {
+    variable agreement_pct
+    set folder [file normalize [dict get $setting folder]]
+    set record [escal::char::cell $cell]
+    set mine [simulated $cell $record [dict get $setting netlist] $setting $holds [file join $folder $cell]]
+    set theirs [simulated $kit_cell $record $kit_netlist $setting $holds [file join $folder $kit_cell]]
+    set lines {}
+    set disagreement 0.0
+    foreach name {rise_capacitance fall_capacitance} {
+        lappend lines [format "* %s by one deck: %s %.6g fF on signoff's netlist, %s %.6g fF on the kit's" \
+            $name $cell [dict get $mine $name] $kit_cell [dict get $theirs $name]]
+        set disagreement [expr {max($disagreement,
+            100.0 * abs([dict get $mine $name] - [dict get $ours $name]) / [dict get $ours $name])}]
+    }
+    lappend lines [format "resimulated_pct = %.4f" $disagreement]
+    if {$disagreement > $agreement_pct} {
+        fail "[join $lines \n]\n$cell's Liberty capacitance differs from a run on signoff's netlist by\
+            [format %.3f $disagreement] %, more than $agreement_pct %, so it is not this circuit's"
+    }
+    set largest {}
+    foreach name {rise_capacitance fall_capacitance} {
+        set percent [expr {100.0 * ([dict get $mine $name] - [dict get $theirs $name]) / [dict get $theirs $name]}]
+        lappend lines [format "simulated_%s_pct = %.4f" $name $percent]
+        if {$largest eq {} || abs($percent) > abs($largest)} {
+            set largest $percent
+        }
+    }
+    lappend lines [format "same_deck_pct = %.4f" $largest]
+    return [join $lines \n]
+}
+
+proc capacitance::path {template corner} {
+    return [string map [list {{corner}} $corner] $template]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh bench/capacitance.tcl CELL KIT_CELL"
+        exit 2
+    }
+    lassign $argv cell kit_cell
+    if {[catch {
+        set setting [midpoint::signoff_setting]
+        set corner [dict get $setting name]
+        set ours_file [capacitance::path $capacitance::ours_path $corner]
+        set kit_file [file join $env(PDK_ROOT) [capacitance::path $capacitance::kit_path $corner]]
+        set text [capacitance::report $cell $kit_cell $ours_file $kit_file]
+        set holds [capacitance::holds [capacitance::path $capacitance::holds_path $corner] $setting $cell]
+        append text \n [capacitance::compare_runs $cell $kit_cell [capacitance::ours $ours_file $cell] $setting $holds \
+            [file join $env(PDK_ROOT) $capacitance::kit_netlist]]
+    } result]} {
+        puts stderr "capacitance: $result"
+        exit 1
+    }
+    puts $text
+}
