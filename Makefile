@@ -3,6 +3,8 @@ CELLS := tap_1 fill_1 fill_2 fill_4 inv_1 tie_1 iso_lo_1 ls_cc_1 ls_dl_1
 LVS_CELLS := inv_1 tie_1 iso_lo_1 ls_cc_1 ls_dl_1
 # fillers, each checked between tap_1 and inv_1
 FILLERS := fill_1 fill_2 fill_4
+# kit cells that the capacitance bench runs beside inv_1
+KIT_CELLS := sg13g2_inv_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 # cells on the stepped and vmin benches
 BENCHED := ls_cc_1 ls_dl_1
@@ -63,10 +65,14 @@ build/lef/escal.lef: $(CELLS:%=build/gds/%.gds) layout/lef.tcl
 
 # characterisation, on the netlists that signoff extracts
 
-extract: $(LVS_CELLS:%=build/extracted/%.spice)
+extract: $(LVS_CELLS:%=build/extracted/%.spice) $(KIT_CELLS:%=build/extracted/%.spice)
 
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/escal.toml
 	signoff extract signoff/escal.toml $*
+
+# the kit's cells that a bench compares with, extracted as ESCAL's are
+$(KIT_CELLS:%=build/extracted/%.spice): signoff/escal.toml
+	signoff extract signoff/escal.toml $(basename $(notdir $@))
 
 CHARACTERISER := $(filter-out char/midpoint.tcl char/report.tcl,$(wildcard char/*.tcl))
 
@@ -74,7 +80,7 @@ CHARACTERISER := $(filter-out char/midpoint.tcl char/report.tcl,$(wildcard char/
 # which a build rewrites, do not count as changes to it
 REVISION = $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- . ':!doc/liberty.rst' ':!doc/results' || echo " with uncommitted changes")
 
-lib: $(CORNERS:%=build/lib/escal_%.lib) doc/liberty.rst
+lib: $(CORNERS:%=build/lib/escal_%.lib) doc/liberty.rst $(KIT_CELLS:%=build/extracted/%.spice)
 
 build/lib/escal_%.lib: $(LVS_CELLS:%=build/extracted/%.spice) build/lef/escal.lef \
 		$(CHARACTERISER) signoff/escal.limits.toml

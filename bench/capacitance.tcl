@@ -5,7 +5,8 @@ namespace eval capacitance {
     variable ours_path {build/lib/escal_{corner}.lib}
     variable kit_path {ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib}
     variable holds_path {build/char/{corner}/holds.tsv}
-    variable kit_netlist {ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice}
+    # the kit's cell as signoff extracts it, as ESCAL's cells are (make extract)
+    variable kit_netlist {build/extracted/{cell}.spice}
     variable names {capacitance rise_capacitance fall_capacitance}
     # the Liberty figures must agree with a run on signoff's netlist within
     # this share (percent), or they are not this circuit's
@@ -330,7 +331,7 @@ proc capacitance::holds {path setting cell} {
     return $held
 }
 
-# The cell on signoff's netlist and the kit's cell on the kit's netlist, by
+# The cell on signoff's netlist and the kit's cell on its own extraction, by
 # one deck. ESCAL's run must agree with its Liberty figures; the two runs
 # give the comparison by one method, whatever method either Liberty file
 # was made by.
@@ -343,7 +344,7 @@ proc capacitance::compare_runs {cell kit_cell ours setting holds kit_netlist} {
     set lines {}
     set disagreement 0.0
     foreach name {rise_capacitance fall_capacitance} {
-        lappend lines [format "* %s by one deck: %s %.6g fF on signoff's netlist, %s %.6g fF on the kit's" \
+        lappend lines [format "* %s by one deck: %s %.6g fF, %s %.6g fF, each as signoff extracts it" \
             $name $cell [dict get $mine $name] $kit_cell [dict get $theirs $name]]
         set disagreement [expr {max($disagreement,
             100.0 * abs([dict get $mine $name] - [dict get $ours $name]) / [dict get $ours $name])}]
@@ -383,7 +384,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set text [capacitance::report $cell $kit_cell $ours_file $kit_file]
         set holds [capacitance::holds [capacitance::path $capacitance::holds_path $corner] $setting $cell]
         append text \n [capacitance::compare_runs $cell $kit_cell [capacitance::ours $ours_file $cell] $setting $holds \
-            [file join $env(PDK_ROOT) $capacitance::kit_netlist]]
+            [string map [list {{cell}} $kit_cell] $capacitance::kit_netlist]]
     } result]} {
         puts stderr "capacitance: $result"
         exit 1

@@ -77,8 +77,13 @@ namespace eval escal::char {
     variable loads {0.001 0.003 0.008 0.016 0.037 0.11 0.3}
 
     # Cells whose inputs swing to VDD take the kit's own slew range, from its
-    # first to its last index, so that a kit driver's edge lies on the axis.
-    variable row_slews {0.0186 0.05 0.12 0.28 0.64 1.263 2.5074}
+    # first to its last index, on twelve points each 1.56 times the last, and
+    # twelve loads 1.68 apart: seven points a decade left 5.8 % at the
+    # midpoint where the delay bends with load at slow inputs. Five more
+    # slews on the same ratio reach the output edges of ls_dl_1 into a few
+    # gates (test char-8.2); a ratio of 2 there left 3 %.
+    variable row_slews {0.0186 0.029 0.0454 0.0709 0.111 0.173 0.27 0.421 0.658 1.03 1.61 2.5074 3.92 6.12 9.56 14.9 20.0}
+    variable row_loads {0.001 0.00168 0.00282 0.00474 0.00796 0.0134 0.0224 0.0377 0.0633 0.106 0.179 0.3}
 
     # the kit's own tables reach this load (pF)
     variable least_top_load 0.3
@@ -141,9 +146,10 @@ proc escal::char::axes {name} {
     variable slews
     variable loads
     variable row_slews
+    variable row_loads
     set cell [cell $name]
     if {[dict exists $cell axes] && [dict get $cell axes] eq "row"} {
-        return [list $row_slews $loads]
+        return [list $row_slews $row_loads]
     }
     return [list $slews $loads]
 }

@@ -24,6 +24,7 @@ proc escal::char::library_name {corner} {
 proc escal::char::liberty_header {corner} {
     variable slews
     variable row_slews
+    variable row_loads
     variable loads
     variable delay_threshold
     variable slew_lower
@@ -56,13 +57,13 @@ proc escal::char::liberty_header {corner} {
     lappend lines "  operating_conditions ($name) \{"
     lappend lines "    process : 1;" "    temperature : [dict get $corner temp];" "    voltage : [dict get $corner vdd];" "  \}"
     lappend lines "  default_operating_conditions : $name;"
-    foreach {prefix axis} [list "" $slews row_ $row_slews] {
+    foreach {prefix axis columns} [list "" $slews $loads row_ $row_slews $row_loads] {
         lappend lines "  lu_table_template (${prefix}delay_template) \{"
         lappend lines "    variable_1 : input_net_transition;" "    variable_2 : total_output_net_capacitance;"
-        lappend lines "    index_1 ([index $axis]);" "    index_2 ([index $loads]);" "  \}"
+        lappend lines "    index_1 ([index $axis]);" "    index_2 ([index $columns]);" "  \}"
         lappend lines "  power_lut_template (${prefix}energy_template) \{"
         lappend lines "    variable_1 : input_transition_time;" "    variable_2 : total_output_net_capacitance;"
-        lappend lines "    index_1 ([index $axis]);" "    index_2 ([index $loads]);" "  \}"
+        lappend lines "    index_1 ([index $axis]);" "    index_2 ([index $columns]);" "  \}"
     }
     return [join $lines \n]
 }

@@ -132,6 +132,53 @@ the tables in doc/results from the values and verdicts of that run
 (bench/results.tcl), naming the revision that was run, and draws delay and
 energy against VDDL for each cell and condition into build/results (gnuplot).
 
+Row cell benches
+----------------
+
+Three more benches judge the row cells. Each runs at both Liberty corners on
+the netlists that ``signoff extract`` writes.
+
+==================  ======================================================================
+Bench               What it runs
+==================  ======================================================================
+iso_lo_1            iso_lo_1 with ISO at VDD and IN swept from VSS to VDD in 5 mV steps
+                    (a DC sweep). It prints the largest OUT in percent of VDD, the VDD
+                    current with IN at VSS, the largest VDD current over the sweep and
+                    their ratio, and writes the sweep for bench/iso_recompute.tcl.
+clamp_ls_cc_1       ls_cc_1 drives iso_lo_1's IN with ISO at VDD while VDDL drops from
+                    0.40 V to 0 and returns, IN toggling at the VDDL swing. It prints the
+                    largest OUT of iso_lo_1 and where ls_cc_1's OUT rests while VDDL is
+                    off. The run fails unless ls_cc_1 switches both ways before VDDL drops
+                    and after it returns.
+capacitance_inv_1   A command bench (bench/capacitance.tcl). It reads inv_1's input
+                    capacitance from ESCAL's Liberty and sg13g2_inv_1's from the kit's
+                    Liberty of the same corner, and runs both cells through the
+                    characteriser's deck at the first point of the row table: inv_1 on
+                    signoff's netlist, which must agree with its Liberty within 0.5 %,
+                    and sg13g2_inv_1 on the kit's netlist.
+==================  ======================================================================
+
+=========================  ==============================================================  ======================
+Row                        Figure                                                          Limit
+=========================  ==============================================================  ======================
+iso_out_iso_lo_1           largest OUT over the sweep, percent of VDD                      at most 10
+iso_current_iso_lo_1       largest VDD current over the current with IN at VSS             at most 2
+recomputed_iso_lo_1        the deck's figures against those recomputed from its sweep     within 1 %
+clamp_ls_cc_1              largest OUT of iso_lo_1 while VDDL is off, percent of VDD       at most 10
+capacitance_inv_1          inv_1 against sg13g2_inv_1, each from its own Liberty file,     within 10 %
+                           the largest of capacitance, rise and fall
+capacitance_deck_inv_1     inv_1 against sg13g2_inv_1 through one deck, rise and fall      within 10 %
+area_inv_1                 inv_1's area                                                    at most 5.44 um2
+midpoint_inv_1,            tables between grid points against ngspice                      within 2 % or 2 ps
+midpoint_iso_lo_1
+=========================  ==============================================================  ======================
+
+The two capacitance rows differ by method. The characteriser counts the
+input's whole charge over the edge, the Miller charge of the switching output
+included, while the kit's Liberty gives a smaller figure for the same
+transistors, so the row from both Liberty files compares methods as well as
+devices (doc/design_review.rst, review of the row cells' Liberty).
+
 Run time
 --------
 
@@ -147,7 +194,8 @@ Checks of the bench
 -------------------
 
 The bench scripts are tested on cells of known behaviour (tests/bench.test,
-tests/recompute.test, tests/results.test):
+tests/recompute.test, tests/results.test, tests/iso.test, tests/clamp.test,
+tests/capacitance.test):
 
 * Energy, against hand calculation: a cell that switches 1 pF from VDD and
   1 pF from VDDL must give (C VDD^2 + C VDDL^2) / 2 = 800 fJ within 2 %, so a
@@ -164,3 +212,14 @@ tests/recompute.test, tests/results.test):
 * The recomputation on hand-made waveforms: each bound just inside and just
   past, the greatest of two unequal errors in both orders, swapped delays, and
   every kind of missing or garbled input.
+* The clamp's sweep, on stand-in cells of known conductance (100 and 250 pA,
+  a ratio of 2.5, OUT at 5 %), and the post script on hand-made sweeps with
+  the largest current first and last, and on missing, garbled and truncated
+  files.
+* The clamp in use, on stand-in shifters that rest at 40 % and 70 % of VDD,
+  and one that never switches, which must fail.
+* The capacitance bench against hand calculation (3.0 fF against the kit's
+  2.86745 fF is +4.6226 %), the largest of unequal differences in both signs
+  and orders, a Liberty figure 0.502 % off the run on signoff's netlist
+  (refused) and 0.449 % off (taken), and missing or garbled files, cells and
+  pins.

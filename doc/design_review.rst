@@ -425,3 +425,101 @@ who had no part in it.
      - Not fixed in this change: the cell pages quote the input capacitance,
        and the smaller input is left open.
      - none yet
+
+Review of the row cells' Liberty
+--------------------------------
+
+The row cells (inv_1, tie_1, iso_lo_1 and the fillers) were given their own
+Liberty form before they were characterised: inv_1 and iso_lo_1, whose inputs
+swing to VDD, on a table of their own, each arc characterised with the other
+inputs held where it goes through, leakage in every input state, tie_1 with
+constant outputs and no arcs, and inv_1's input capacitance compared with the
+kit's sg13g2_inv_1 from both Liberty files. The proposal put the row table at
+the kit's own 7 x 7 range (slews 0.0186 to 2.5074 ns). It was given with the
+requirements and the plan to one reviewer who had no part in it, who ran
+schematic-level ngspice cases against it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - inv_1 in three sites is 1.44 x 3.78 um = 5.4432 um2, the kit's own
+       footprint, which is over the specification's 5.44 um2. Two sites
+       cannot hold the kit's widths: a one-finger device needs 0.81 um of
+       Activ (0.07 + 0.16 + 0.11 + 0.13 + 0.11 + 0.16 + 0.07 um) where a
+       0.96 um cell leaves 0.75 um inside the 0.105 um that each neighbour
+       needs.
+     - blocks release
+     - None in the limit: 5.44 um2 is the specification's figure and is
+       left as written. The reviewer proposed writing the kit's exact
+       5.4432 um2, which would ease the row, so it is not taken. The cell
+       keeps the kit's footprint and the row stays open.
+     - ``area_inv_1`` in ``signoff/pending``.
+   * - On the proposed 7 x 7 row table inv_1's cell_rise between grid points
+       is 5.8 % below ngspice at slew 1.78 ns and load 63.8 fF, where the
+       delay bends with load at slow inputs. The extracted cells gave the
+       same: inv_1 5.82 % (typical) and 5.65 % (slow), iso_lo_1 2.51 % and
+       2.47 % (``make all`` at revision 8bb3f41). The reviewer's 12 x 12
+       trial, log-spaced, left 1.72 %.
+     - blocks release
+     - The row table has twelve slews from 0.0186 to 2.5074 ns, each 1.56
+       times the last, five more on the same ratio to 20 ns (next case), and
+       twelve loads from 0.001 to 0.3 pF, each 1.68 times the last. A trial
+       build that went on from 2.5074 ns by doubling (5, 10, 20 ns), not
+       committed, left its largest differences in the cells between 5 and
+       20 ns: 3.03 % (inv_1, typical) and 2.09 % (iso_lo_1), the falling
+       energy aside (the case after next).
+     - ``midpoint_inv_1`` and ``midpoint_iso_lo_1`` in every ``signoff
+       run``; ``doc/liberty.rst``.
+   * - inv_1's internal energy on a falling output is close to zero and
+       changes sign between corners, so no relative limit holds there: at
+       7 x 7, ngspice gave -0.033 fJ against the table's 0.053 fJ (261 %,
+       typical) in the extracted cell.
+     - blocks release
+     - None: the 2 % limit and its 2 ps floor for timing are the
+       specification's, and no floor on energy is added. The reviewer
+       proposed 0.1 fJ; that would ease the row, so it is not taken. The
+       row stays open with its figure.
+     - ``midpoint_inv_1`` in ``signoff/pending``.
+   * - iso_lo_1 follows a shifter in the test block. ls_dl_1's OUT falls in
+       8.9 ns into 16 fF at the slow corner, past the proposed axis' last
+       slew and max_transition of 2.5074 ns, so STA extrapolates and flags
+       the clamp's IN.
+     - wrong figure
+     - The row table goes on to 20 ns, and its inputs carry
+       ``max_transition`` of 20 ns. The largest output transition of either
+       shifter into 16 fF is 9.65 ns (ls_dl_1, slow).
+     - tests/char.test, char-8.2, which reads both built Liberty files.
+   * - The input-capacitance row compares two methods, not two devices: the
+       characteriser counts the input's charge over the whole edge (3.75 fF
+       at the typical corner on the kit's own sg13g2_inv_1 netlist), the
+       kit's Liberty gives 2.87 fF for that netlist. A cell sized exactly as
+       the kit's reads about 31 % high.
+     - wrong figure
+     - The row is kept as the specification states it, from both Liberty
+       files, and stays open with its figure. The capacitance bench also
+       runs inv_1 on signoff's netlist (which must agree with its Liberty
+       within 0.5 %) and the kit's sg13g2_inv_1 on the kit's netlist through
+       the same deck, and a second row holds that comparison within 10 %.
+     - ``capacitance_inv_1`` (open) and ``capacitance_deck_inv_1``; tests/
+       capacitance.test.
+   * - The change states that the shifters keep a 9-point slew axis, while
+       the plan gives 7 x 7 tables over 0.1 to 20 ns and prices the budget
+       on them.
+     - minor
+     - Already answered by the review of the 9 x 7 tables above, which
+       changed the axis and timed it on 2 cores.
+     - ``.ci/run`` prints the characterisation's wall time.
+
+Two points were found while the cells were drawn and are kept here with the
+review. Magic's resistance extraction of a tapless cell leaves its PMOS
+bodies on an NWell node apart from VDD, and signoff refuses the changed
+circuit, so inv_1, tie_1 and iso_lo_1 are extracted with capacitance only
+(``parasitics = "c"``); their Liberty and signoff's checks both use that
+netlist, and no run with wire resistance exists to compare against. The
+clamp's IN and ISO pins and tie_1's LO lie off the 0.48 um track, because
+the gate contacts and the straps beside them leave no room on it.

@@ -105,14 +105,17 @@ foreach {number what script expected} {
     ::tcltest::test capacitance-$number $what -body [list capacitance_test::failure $script] -result $expected
 }
 
-# the script as signoff runs it, from a project root with build/lib and the
-# characteriser's holds, on a netlist of inv_1 with the kit cell's devices
+# the script as signoff runs it, from a project root with build/lib, the
+# characteriser's holds and the kit cell's extraction, on a netlist of inv_1
+# with the kit cell's devices
 
 proc capacitance_test::project {{library capacitance_inv_1_run.lib} {corner typ_1p20V_25C}} {
     variable scratch
     variable run
     set folder [file join $scratch project[incr run]]
-    file mkdir [file join $folder build lib] [file join $folder build char $corner] [file join $folder run]
+    file mkdir [file join $folder build lib] [file join $folder build char $corner] [file join $folder run] \
+        [file join $folder build extracted]
+    file copy [case capacitance_kit_inv_1.spice] [file join $folder build extracted sg13g2_inv_1.spice]
     if {$library ne {}} {
         file copy [case $library] [file join $folder build lib escal_$corner.lib]
     }
@@ -192,6 +195,12 @@ proc capacitance_test::fall_off {value} {
     lassign [capacitance_test::signoff [capacitance_test::project] typ_1p20V_25C char_cap_buffer.spice] status output
     list $status $output
 } -match glob -result {1 {capacitance: *char_cap_buffer.spice holds no subcircuit inv_1}}
+
+::tcltest::test capacitance-4.10 {no extraction of the kit's cell exits 1} -body {
+    set folder [capacitance_test::project]
+    file delete [file join $folder build extracted sg13g2_inv_1.spice]
+    capacitance_test::signoff $folder typ_1p20V_25C
+} -result {1 {capacitance: no netlist build/extracted/sg13g2_inv_1.spice for sg13g2_inv_1; run signoff extract first}}
 
 ::tcltest::cleanupTests
 file delete -force $capacitance_test::scratch

@@ -101,13 +101,13 @@ proc char_test::figures {values} {
     escal::char::check_grid $escal::char::slews $escal::char::loads
 } -result {}
 
-::tcltest::test char-1.7 {the row cells' axes are taken, and span the kit's own slew index} -body {
+::tcltest::test char-1.7 {the row cells' axes are taken, and hold the kit's own first and last slew} -body {
     set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
     regexp {lu_table_template \(TIMING_DELAY_7x7ds1\) \{[^\}]*index_1 \("([^"]*)"\)} [escal::char::read_text $kit] -> index
     set kit_slews [lmap value [split $index ,] {string trim $value}]
     lassign [escal::char::axes inv_1] slews loads
     list [escal::char::check_grid $slews $loads] [expr {[lindex $slews 0] == [lindex $kit_slews 0]}] \
-        [expr {[lindex $slews end] == [lindex $kit_slews end]}]
+        [expr {[lindex $kit_slews end] in $slews}]
 } -result {{} 1 1}
 
 # table lookup
@@ -594,6 +594,39 @@ proc char_test::driver_slew {corner_name shifter} {
     expr {[tcl::mathfunc::max {*}$slews] <= [lindex $escal::char::slews end]}
 } -cleanup {
     file delete -force $char_test::scratch
+} -result 1
+
+# A row cell that follows a shifter (iso_lo_1 in the test block) sees the
+# shifter's output edge. Up to 16 fF on OUT, a few gates and a short wire,
+# every output transition of each shifter's built Liberty must lie on the
+# row cells' slew axis.
+::tcltest::test char-8.2 {the row axis reaches each shifter's output edges into 16 fF at both Liberty corners} -body {
+    set largest 0.0
+    foreach corner {typ_1p20V_25C slow_1p08V_125C} {
+        set library [escal::char::read_liberty [file join $char_test::root build lib escal_$corner.lib]]
+        foreach cell [escal::char::groups $library cell] {
+            if {[lindex $cell 2 0] ni {ls_cc_1 ls_dl_1}} {
+                continue
+            }
+            foreach pin [escal::char::groups $cell pin] {
+                foreach timing [escal::char::groups $pin timing] {
+                    foreach group {rise_transition fall_transition} {
+                        set table [lindex [escal::char::groups $timing $group] 0]
+                        lassign [escal::char::table_axes $library $table] slews loads
+                        foreach row [escal::char::attribute $table values] {
+                            foreach value [escal::char::split_numbers $row] load $loads {
+                                if {$load <= 0.016} {
+                                    set largest [expr {max($largest, $value)}]
+                                }
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    puts "    largest shifter output transition into 16 fF: [format %.3f $largest] ns"
+    expr {$largest > 0 && $largest <= [lindex [escal::char::axes iso_lo_1] 0 end]}
 } -result 1
 
 ::tcltest::cleanupTests

@@ -2,7 +2,7 @@
 
 ESCAL is a library of up-converting level shifters and row cells for IHP SG13G2. It carries signals from a near-threshold front-end supply (VDDL, 50 to 500 mV) up to 1.2 V or 3.3 V control logic. Rival shifter topologies are drawn, extracted and compared on one bench, and the winners are delivered as cells that a block flow places and routes.
 
-Every cell starts as an xschem schematic (cells/CELL/CELL.sch). A Magic Tcl script (cells/CELL/CELL.tcl) draws its layout from the template in layout/template.tcl, and the kit's KLayout LVS deck checks each cell abutted to tap_1. The characteriser (char/) runs ngspice on the netlist that `signoff extract` writes and produces Liberty at the typical and slow corners, and the Verilog model is generated from the typical Liberty file. The bench (bench/) measures each low-voltage shifter's conversion, delay, energy, static power and least convertible VDDL on the same netlists, and `signoff run` executes it against the specification's rows. Sign-off is the command `signoff`.
+Every cell starts as an xschem schematic (cells/CELL/CELL.sch). A Magic Tcl script (cells/CELL/CELL.tcl) draws its layout from the template in layout/template.tcl, and the kit's KLayout LVS deck checks each cell abutted to tap_1, and each filler between tap_1 and inv_1. The characteriser (char/) runs ngspice on the netlist that `signoff extract` writes and produces Liberty at the typical and slow corners, and the Verilog model is generated from the typical Liberty file. The bench (bench/) measures each low-voltage shifter's conversion, delay, energy, static power and least convertible VDDL on the same netlists, the isolation clamp iso_lo_1 with its input swept and behind ls_cc_1 while VDDL is off, and inv_1's input capacitance against the kit's sg13g2_inv_1, and `signoff run` executes it against the specification's rows. Sign-off is the command `signoff`.
 
 ## Commands
 
@@ -21,7 +21,7 @@ Other targets:
 | `make lib` | characterises the extracted netlists at typ_1p20V_25C and slow_1p08V_125C into build/lib, with a run at the log-midpoint of every grid cell, and rewrites doc/liberty.rst, the page of the tables' differences from ngspice there |
 | `make verilog` | generates build/verilog/escal.v from the typical Liberty file |
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, which are committed |
-| `make lvs-klayout` | the kit's KLayout LVS on every cell with devices, abutted to tap_1 |
+| `make lvs-klayout` | the kit's KLayout LVS on every cell with devices, abutted to tap_1, and on each filler between tap_1 and inv_1 |
 | `make test` | the project's tests (tests/all.tcl), which end with a line "N passed, N failed" |
 | `make results` | runs the specification's benches (`signoff run signoff/escal.toml --only spec`), writes doc/results from their values and draws delay and energy against VDDL into build/results |
 | `make stretch` | regenerates the stretch rows (signoff/escal.stretch.toml) from bench/stretch.tcl |
@@ -45,7 +45,7 @@ signoff/pending lists every figure not yet met, with its reason, and every cell,
 | cells/CELL | schematic, symbol and Magic layout script of each cell |
 | layout | the template and drawing procedures, the LEF writer, the KLayout LVS runner |
 | char | the characteriser, the Verilog generator and the generator of doc/liberty.rst |
-| bench | the stepped and vmin benches, the recomputation script, the command bench of the tables between grid points, and the generators of the stretch rows and the results tables |
+| bench | the stepped and vmin benches, the recomputation script, the clamp's sweep and its recomputation, the clamp behind ls_cc_1, the command benches of the tables between grid points and of inv_1's input capacitance, and the generators of the stretch rows and the results tables |
 | lef, lib, verilog | the committed LEF, Liberty and Verilog views, copied from build/ by `make views` |
 | signoff | escal.toml, escal.limits.toml (the specification's corners and limits), escal.stretch.toml (generated stretch rows) and pending |
 | tests | tcltest files, with inputs written by the project in tests/cases and planted faults in tests/faults |
