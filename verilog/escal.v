@@ -7,6 +7,59 @@ endmodule
 `endcelldefine
 
 `celldefine
+module fill_1 ();
+endmodule
+`endcelldefine
+
+`celldefine
+module fill_2 ();
+endmodule
+`endcelldefine
+
+`celldefine
+module fill_4 ();
+endmodule
+`endcelldefine
+
+`celldefine
+module inv_1 (Y, A);
+    output Y;
+    input A;
+
+    assign Y = ~A;
+
+    specify
+        (A => Y) = (0.061, 0.058);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module tie_1 (HI, LO);
+    output HI;
+    output LO;
+
+    assign HI = 1'b1;
+    assign LO = 1'b0;
+endmodule
+`endcelldefine
+
+`celldefine
+module iso_lo_1 (OUT, IN, ISO);
+    output OUT;
+    input IN;
+    input ISO;
+
+    assign OUT = IN&~ISO;
+
+    specify
+        (IN => OUT) = (0.104, 0.095);
+        (ISO => OUT) = (0.141, 0.126);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module ls_cc_1 (OUT, IN);
     output OUT;
     input IN;
