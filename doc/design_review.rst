@@ -475,10 +475,12 @@ schematic-level ngspice cases against it.
        energy aside (the case after next).
      - ``midpoint_inv_1`` and ``midpoint_iso_lo_1`` in every ``signoff
        run``; ``doc/liberty.rst``.
-   * - inv_1's internal energy on a falling output is close to zero and
-       changes sign between corners, so no relative limit holds there: at
-       7 x 7, ngspice gave -0.033 fJ against the table's 0.053 fJ (261 %,
-       typical) in the extracted cell.
+   * - inv_1's internal energy on a falling output changes sign across the
+       table, so no relative limit holds near the crossing: at 7 x 7,
+       ngspice gave -0.033 fJ against the table's 0.053 fJ (261 %, typical)
+       in the extracted cell. At 17 x 12 the crossing lies between slews of
+       0.27 and 0.42 ns, and the midpoint beside it still gives -0.0035 fJ
+       against 0.0075 fJ (314 %, ``make lib`` at revision 64e4156).
      - blocks release
      - None: the 2 % limit and its 2 ps floor for timing are the
        specification's, and no floor on energy is added. The reviewer
