@@ -62,7 +62,7 @@ characteriser takes the whole charge of the edge, the Miller charge of the
 switching output included. The row that compares the two Liberty files
 (``capacitance_inv_1``, within 10 %) is therefore open at the slow corner.
 The figures are from ``signoff run signoff/escal.toml --only spec`` at
-revision ee71150.
+revision 7de6ddf.
 
 Liberty
 -------

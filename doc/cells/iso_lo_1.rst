@@ -59,7 +59,7 @@ Clamp figures
 With ISO high, the bench sweeps IN from VSS to VDD (bench/iso_lo_1.sp), and
 a second bench has ls_cc_1 drive IN while VDDL drops from 0.40 V to 0 and
 returns (bench/clamp_ls_cc_1.sp). Figures from ``signoff run
-signoff/escal.toml --only spec`` at revision ee71150:
+signoff/escal.toml --only spec`` at revision 7de6ddf:
 
 =============================================  ===============  ===============  =========
 Figure                                         typ_1p20V_25C    slow_1p08V_125C  Limit
