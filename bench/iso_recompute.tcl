@@ -1,7 +1,3 @@
-# Recomputes the isolation bench's figures from the sweep that the deck
-# wrote and prints how far the deck's own figures are from them.
-#   SIGNOFF_DIR=RUN tclsh bench/iso_recompute.tcl
-
 source [file join [file dirname [file normalize [info script]]] recompute.tcl]
 
 namespace eval iso_recompute {
@@ -19,38 +15,16 @@ proc iso_recompute::fail {message} {
     error $message {} RECOMPUTE
 }
 
-# rows of a wrdata file written with wr_singlescale and wr_vecnames, each
-# a dict by column name
+# the rows of the deck's sweep, each a dict by column name
 proc iso_recompute::read_sweep {path} {
     variable columns
-    if {![file readable $path]} {
-        fail "no sweep $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[llength $lines] < 3} {
-        fail "$path holds no sweep"
-    }
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {$names ne $columns} {
-        fail "$path has the columns '$names', not '$columns'"
-    }
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set data [recompute::read_waveform $path $columns sweep]
     set rows {}
-    set index 1
-    foreach line [lrange $lines 1 end] {
-        incr index
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != [llength $names]} {
-            fail "$path line $index has [llength $values] values, not [llength $names]"
-        }
+    set count [llength [dict get $data [lindex $columns 0]]]
+    for {set index 0} {$index < $count} {incr index} {
         set row {}
-        foreach name $names value $values {
-            if {![regexp $number $value]} {
-                fail "$path line $index: '$value' is no number"
-            }
-            dict set row $name $value
+        foreach name $columns {
+            dict set row $name [lindex [dict get $data $name] $index]
         }
         lappend rows $row
     }
@@ -75,13 +49,8 @@ proc iso_recompute::check_sweep {path rows} {
         if {abs([dict get $row v(vdd)] - $vdd) > 1e-9} {
             fail "$path line $index: VDD moved to [dict get $row v(vdd)] V from $vdd V"
         }
-        if {$previous ne {}} {
-            if {$in <= $previous} {
-                fail "$path line $index: IN does not rise"
-            }
-            if {$in - $previous > $widest_step + 1e-9} {
-                fail "$path line $index: a step of [format %.4g [expr {$in - $previous}]] V, wider than [format %.4g $widest_step] V"
-            }
+        if {$previous ne {} && $in - $previous > $widest_step + 1e-9} {
+            fail "$path line $index: a step of [format %.4g [expr {$in - $previous}]] V, wider than [format %.4g $widest_step] V"
         }
         set previous $in
     }

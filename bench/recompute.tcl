@@ -28,21 +28,25 @@ proc recompute::fail {message} {
     error $message {} RECOMPUTE
 }
 
-# {name {values}} of a wrdata file written with wr_singlescale and wr_vecnames
-proc recompute::read_waveform {path} {
+# {name {values}} of a wrdata file written with wr_singlescale and wr_vecnames,
+# whose first column, the scale, must rise
+proc recompute::read_waveform {path {wanted {}} {what waveform}} {
     variable columns
+    if {![llength $wanted]} {
+        set wanted $columns
+    }
     if {![file readable $path]} {
-        fail "no waveform $path"
+        fail "no $what $path"
     }
     set channel [open $path r]
     set lines [split [string trim [read $channel]] \n]
     close $channel
     if {[llength $lines] < 3} {
-        fail "$path holds no waveform"
+        fail "$path holds no $what"
     }
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {$names ne $columns} {
-        fail "$path has the columns '$names', not '$columns'"
+    if {$names ne $wanted} {
+        fail "$path has the columns '$names', not '$wanted'"
     }
     set data [dict create]
     foreach name $names {
@@ -62,11 +66,11 @@ proc recompute::read_waveform {path} {
             }
             dict lappend data $name $value
         }
-        set time [lindex $line 0]
-        if {$time <= $last} {
-            fail "$path line $index: time does not increase"
+        set scale [lindex $line 0]
+        if {$scale <= $last} {
+            fail "$path line $index: [lindex $names 0] does not increase"
         }
-        set last $time
+        set last $scale
     }
     return $data
 }

@@ -116,7 +116,7 @@ foreach {number what sweep edit expected} {
     3.8 {a step of 20 mV fails} iso_sweep_last.dat {iso_test::rewrite [file join $folder iso.dat] {lreplace $lines 50 50}}
         {FOLDER/iso.dat line 51: a step of 0.02 V, wider than 0.01 V}
     3.9 {IN that goes back fails} iso_sweep_last.dat {iso_test::rewrite [file join $folder iso.dat] {linsert $lines 30 [lindex $lines 10]}}
-        {FOLDER/iso.dat line 31: IN does not rise}
+        {FOLDER/iso.dat line 31: v-sweep does not increase}
     3.10 {a missing log fails} iso_sweep_last.dat {file delete [file join $folder run.log]}
         {no ngspice log FOLDER/run.log}
     3.11 {a log without the ratio fails} iso_sweep_last.dat {iso_test::rewrite [file join $folder run.log] {lrange $lines 0 end-1}}
