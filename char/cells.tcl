@@ -1,7 +1,10 @@
 namespace eval escal::char {
-    # timing cells: the topology's footprint, the input, the supply its swing
-    # comes from, the output and its function, and the VDDL and VDD range the
-    # cell is held to
+    # Cells with logic: the footprint, the input (or inputs), the supply its
+    # swing comes from, the output and its function, and for a shifter the
+    # VDDL and VDD range it is held to. An inverting cell gives its sense; a
+    # cell of several inputs gives each arc's sense and the level every other
+    # input is held at; a tie gives its outputs' constants. "row" axes are
+    # the row cells' table.
     variable cells {
         ls_cc_1 {
             footprint ls_cc
