@@ -525,3 +525,11 @@ circuit, so inv_1, tie_1 and iso_lo_1 are extracted with capacitance only
 netlist, and no run with wire resistance exists to compare against. The
 clamp's IN and ISO pins and tie_1's LO lie off the 0.48 um track, because
 the gate contacts and the straps beside them leave no room on it.
+
+The row table costs runs: 17 x 12 grid points and 16 x 11 midpoints are 380
+runs an arc and corner, 2280 for the three arcs of inv_1 and iso_lo_1 at two
+corners, against 111 for an arc of a shifter. On a clean clone held to 2
+cores (``taskset -c 0,1``) at revision 9ef62fd the characterise step took
+1546 s (689 s at revision 5a52d02, before the row cells) and the whole
+``.ci/run`` 2020 s, within the plan's 45-minute target, while another clean
+clone ran on the machine's other six cores.
