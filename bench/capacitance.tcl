@@ -39,9 +39,10 @@ proc capacitance::scale {path unit} {
     return [expr {[number $path capacitive_load_unit $factor] * [dict get $units $name]}]
 }
 
-# ESCAL's Liberty, through the characteriser's reader
+# the input pin's capacitances of one cell in a Liberty file, in fF, read
+# with the characteriser's reader (ESCAL's files and the kit's alike)
 
-proc capacitance::ours {path cell} {
+proc capacitance::input_capacitance {path cell} {
     variable names
     if {[catch {escal::char::read_liberty $path} library]} {
         fail $library
@@ -88,171 +89,6 @@ proc capacitance::ours {path cell} {
     return $values
 }
 
-# The kit's Liberty. Only the library's capacitive_load_unit and the
-# cell's own group are read, and every token of that group must parse.
-
-proc capacitance::tokens {text start} {
-    set pattern {/\*.*?\*/|"[^"\n]*"|\\\n|[-+.A-Za-z0-9_!&|']+|[(){}:;,]|\S}
-    set found {}
-    foreach range [regexp -all -inline -indices -start $start $pattern $text] {
-        set token [string range $text {*}$range]
-        if {[string match /\\** $token] || $token eq "\\\n"} {
-            continue
-        }
-        lappend found [list $token [lindex $range 0]]
-    }
-    return $found
-}
-
-proc capacitance::line {text index} {
-    return [expr {[regexp -all \n [string range $text 0 $index]] + 1}]
-}
-
-# one group from the token at position: {NAME ARGUMENTS ITEMS}, each item
-# {attribute NAME VALUE}, {complex NAME ARGUMENTS} or {group ...}
-proc capacitance::group {path text tokens positionName} {
-    upvar 1 $positionName position
-    set word {^[-+.A-Za-z0-9_!&|']+$}
-    set name [lindex $tokens $position 0]
-    set arguments [arguments $path $text $tokens position]
-    expect $path $text $tokens position "\{"
-    set items {}
-    while {1} {
-        if {$position >= [llength $tokens]} {
-            fail "$path: group $name ($arguments) is never closed"
-        }
-        lassign [lindex $tokens $position] token at
-        if {$token eq "\}"} {
-            incr position
-            return [list $name $arguments $items]
-        }
-        if {![regexp $word $token]} {
-            fail "$path line [line $text $at]: '$token' where a name belongs"
-        }
-        set next [lindex $tokens $position+1 0]
-        if {$next eq ":"} {
-            incr position 2
-            lassign [lindex $tokens $position] value at
-            if {![regexp $word $value] && ![regexp {^"[^"]*"$} $value]} {
-                fail "$path line [line $text $at]: '$value' is no value of $token"
-            }
-            incr position
-            expect $path $text $tokens position ";"
-            lappend items [list attribute $token [string trim $value \"]]
-        } elseif {$next eq "("} {
-            set start $position
-            set values [arguments $path $text $tokens position]
-            if {[lindex $tokens $position 0] eq ";"} {
-                incr position
-                lappend items [list complex $token $values]
-            } else {
-                set position $start
-                lappend items [list group {*}[group $path $text $tokens position]]
-            }
-        } else {
-            fail "$path line [line $text $at]: '$next' after $token"
-        }
-    }
-}
-
-# NAME ( ARGUMENT, ... ), leaving position after the ')'
-proc capacitance::arguments {path text tokens positionName} {
-    upvar 1 $positionName position
-    incr position
-    expect $path $text $tokens position (
-    set values {}
-    set wanted value
-    while {1} {
-        if {$position >= [llength $tokens]} {
-            fail "$path: an argument list is never closed"
-        }
-        lassign [lindex $tokens $position] token at
-        incr position
-        if {$token eq ")" && $wanted ne "value after comma"} {
-            return $values
-        }
-        if {$wanted eq "comma"} {
-            if {$token ne ","} {
-                fail "$path line [line $text $at]: '$token' where ',' or ')' belongs"
-            }
-            set wanted "value after comma"
-            continue
-        }
-        if {![regexp {^[-+.A-Za-z0-9_!&|']+$} $token] && ![regexp {^"[^"]*"$} $token]} {
-            fail "$path line [line $text $at]: '$token' is no argument"
-        }
-        lappend values [string trim $token \"]
-        set wanted comma
-    }
-}
-
-proc capacitance::expect {path text tokens positionName wanted} {
-    upvar 1 $positionName position
-    if {$position >= [llength $tokens]} {
-        fail "$path ends where '$wanted' belongs"
-    }
-    lassign [lindex $tokens $position] token at
-    if {$token ne $wanted} {
-        fail "$path line [line $text $at]: '$token' where '$wanted' belongs"
-    }
-    incr position
-}
-
-proc capacitance::kit {path cell} {
-    variable names
-    if {![file readable $path]} {
-        fail "no Liberty file $path"
-    }
-    set text [escal::char::read_text $path]
-    set units [regexp -all -inline -line {^\s*capacitive_load_unit\s*\(([^)]*)\)\s*;\s*$} $text]
-    if {[llength $units] != 2} {
-        fail "$path gives capacitive_load_unit [expr {[llength $units] / 2}] times, not once"
-    }
-    set scale [scale $path [lmap part [split [lindex $units 1] ,] {string trim $part}]]
-    set starts [regexp -all -inline -indices -line "^\\s*cell\\s*\\(\\s*\"?$cell\"?\\s*\\)\\s*\\\{" $text]
-    if {[llength $starts] != 1} {
-        fail "$path holds [llength $starts] cell groups $cell, not one"
-    }
-    set tokens [tokens $text [lindex $starts 0 0]]
-    set position 0
-    lassign [group $path $text $tokens position] - - items
-
-    set inputs {}
-    foreach item $items {
-        lassign $item kind name
-        if {$kind eq "group" && $name in {bus bundle}} {
-            fail "$path: cell $cell has a $name group, which is not read"
-        }
-        if {$kind ne "group" || $name ne "pin"} {
-            continue
-        }
-        lassign $item - - pins body
-        if {[llength $pins] != 1} {
-            fail "$path: cell $cell has a pin group for '[join $pins {, }]', not for one pin"
-        }
-        set direction [lmap entry $body {expr {[lrange $entry 0 1] eq {attribute direction} ? [lindex $entry 2] : [continue]}}]
-        if {[llength $direction] != 1} {
-            fail "$path: pin $pins of $cell has [llength $direction] directions, not one"
-        }
-        if {[lindex $direction 0] eq "input"} {
-            lappend inputs [list $pins $body]
-        }
-    }
-    if {[llength $inputs] != 1} {
-        fail "$path: cell $cell has [llength $inputs] input pins, not one"
-    }
-    lassign [lindex $inputs 0] pin body
-    set values [dict create pin $pin]
-    foreach name $names {
-        set given [lmap entry $body {expr {[lrange $entry 0 1] eq [list attribute $name] ? [lindex $entry 2] : [continue]}}]
-        if {[llength $given] != 1} {
-            fail "$path: pin $pin of $cell gives $name [llength $given] times, not once"
-        }
-        dict set values $name [expr {[number $path "$cell $name" [lindex $given 0]] * $scale}]
-    }
-    return $values
-}
-
 # Each capacitance of ours in percent of the kit's, and the one of largest
 # magnitude; where two are equally large the first in names counts.
 proc capacitance::differences {ours theirs} {
@@ -275,8 +111,8 @@ proc capacitance::differences {ours theirs} {
 }
 
 proc capacitance::report {cell kit_cell ours_file kit_file} {
-    set ours [ours $ours_file $cell]
-    set theirs [kit $kit_file $kit_cell]
+    set ours [input_capacitance $ours_file $cell]
+    set theirs [input_capacitance $kit_file $kit_cell]
     set lines {}
     foreach name [lrange [dict keys $ours] 1 end] {
         lappend lines [format "* %s: %s pin %s %.6g fF, %s pin %s %.6g fF" $name \
@@ -383,7 +219,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set kit_file [file join $env(PDK_ROOT) [capacitance::path $capacitance::kit_path $corner]]
         set text [capacitance::report $cell $kit_cell $ours_file $kit_file]
         set holds [capacitance::holds [capacitance::path $capacitance::holds_path $corner] $setting $cell]
-        append text \n [capacitance::compare_runs $cell $kit_cell [capacitance::ours $ours_file $cell] $setting $holds \
+        append text \n [capacitance::compare_runs $cell $kit_cell [capacitance::input_capacitance $ours_file $cell] $setting $holds \
             [string map [list {{cell}} $kit_cell] $capacitance::kit_netlist]]
     } result]} {
         puts stderr "capacitance: $result"

@@ -20,8 +20,8 @@ proc capacitance_test::rounded {figures} {
 }
 
 proc capacitance_test::differences {cell kit_cell {ours capacitance_inv_1.lib} {kit capacitance_kit.lib}} {
-    set theirs [capacitance::kit [case $kit] $kit_cell]
-    rounded [capacitance::differences [capacitance::ours [case $ours] $cell] $theirs]
+    set theirs [capacitance::input_capacitance [case $kit] $kit_cell]
+    rounded [capacitance::differences [capacitance::input_capacitance [case $ours] $cell] $theirs]
 }
 
 proc capacitance_test::failure {script} {
@@ -41,8 +41,8 @@ proc capacitance_test::failure {script} {
 } -result {capacitance_pct 4.6226 rise_capacitance_pct 4.6226 fall_capacitance_pct 4.6226 difference_pct 4.6226}
 
 ::tcltest::test capacitance-1.3 {against the kit's typical file: 2.86745, 2.9192 and 2.81571 fF give the fall's +6.5451 %} -body {
-    set theirs [capacitance::kit $capacitance_test::kit_typ sg13g2_inv_1]
-    capacitance_test::rounded [capacitance::differences [capacitance::ours [capacitance_test::case capacitance_inv_1.lib] inv_1] $theirs]
+    set theirs [capacitance::input_capacitance $capacitance_test::kit_typ sg13g2_inv_1]
+    capacitance_test::rounded [capacitance::differences [capacitance::input_capacitance [capacitance_test::case capacitance_inv_1.lib] inv_1] $theirs]
 } -result {capacitance_pct 4.6226 rise_capacitance_pct 2.7679 fall_capacitance_pct 6.5451 difference_pct 6.5451}
 
 # the largest magnitude, sign kept
@@ -71,34 +71,34 @@ foreach {number what ours expected} {
 # files, cells, pins and numbers that fail
 
 foreach {number what script expected} {
-    3.1 {a missing ESCAL file fails} {capacitance::ours [capacitance_test::case absent.lib] inv_1}
+    3.1 {a missing ESCAL file fails} {capacitance::input_capacitance [capacitance_test::case absent.lib] inv_1}
         {no Liberty file CASES/absent.lib}
-    3.2 {a missing kit file fails} {capacitance::kit [capacitance_test::case absent.lib] sg13g2_inv_1}
+    3.2 {a missing kit file fails} {capacitance::input_capacitance [capacitance_test::case absent.lib] sg13g2_inv_1}
         {no Liberty file CASES/absent.lib}
-    3.3 {a cell missing from ESCAL's file fails} {capacitance::ours [capacitance_test::case capacitance_inv_1.lib] absent_1}
+    3.3 {a cell missing from ESCAL's file fails} {capacitance::input_capacitance [capacitance_test::case capacitance_inv_1.lib] absent_1}
         {CASES/capacitance_inv_1.lib holds 0 cell groups absent_1, not one}
-    3.4 {a cell missing from the kit's file fails} {capacitance::kit [capacitance_test::case capacitance_kit.lib] absent_1}
+    3.4 {a cell missing from the kit's file fails} {capacitance::input_capacitance [capacitance_test::case capacitance_kit.lib] absent_1}
         {CASES/capacitance_kit.lib holds 0 cell groups absent_1, not one}
-    3.5 {a cell without an input pin fails (ESCAL)} {capacitance::ours [capacitance_test::case capacitance_inv_1.lib] no_input_1}
+    3.5 {a cell without an input pin fails (ESCAL)} {capacitance::input_capacitance [capacitance_test::case capacitance_inv_1.lib] no_input_1}
         {CASES/capacitance_inv_1.lib: cell no_input_1 has 0 input pins, not one}
-    3.6 {a cell without an input pin fails (kit)} {capacitance::kit [capacitance_test::case capacitance_kit.lib] no_input_1}
+    3.6 {a cell without an input pin fails (kit)} {capacitance::input_capacitance [capacitance_test::case capacitance_kit.lib] no_input_1}
         {CASES/capacitance_kit.lib: cell no_input_1 has 0 input pins, not one}
-    3.7 {two input pins fail (ESCAL)} {capacitance::ours [capacitance_test::case capacitance_inv_1.lib] two_input_1}
+    3.7 {two input pins fail (ESCAL)} {capacitance::input_capacitance [capacitance_test::case capacitance_inv_1.lib] two_input_1}
         {CASES/capacitance_inv_1.lib: cell two_input_1 has 2 input pins, not one}
-    3.8 {two input pins fail (kit)} {capacitance::kit [capacitance_test::case capacitance_kit.lib] two_input_1}
+    3.8 {two input pins fail (kit)} {capacitance::input_capacitance [capacitance_test::case capacitance_kit.lib] two_input_1}
         {CASES/capacitance_kit.lib: cell two_input_1 has 2 input pins, not one}
-    3.9 {a missing fall_capacitance fails (ESCAL)} {capacitance::ours [capacitance_test::case capacitance_inv_1.lib] no_fall_1}
+    3.9 {a missing fall_capacitance fails (ESCAL)} {capacitance::input_capacitance [capacitance_test::case capacitance_inv_1.lib] no_fall_1}
         {CASES/capacitance_inv_1.lib: pin A of no_fall_1 gives fall_capacitance 0 times, not once}
-    3.10 {a missing rise_capacitance fails (kit)} {capacitance::kit [capacitance_test::case capacitance_kit.lib] no_rise_1}
+    3.10 {a missing rise_capacitance fails (kit)} {capacitance::input_capacitance [capacitance_test::case capacitance_kit.lib] no_rise_1}
         {CASES/capacitance_kit.lib: pin A of no_rise_1 gives rise_capacitance 0 times, not once}
-    3.11 {a garbled number fails (ESCAL)} {capacitance::ours [capacitance_test::case capacitance_inv_1_garbled.lib] inv_1}
+    3.11 {a garbled number fails (ESCAL)} {capacitance::input_capacitance [capacitance_test::case capacitance_inv_1_garbled.lib] inv_1}
         {CASES/capacitance_inv_1_garbled.lib: attribute capacitance is not closed by ';'}
-    3.12 {a garbled number fails (kit)} {capacitance::kit [capacitance_test::case capacitance_kit.lib] garbled_1}
-        {CASES/capacitance_kit.lib: garbled_1 rise_capacitance '0.00x29' is no number}
-    3.13 {two numbers for one attribute fail (kit)} {capacitance::kit [capacitance_test::case capacitance_kit.lib] split_1}
-        {CASES/capacitance_kit.lib line 131: '0.0031' where ';' belongs}
-    3.14 {a kit file cut inside the cell fails} {capacitance::kit [capacitance_test::case capacitance_kit_truncated.lib] sg13g2_inv_1}
-        {CASES/capacitance_kit_truncated.lib: group pin (A) is never closed}
+    3.12 {a garbled number fails (kit)} {capacitance::input_capacitance [capacitance_test::case capacitance_kit_garbled.lib] garbled_1}
+        {CASES/capacitance_kit_garbled.lib: attribute rise_capacitance is not closed by ';'}
+    3.13 {two numbers for one attribute fail (kit)} {capacitance::input_capacitance [capacitance_test::case capacitance_kit_split.lib] split_1}
+        {CASES/capacitance_kit_split.lib: attribute capacitance is not closed by ';'}
+    3.14 {a kit file cut inside the cell fails} {capacitance::input_capacitance [capacitance_test::case capacitance_kit_truncated.lib] sg13g2_inv_1}
+        {CASES/capacitance_kit_truncated.lib: group pin is never closed}
     3.15 {a kit capacitance of 0 fails} {capacitance::differences {capacitance 3.0 rise_capacitance 3.0 fall_capacitance 3.0} {capacitance 0.0 rise_capacitance 3.0 fall_capacitance 3.0}}
         {the kit's capacitance is 0.0, so no percentage can be taken}
 } {

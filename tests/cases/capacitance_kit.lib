@@ -115,22 +115,4 @@ library (kit_form) {
       fall_capacitance : 0.0029;
     }
   }
-  cell (garbled_1) {
-    area : 5.4432;
-    pin (A) {
-      direction : "input";
-      capacitance : 0.0029;
-      rise_capacitance : 0.00x29;
-      fall_capacitance : 0.0029;
-    }
-  }
-  cell (split_1) {
-    area : 5.4432;
-    pin (A) {
-      direction : "input";
-      capacitance : 0.0029 0.0031;
-      rise_capacitance : 0.0029;
-      fall_capacitance : 0.0029;
-    }
-  }
 }
