@@ -23,7 +23,7 @@ export PDK := ihp-sg13g2
 
 SHELL := bash
 .SECONDEXPANSION:
-.PHONY: all netlist layouts gds lef extract lib verilog views lvs-klayout test check stretch results clean
+.PHONY: all netlist layouts gds lef extract axes lib verilog views lvs-klayout test check stretch results clean
 
 all: netlist layouts lef lib verilog
 
@@ -74,11 +74,13 @@ build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/escal.tom
 $(KIT_CELLS:%=build/extracted/%.spice): signoff/escal.toml
 	signoff extract signoff/escal.toml $(basename $(notdir $@))
 
-CHARACTERISER := $(filter-out char/midpoint.tcl char/report.tcl,$(wildcard char/*.tcl))
+CHARACTERISER := $(filter-out char/midpoint.tcl char/report.tcl char/sweep.tcl char/kit.tcl,$(wildcard char/*.tcl))
+# cells with arcs, whose table axes the sweep places
+ARC_CELLS := inv_1 iso_lo_1 ls_cc_1 ls_dl_1
 
 # the revision that a generated page names; the generated pages themselves,
 # which a build rewrites, do not count as changes to it
-REVISION = $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- . ':!doc/liberty.rst' ':!doc/results' || echo " with uncommitted changes")
+REVISION = $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- . ':!doc/liberty.rst' ':!doc/results' ':!doc/axes.rst' || echo " with uncommitted changes")
 
 lib: $(CORNERS:%=build/lib/escal_%.lib) doc/liberty.rst $(KIT_CELLS:%=build/extracted/%.spice)
 
@@ -86,10 +88,23 @@ build/lib/escal_%.lib: $(LVS_CELLS:%=build/extracted/%.spice) build/lef/escal.le
 		$(CHARACTERISER) signoff/escal.limits.toml
 	tclsh char/characterise.tcl $* $(CELLS)
 
+# the kit's sg13g2_inv_1 through the same deck at every point of the kit's
+# own table, against the kit's entries
+build/char/%/kit.tsv: build/extracted/sg13g2_inv_1.spice $(CHARACTERISER) char/kit.tcl signoff/escal.limits.toml
+	tclsh char/kit.tcl $*
+
+# Places each cell's table axes from sweeps of its extracted netlist at both
+# corners, refined at the midpoints, into char/axes.tcl and doc/axes.rst;
+# both are committed. CELL names some cells; the others keep their axes.
+axes: $(LVS_CELLS:%=build/extracted/%.spice)
+	tclsh char/sweep.tcl "\`\`make axes\`\` at revision $(REVISION)" $(filter $(ARC_CELLS),$(CELL))
+
 verilog: build/verilog/escal.v
 
 # rewritten with the Liberty files, from the midpoints and holds of their runs
-doc/liberty.rst: $(CORNERS:%=build/lib/escal_%.lib) char/report.tcl char/midpoint.tcl bench/results.tcl
+# and the kit's entries reproduced
+doc/liberty.rst: $(CORNERS:%=build/lib/escal_%.lib) $(CORNERS:%=build/char/%/kit.tsv) \
+		char/report.tcl char/midpoint.tcl bench/results.tcl
 	tclsh char/report.tcl "\`\`make lib\`\` at revision $(REVISION)" $@ $(CORNERS)
 
 build/verilog/escal.v: build/lib/escal_typ_1p20V_25C.lib $(CHARACTERISER)

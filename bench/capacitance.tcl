@@ -5,6 +5,7 @@ namespace eval capacitance {
     variable ours_path {build/lib/escal_{corner}.lib}
     variable kit_path {ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib}
     variable holds_path {build/char/{corner}/holds.tsv}
+    variable grid_path {build/char/{corner}/grid.tsv}
     # the kit's cell as signoff extracts it, as ESCAL's cells are (make extract)
     variable kit_netlist {build/extracted/{cell}.spice}
     variable names {capacitance rise_capacitance fall_capacitance}
@@ -125,10 +126,10 @@ proc capacitance::report {cell kit_cell ours_file kit_file} {
     return [join $lines \n]
 }
 
-# The input capacitance of a cell by the characteriser's own deck at its
-# table's first point, with the holds given, in fF by the input's edge. The
-# kit's cell takes the record of the ESCAL cell it is compared with.
-proc capacitance::simulated {cell record netlist setting holds folder} {
+# The input capacitance of a cell by the characteriser's own deck at one
+# table point, with the holds given, in fF by the input's edge. The kit's
+# cell takes the record of the ESCAL cell it is compared with.
+proc capacitance::simulated {cell record netlist setting holds folder slew load} {
     if {![dict exists $escal::char::cells $cell]} {
         dict set escal::char::cells $cell $record
     }
@@ -138,9 +139,6 @@ proc capacitance::simulated {cell record netlist setting holds folder} {
             fail "$netlist: $cell has no port $pin"
         }
     }
-    lassign [escal::char::axes $cell] slews loads
-    set slew [lindex $slews 0]
-    set load [lindex $loads 0]
     set head [list ".include \"[file normalize [dict get $setting header]]\""]
     escal::char::run_folder $folder [escal::char::timing_deck $cell $setting $netlist $ports $slew $load $holds $head]
     escal::char::run_all [list $folder]
@@ -167,16 +165,42 @@ proc capacitance::holds {path setting cell} {
     return $held
 }
 
+# The characteriser's capacitances of a cell at the first point of its
+# table, in fF by the input's edge, from its grid results; returns the
+# point's slew and load and the figures.
+proc capacitance::first_point {path setting cell} {
+    set results [escal::char::read_results $path]
+    escal::char::check_corner $path $results [dict get $setting name] \
+        [dict get $setting process] [dict get $setting vdd] [dict get $setting temp]
+    lassign [escal::char::axes $cell] slews loads
+    set slew [lindex $slews 0]
+    set load [lindex $loads 0]
+    foreach row [dict get $results rows] {
+        if {[dict get $row cell] eq $cell && [dict get $row slew] == $slew && [dict get $row load] == $load} {
+            set found {}
+            foreach name {rise_capacitance fall_capacitance} {
+                if {![dict exists $row $name]} {
+                    fail "$path gives no $name of $cell at slew $slew ns, load $load pF"
+                }
+                dict set found $name [expr {1000 * [dict get $row $name]}]
+            }
+            return [list $slew $load $found]
+        }
+    }
+    fail "$path gives no point of $cell at slew $slew ns, load $load pF"
+}
+
 # The cell on signoff's netlist and the kit's cell on its own extraction, by
-# one deck. ESCAL's run must agree with its Liberty figures; the two runs
-# give the comparison by one method, whatever method either Liberty file
-# was made by.
-proc capacitance::compare_runs {cell kit_cell ours setting holds kit_netlist} {
+# one deck at the first point of the cell's table. ESCAL's run must agree
+# with the characteriser's figures there; the two runs give the comparison
+# by one method, whatever method either Liberty file was made by.
+proc capacitance::compare_runs {cell kit_cell grid_file setting holds kit_netlist} {
     variable agreement_pct
     set folder [file normalize [dict get $setting folder]]
     set record [escal::char::cell $cell]
-    set mine [simulated $cell $record [dict get $setting netlist] $setting $holds [file join $folder $cell]]
-    set theirs [simulated $kit_cell $record $kit_netlist $setting $holds [file join $folder $kit_cell]]
+    lassign [first_point $grid_file $setting $cell] slew load ours
+    set mine [simulated $cell $record [dict get $setting netlist] $setting $holds [file join $folder $cell] $slew $load]
+    set theirs [simulated $kit_cell $record $kit_netlist $setting $holds [file join $folder $kit_cell] $slew $load]
     set lines {}
     set disagreement 0.0
     foreach name {rise_capacitance fall_capacitance} {
@@ -187,7 +211,7 @@ proc capacitance::compare_runs {cell kit_cell ours setting holds kit_netlist} {
     }
     lappend lines [format "resimulated_pct = %.4f" $disagreement]
     if {$disagreement > $agreement_pct} {
-        fail "[join $lines \n]\n$cell's Liberty capacitance differs from a run on signoff's netlist by\
+        fail "[join $lines \n]\n$cell's characterised capacitance differs from a run on signoff's netlist by\
             [format %.3f $disagreement] %, more than $agreement_pct %, so it is not this circuit's"
     }
     set largest {}
@@ -219,7 +243,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set kit_file [file join $env(PDK_ROOT) [capacitance::path $capacitance::kit_path $corner]]
         set text [capacitance::report $cell $kit_cell $ours_file $kit_file]
         set holds [capacitance::holds [capacitance::path $capacitance::holds_path $corner] $setting $cell]
-        append text \n [capacitance::compare_runs $cell $kit_cell [capacitance::input_capacitance $ours_file $cell] $setting $holds \
+        append text \n [capacitance::compare_runs $cell $kit_cell \
+            [capacitance::path $capacitance::grid_path $corner] $setting $holds \
             [string map [list {{cell}} $kit_cell] $capacitance::kit_netlist]]
     } result]} {
         puts stderr "capacitance: $result"

@@ -41,7 +41,7 @@ proc midpoint::path {template corner} {
 # the printed lines of each Liberty group's largest difference
 proc midpoint::group_lines {items} {
     set lines {}
-    foreach group [concat $escal::char::timing_groups $escal::char::energy_groups] {
+    foreach group [lsort -unique [lmap item $items {lindex $item 0}]] {
         set largest [escal::char::largest_difference $items [list $group]]
         if {[llength $largest]} {
             lassign $largest - slew load simulated read percent
@@ -69,8 +69,10 @@ proc midpoint::resimulate {cell setting slew load holds {pin ""}} {
     set values [escal::char::measures $folder [escal::char::measure_names $cell $ports $pin]]
     set figures [escal::char::timing_figures $cell $setting $ports $slew $load $values $pin]
     set found {}
-    dict for {group key} $escal::char::midpoint_groups {
-        dict set found $group [dict get $figures $key]
+    foreach {group key} [escal::char::result_columns $cell $ports] {
+        if {[escal::char::table_group $group]} {
+            dict set found $group [dict get $figures $key]
+        }
     }
     return $found
 }
@@ -125,8 +127,10 @@ proc midpoint::report {cell setting} {
     foreach row [dict get $results rows] {
         if {[dict get $row cell] eq $cell && [dict get $row pin] eq $pin
                 && [dict get $row slew] == $slew && [dict get $row load] == $load} {
-            foreach group [dict keys $escal::char::midpoint_groups] {
-                dict set ours $group [dict get $row $group]
+            dict for {group value} $row {
+                if {[escal::char::table_group $group]} {
+                    dict set ours $group $value
+                }
             }
         }
     }

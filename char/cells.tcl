@@ -70,23 +70,24 @@ namespace eval escal::char {
         }
     }
 
-    # Table axes, input slew 20 to 80 % (ns) by output load (pF). The points
-    # crowd where the output transitions bend: where the input ramp starts to
-    # set the output edge, and where the load starts to set it. The slew axis
-    # reaches past the slowest edge of the kit's sg13g2_inv_1 on VDDL into the
-    # input of ls_cc_1 (test char-8.1), with two points past 20 ns, where a
-    # single step from 18 to 50 ns left up to 36 % at the midpoint.
-    variable slews {0.1 0.28 0.8 2.2 3.6 10.0 20.0 30.0 50.0}
-    variable loads {0.001 0.003 0.008 0.016 0.037 0.11 0.3}
+    # The span of each kind of table, input slew 20 to 80 % (ns) by output
+    # load (pF). A shifter's slews reach past the slowest edge of the kit's
+    # sg13g2_inv_1 on VDDL into the input of ls_cc_1 (test char-8.1). Cells
+    # whose inputs swing to VDD start at the kit's own first slew and reach
+    # the output edges of ls_dl_1 into a few gates (test char-8.2). The
+    # points inside each span are placed for each cell by char/sweep.tcl
+    # (make axes) into char/axes.tcl.
+    variable spans {
+        shifter {slews {0.1 50.0} loads {0.001 0.3}}
+        row {slews {0.0186 20.0} loads {0.001 0.3}}
+    }
 
-    # Cells whose inputs swing to VDD take the kit's own slew range, from its
-    # first to its last index, on twelve points each 1.56 times the last, and
-    # twelve loads 1.68 apart: seven points a decade left 5.8 % at the
-    # midpoint where the delay bends with load at slow inputs. Five more
-    # slews on the same ratio reach the output edges of ls_dl_1 into a few
-    # gates (test char-8.2); a ratio of 2 there left 3 %.
-    variable row_slews {0.0186 0.029 0.0454 0.0709 0.111 0.173 0.27 0.421 0.658 1.03 1.61 2.5074 3.92 6.12 9.56 14.9 20.0}
-    variable row_loads {0.001 0.00168 0.00282 0.00474 0.00796 0.0134 0.0224 0.0377 0.0633 0.106 0.179 0.3}
+    # the placed axes of each cell, by char/sweep.tcl
+    variable placed {}
+
+    # no axis holds fewer points, as the kit's own tables, nor more
+    variable least_points 7
+    variable most_points 15
 
     # the kit's own tables reach this load (pF)
     variable least_top_load 0.3
@@ -144,17 +145,27 @@ proc escal::char::check_grid {slews loads} {
     }
 }
 
-# the slew and load axes of a cell's tables
-proc escal::char::axes {name} {
-    variable slews
-    variable loads
-    variable row_slews
-    variable row_loads
+# the kind of table a cell takes, shifter or row
+proc escal::char::kind {name} {
     set cell [cell $name]
-    if {[dict exists $cell axes] && [dict get $cell axes] eq "row"} {
-        return [list $row_slews $row_loads]
+    return [expr {[dict exists $cell axes] && [dict get $cell axes] eq "row" ? "row" : "shifter"}]
+}
+
+# the first and last slew and load of a cell's tables
+proc escal::char::span {name} {
+    variable spans
+    set span [dict get $spans [kind $name]]
+    return [list [dict get $span slews] [dict get $span loads]]
+}
+
+# the slew and load axes of a cell's tables, as char/sweep.tcl placed them
+proc escal::char::axes {name} {
+    variable placed
+    cell $name
+    if {![dict exists $placed $name]} {
+        error "$name has no placed axes in char/axes.tcl; make axes places them"
     }
-    return [list $slews $loads]
+    return [list [dict get $placed $name slews] [dict get $placed $name loads]]
 }
 
 proc escal::char::tie {name} {
@@ -256,4 +267,12 @@ proc escal::char::level {pin levels} {
         error "$pin is at '$value', not 0 or 1"
     }
     return $value
+}
+
+# the axes that char/sweep.tcl placed; without them no cell has a table
+namespace eval escal::char {
+    variable axes_file [file join [file dirname [file normalize [info script]]] axes.tcl]
+    if {[file readable $axes_file]} {
+        source $axes_file
+    }
 }

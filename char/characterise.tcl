@@ -11,12 +11,21 @@ namespace eval escal::char {
     variable output build/lib
     variable lef_sizes [file join $here lef_sizes.tcl]
     variable simulator ngspice
-    # the figures of the midpoint runs, by the Liberty group each belongs to
-    variable midpoint_groups {
+}
+
+# The figures of a table point of a cell, by the Liberty group each belongs
+# to: the timing groups, the input's capacitance by the input's edge, and
+# each supply's internal energy as group_SUPPLY.
+proc escal::char::result_columns {name ports} {
+    set columns {
         cell_rise delay_rise cell_fall delay_fall
         rise_transition slew_rise fall_transition slew_fall
-        rise_power internal_rise fall_power internal_fall
+        rise_capacitance capacitance_rise fall_capacitance capacitance_fall
     }
+    foreach port [supply_ports $name $ports] {
+        lappend columns rise_power_$port internal_rise_$port fall_power_$port internal_fall_$port
+    }
+    return $columns
 }
 
 proc escal::char::sizes {lef} {
@@ -153,8 +162,9 @@ proc escal::char::characterise {corner_name cells} {
     set target [file join $output [library_name $corner].lib]
     set results [file join $work $corner_name]
     set midpoint_file [file join $results midpoints.tsv]
+    set grid_file [file join $results grid.tsv]
     set hold_file [file join $results holds.tsv]
-    file delete $target $midpoint_file $hold_file
+    file delete $target $midpoint_file $grid_file $hold_file
     set areas [sizes $lef]
 
     set nets {}
@@ -166,7 +176,9 @@ proc escal::char::characterise {corner_name cells} {
         if {[physical $name]} {
             continue
         }
-        check_grid {*}[axes $name]
+        if {[llength [arcs $name]]} {
+            check_grid {*}[axes $name]
+        }
         set netlist [file join $extracted $name.spice]
         set ports [subckt_ports $netlist $name]
         dict set nets $name [list $netlist $ports]
@@ -187,8 +199,8 @@ proc escal::char::characterise {corner_name cells} {
         run_folder $folder [leakage_deck $name $corner $netlist $ports]
         dict set leaks $name $folder
         lappend folders $folder
-        lassign [axes $name] slews loads
         foreach pin [dict keys [arcs $name]] {
+            lassign [axes $name] slews loads
             set record [dict get $holds $name $pin]
             set held [dict create high [lindex [dict get $record high] 0] low [lindex [dict get $record low] 0]]
             foreach {kind slew_axis load_axis} [list grid $slews $loads midpoint [midpoints $slews] [midpoints $loads]] {
@@ -220,21 +232,28 @@ proc escal::char::characterise {corner_name cells} {
             [measures $folder [leakage_names $name $ports]]]
     }
 
-    set parts [list [liberty_header $corner]]
+    lassign [template_names [dict keys $nets]] templates template_of
+    set parts [list [liberty_header $corner $templates]]
     foreach name $cells {
         if {[physical $name]} {
             lappend parts [physical_cell $name [dict get $areas $name]]
         } else {
             set grids [expr {[dict exists $tables grid $name] ? [dict get $tables grid $name] : {}}]
+            set template [expr {[dict exists $template_of $name] ? [dict get $template_of $name] : $name}]
             lappend parts [logic_cell $name [dict get $areas $name] [dict get $supplies $name] \
-                $grids [dict get $leakages $name]]
+                $grids [dict get $leakages $name] $template]
         }
     }
     lappend parts "\}"
 
     # each written whole or not at all, the Liberty file last
     file mkdir $output $results
-    write_whole $midpoint_file [midpoint_text $corner [dict get $tables midpoint]]
+    set columns {}
+    dict for {name net} $nets {
+        dict set columns $name [result_columns $name [lindex $net 1]]
+    }
+    write_whole $midpoint_file [results_text $corner $columns [dict get $tables midpoint]]
+    write_whole $grid_file [results_text $corner $columns [dict get $tables grid]]
     write_whole $hold_file [hold_text $corner $holds]
     write_whole $target "[join $parts \n]\n"
     return $target
@@ -249,16 +268,27 @@ proc escal::char::corner_line {corner} {
     return "corner [dict get $corner name] process [dict get $corner process] vdd [dict get $corner vdd] temp [dict get $corner temp]"
 }
 
-proc escal::char::midpoint_text {corner figures} {
-    variable midpoint_groups
-    set lines [list [corner_line $corner] [join [list cell pin slew load {*}[dict keys $midpoint_groups]] \t]]
+# A results file: the corner, the column names, and a row for each point of
+# each arc. columns maps each cell to its result_columns; the columns are
+# those of every cell, and a cell leaves empty the groups it does not have.
+proc escal::char::results_text {corner columns figures} {
+    set groups {}
+    dict for {name pairs} $columns {
+        foreach group [dict keys $pairs] {
+            if {$group ni $groups} {
+                lappend groups $group
+            }
+        }
+    }
+    set lines [list [corner_line $corner] [join [list cell pin slew load {*}$groups] \t]]
     dict for {name arcs} $figures {
+        set pairs [dict get $columns $name]
         dict for {pin points} $arcs {
             dict for {point values} $points {
                 lassign $point slew load
                 set row [list $name $pin $slew $load]
-                foreach key [dict values $midpoint_groups] {
-                    lappend row [number [dict get $values $key]]
+                foreach group $groups {
+                    lappend row [expr {[dict exists $pairs $group] ? [number [dict get $values [dict get $pairs $group]]] : ""}]
                 }
                 lappend lines [join $row \t]
             }

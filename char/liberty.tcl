@@ -21,11 +21,11 @@ proc escal::char::library_name {corner} {
     return escal_[dict get $corner name]
 }
 
-proc escal::char::liberty_header {corner} {
-    variable slews
-    variable row_slews
-    variable row_loads
-    variable loads
+# The library's head, with a delay and an energy template for each distinct
+# pair of axes in templates, a list of {name slews loads}. A table carries
+# no index of its own, because yosys-abc stops on a table whose own index
+# has another count than its template's.
+proc escal::char::liberty_header {corner templates} {
     variable delay_threshold
     variable slew_lower
     variable slew_upper
@@ -57,15 +57,37 @@ proc escal::char::liberty_header {corner} {
     lappend lines "  operating_conditions ($name) \{"
     lappend lines "    process : 1;" "    temperature : [dict get $corner temp];" "    voltage : [dict get $corner vdd];" "  \}"
     lappend lines "  default_operating_conditions : $name;"
-    foreach {prefix axis columns} [list "" $slews $loads row_ $row_slews $row_loads] {
-        lappend lines "  lu_table_template (${prefix}delay_template) \{"
+    foreach template $templates {
+        lassign $template name axis columns
+        lappend lines "  lu_table_template (delay_$name) \{"
         lappend lines "    variable_1 : input_net_transition;" "    variable_2 : total_output_net_capacitance;"
         lappend lines "    index_1 ([index $axis]);" "    index_2 ([index $columns]);" "  \}"
-        lappend lines "  power_lut_template (${prefix}energy_template) \{"
+        lappend lines "  power_lut_template (energy_$name) \{"
         lappend lines "    variable_1 : input_transition_time;" "    variable_2 : total_output_net_capacitance;"
         lappend lines "    index_1 ([index $axis]);" "    index_2 ([index $columns]);" "  \}"
     }
     return [join $lines \n]
+}
+
+# The templates of the cells with arcs, one for each distinct pair of
+# axes, each named after the first cell that takes it; returns the list
+# for the header and a dict of each cell's template name.
+proc escal::char::template_names {cells} {
+    set templates {}
+    set names {}
+    set owners {}
+    foreach name $cells {
+        if {![llength [arcs $name]]} {
+            continue
+        }
+        set axes [axes $name]
+        if {![dict exists $owners $axes]} {
+            dict set owners $axes $name
+            lappend templates [list $name {*}$axes]
+        }
+        dict set names $name [dict get $owners $axes]
+    }
+    return [list $templates $names]
 }
 
 proc escal::char::pg_pins {supplies main} {
@@ -91,21 +113,19 @@ proc escal::char::physical_cell {name area} {
     return [join $lines \n]
 }
 
-# the table templates of a cell, by its axes
-proc escal::char::templates {name} {
-    set cell [cell $name]
-    set prefix [expr {[dict exists $cell axes] && [dict get $cell axes] eq "row" ? "row_" : ""}]
-    return [list ${prefix}delay_template ${prefix}energy_template]
-}
-
 # A cell group with logic. grids holds each arc's figures at every table
 # point, by the arc's input and then "slew load"; leakage holds each input
-# state's figure by the state's label. A level shifter is a cell whose input
-# swing comes from another supply than its output's.
-proc escal::char::logic_cell {name area supplies grids leakage} {
+# state's figure by the state's label; template names the cell's pair of
+# templates. A level shifter is a cell whose input swing comes from another
+# supply than its output's.
+proc escal::char::logic_cell {name area supplies grids leakage {template ""}} {
     set cell [cell $name]
-    lassign [axes $name] slews loads
-    lassign [templates $name] delay_template energy_template
+    lassign [span $name] slews loads
+    if {$template eq ""} {
+        set template $name
+    }
+    set delay_template delay_$template
+    set energy_template energy_$template
     set supply [dict get $cell output_supply]
     set shifter [expr {![tie $name] && [input_supply $name] ne $supply}]
 
@@ -138,9 +158,8 @@ proc escal::char::logic_cell {name area supplies grids leakage} {
 
     set isolation [expr {[dict exists $cell isolation] ? [dict get $cell isolation] : {}}]
     foreach input [inputs $name] {
-        set first [dict get $grids $input "[lindex $slews 0] [lindex $loads 0]"]
-        set rise_cap [dict get $first capacitance_rise]
-        set fall_cap [dict get $first capacitance_fall]
+        lassign [capacitances $name [dict get $grids $input] rise] rise_cap rise_low rise_high
+        lassign [capacitances $name [dict get $grids $input] fall] fall_cap fall_low fall_high
         lappend lines "    pin ($input) \{"
         lappend lines "      direction : input;"
         lappend lines "      related_power_pin : [input_supply $name];"
@@ -155,9 +174,11 @@ proc escal::char::logic_cell {name area supplies grids leakage} {
         if {[dict exists $isolation data] && [dict get $isolation data] eq $input} {
             lappend lines "      isolation_cell_data_pin : true;"
         }
-        lappend lines "      capacitance : [number [worst $rise_cap $fall_cap]];"
+        lappend lines "      capacitance : [number [expr {($rise_cap + $fall_cap) / 2}]];"
         lappend lines "      rise_capacitance : [number $rise_cap];"
+        lappend lines "      rise_capacitance_range ([number $rise_low], [number $rise_high]);"
         lappend lines "      fall_capacitance : [number $fall_cap];"
+        lappend lines "      fall_capacitance_range ([number $fall_low], [number $fall_high]);"
         lappend lines "      max_transition : [number [lindex $slews end]];"
         lappend lines "    \}"
     }
@@ -188,17 +209,41 @@ proc escal::char::logic_cell {name area supplies grids leakage} {
                 lappend lines [table 8 $group $delay_template [grid_rows $name $grid $key]]
             }
             lappend lines "      \}"
-            lappend lines "      internal_power () \{"
-            lappend lines "        related_pin : \"$pin\";"
-            foreach {group key} {rise_power internal_rise fall_power internal_fall} {
-                lappend lines [table 8 $group $energy_template [grid_rows $name $grid $key]]
+            foreach supply $supplies {
+                if {$supply eq "VSS"} {
+                    continue
+                }
+                lappend lines "      internal_power () \{"
+                lappend lines "        related_pin : \"$pin\";"
+                lappend lines "        related_pg_pin : $supply;"
+                foreach {group key} [list rise_power internal_rise_$supply fall_power internal_fall_$supply] {
+                    lappend lines [table 8 $group $energy_template [grid_rows $name $grid $key]]
+                }
+                lappend lines "      \}"
             }
-            lappend lines "      \}"
         }
         lappend lines "    \}"
     }
     lappend lines "  \}"
     return [join $lines \n]
+}
+
+# An input's capacitance over every point of its table for one edge of the
+# input: the mean, the least and the greatest, in pF. OpenSTA takes the
+# range's ends as the early and late load.
+proc escal::char::capacitances {name grid edge} {
+    lassign [axes $name] slews loads
+    set values {}
+    foreach slew $slews {
+        foreach load $loads {
+            lappend values [dict get $grid "$slew $load" capacitance_$edge]
+        }
+    }
+    set total 0.0
+    foreach value $values {
+        set total [expr {$total + $value}]
+    }
+    return [list [expr {$total / [llength $values]}] [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
 }
 
 proc escal::char::grid_rows {name grid key} {
@@ -356,6 +401,11 @@ proc escal::char::interpolate {library table slew load} {
             error "[lindex $table 1] has a row of [llength $row] values for [llength $loads] loads"
         }
     }
+    return [bilinear $slews $loads $rows $slew $load]
+}
+
+# rows by slew, each a value a load, read linearly in both index values
+proc escal::char::bilinear {slews loads rows slew load} {
     set row [grid_cell $slews $slew slew]
     set column [grid_cell $loads $load load]
     lassign [lrange $slews $row $row+1] slew_low slew_high

@@ -178,6 +178,11 @@ proc escal::char::timing_deck {name corner netlist ports slew load {holds {}} {h
     }
     lappend lines "v[node $input] [node $input] 0 pwl([join $points])"
     lappend lines "cload [node $output] 0 ${load}p"
+    # The input's charge is integrated on 1 fF, so that the node reads in fC.
+    # It starts from 0 V, because the input's standing gate current would
+    # otherwise hold it thousands of volts up, past the measures' digits.
+    lappend lines "fqinput 0 qinput v[node $input] 1" "cqinput qinput 0 1f" "rqinput qinput 0 1e15" \
+        ".ic v(qinput)=0"
     lappend lines ".option method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15"
     lappend lines ".tran 1p [ns [expr {$t4 + 1.0}]] 0 [ns $max_step]"
 
@@ -198,7 +203,7 @@ proc escal::char::timing_deck {name corner netlist ports slew load {holds {}} {h
     lappend lines ".meas tran out_set find v($out) at=[ns $t2]"
     lappend lines ".meas tran out_low find v($out) at=[ns $t3]"
     lappend lines ".meas tran out_high find v($out) at=[ns $t4]"
-    foreach port [charged_ports $name $ports $input] {
+    foreach port [supply_ports $name $ports] {
         set source v[node $port]
         foreach {input_edge from} [list fall $t2 rise $t3] {
             set edge [output_edge $arc $input_edge]
@@ -206,6 +211,14 @@ proc escal::char::timing_deck {name corner netlist ports slew load {holds {}} {h
             lappend lines ".meas tran q_${source}_$edge integ i($source) from=[ns $from] to=[ns $to]"
             lappend lines ".meas tran i_${source}_$edge avg i($source) from=[ns [expr {$to - $standing}]] to=[ns $to]"
         }
+    }
+    foreach {input_edge from} [list fall $t2 rise $t3] {
+        set edge [output_edge $arc $input_edge]
+        set to [expr {$from + $window}]
+        lappend lines ".meas tran i_v${in}_$edge avg i(v$in) from=[ns [expr {$to - $standing}]] to=[ns $to]"
+        lappend lines ".meas tran qin_start_$input_edge find v(qinput) at=[ns $from]"
+        lappend lines ".meas tran qin_end_$input_edge find v(qinput) at=[ns [expr {$from + $ramp}]]"
+        lappend lines ".meas tran qin_cross_$input_edge find v(qinput) when v($out)=[expr {$middle * $out_high}] $edge=1 td=[ns $from]"
     }
     lappend lines ".end"
     return "[join $lines \n]\n"
@@ -217,31 +230,22 @@ proc escal::char::energy_window {slew} {
     return [expr {$settle + 4 * [ramp $slew]}]
 }
 
-# supplies with a voltage, and the arc's input
-proc escal::char::charged_ports {name ports {input ""}} {
-    if {$input eq ""} {
-        set input [dict get [arc $name] input]
-    }
-    return [concat [supply_ports $name $ports] [list $input]]
-}
-
 proc escal::char::measure_names {name ports {pin ""}} {
     set names {}
     foreach edge {fall rise} {
         lappend names delay_$edge slew_$edge
     }
     lappend names out_set out_low out_high
-    foreach port [charged_ports $name $ports [dict get [arc $name $pin] input]] {
+    foreach port [supply_ports $name $ports] {
         foreach edge {fall rise} {
             lappend names q_v[node $port]_$edge i_v[node $port]_$edge
         }
     }
+    set input [node [dict get [arc $name $pin] input]]
+    foreach edge {fall rise} {
+        lappend names i_v${input}_$edge qin_start_$edge qin_end_$edge qin_cross_$edge
+    }
     return $names
-}
-
-# the larger of two figures, for a pin or edge that has two
-proc escal::char::worst {first second} {
-    return [expr {max($first, $second)}]
 }
 
 # An output at each named moment must sit within the settle band of the
@@ -270,12 +274,27 @@ proc escal::char::check_settled {name corner slew load values {pin ""}} {
         [list out_set $high out_low $low out_high $high] $values
 }
 
-# The figures of one table point, in ns, pF, pJ and pW. Capacitance is
-# named by the input's edge, every other figure by the output's.
+# The figures of one table point, in ns, pF and pJ, counted as the kit's
+# own Liberty counts them. Capacitance is named by the input's edge, every
+# other figure by the output's.
+#
+# An input's capacitance at a point is the charge it takes from the start of
+# its edge until the later of the ramp's end and the output's delay
+# threshold, over its swing. Charge that the output's swing pulls through the
+# input after that does not load the driver before the driven edge.
+#
+# Each supply's internal energy is half of what it gives over both edges,
+# less leakage and, for the supply that charges the load, the load's C V^2,
+# so the rise and fall entries of a supply are equal. Booking the charge of
+# the cell's own output node on the edge that draws it would leave a falling
+# entry of about nothing that turns negative where the input couples charge
+# back into the supply.
 proc escal::char::timing_figures {name corner ports slew load values {pin ""}} {
+    variable delay_threshold
     set arc [arc $name $pin]
     set in_high [supply_value $corner [dict get $arc input_supply]]
-    set out_high [supply_value $corner [dict get $arc output_supply]]
+    set out_supply [dict get $arc output_supply]
+    set out_high [supply_value $corner $out_supply]
     check_settled $name $corner $slew $load $values $pin
 
     set figures {}
@@ -284,24 +303,40 @@ proc escal::char::timing_figures {name corner ports slew load values {pin ""}} {
         dict set figures slew_$edge [expr {abs([dict get $values slew_$edge]) * 1e9}]
     }
 
-    set window [expr {[energy_window $slew] * 1e-9}]
+    set ramp [ramp $slew]
+    set middle [expr {$delay_threshold / 100.0}]
     set input v[node [dict get $arc input]]
     foreach input_edge {fall rise} {
         set edge [output_edge $arc $input_edge]
+        set delay [dict get $figures delay_$edge]
+        if {$delay > (1 - $middle) * $ramp} {
+            set end [dict get $values qin_cross_$input_edge]
+            set duration [expr {$middle * $ramp + $delay}]
+        } else {
+            set end [dict get $values qin_end_$input_edge]
+            set duration $ramp
+        }
+        set charge [expr {($end - [dict get $values qin_start_$input_edge]) * 1e-15
+            - [dict get $values i_${input}_$edge] * $duration * 1e-9}]
+        dict set figures capacitance_$input_edge [expr {abs($charge) / $in_high * 1e12}]
+    }
+
+    set window [expr {[energy_window $slew] * 1e-9}]
+    foreach port [supply_ports $name $ports] {
+        set volts [supply_value $corner $port]
         set energy 0.0
-        foreach port [supply_ports $name $ports] {
-            set volts [supply_value $corner $port]
+        foreach edge {fall rise} {
             set amperes [dict get $values i_v[node $port]_$edge]
             set charge [expr {[dict get $values q_v[node $port]_$edge] - $amperes * $window}]
             set energy [expr {$energy - $volts * $charge}]
         }
-        set charge [expr {[dict get $values q_${input}_$edge] - [dict get $values i_${input}_$edge] * $window}]
-        dict set figures capacitance_$input_edge [expr {abs($charge) / $in_high * 1e12}]
-        dict set figures energy_$edge [expr {$energy * 1e12}]
+        if {$port eq $out_supply} {
+            set energy [expr {$energy - $load * 1e-12 * $out_high * $out_high}]
+        }
+        foreach edge {fall rise} {
+            dict set figures internal_${edge}_$port [expr {$energy / 2 * 1e12}]
+        }
     }
-    # the load's own C V^2 comes from the supply on the rising edge
-    dict set figures internal_rise [expr {[dict get $figures energy_rise] - $load * $out_high * $out_high}]
-    dict set figures internal_fall [dict get $figures energy_fall]
     return $figures
 }
 
@@ -348,11 +383,10 @@ proc escal::char::state_when {state} {
 
 # Times of the leakage run: the start of each state's edge, and the end, in
 # ns. Every state is held for the leakage hold after its edge.
-proc escal::char::leakage_times {count} {
+proc escal::char::leakage_times {count slew} {
     variable lead
-    variable slews
     variable leak_hold
-    set ramp [ramp [lindex $slews 0]]
+    set ramp [ramp $slew]
     set starts {}
     for {set index 0} {$index < $count} {incr index} {
         lappend starts [expr {$lead + $index * ($ramp + $leak_hold)}]
@@ -377,13 +411,13 @@ proc escal::char::input_supply {name} {
 # The leakage run of one cell: an input edge into each state, the state held,
 # and the power of every supply averaged over the last two windows of each.
 proc escal::char::leakage_deck {name corner netlist ports} {
-    variable loads
     variable leak_window
     variable leak_step
     set cell [cell $name]
     set states [leakage_states $name]
     set in_high [supply_value $corner [input_supply $name]]
-    lassign [leakage_times [llength $states]] starts end ramp
+    lassign [span $name] slews loads
+    lassign [leakage_times [llength $states] [lindex $slews 0]] starts end ramp
 
     set lines [dut_lines $name $corner $netlist $ports "leakage in each held state"]
     foreach input [inputs $name] {

@@ -8,6 +8,7 @@ namespace eval escal::char {
     # its share
     variable midpoint_floor_ns 0.002
     variable timing_groups {cell_rise cell_fall rise_transition fall_transition}
+    # energy tables are named by their group and supply, rise_power_VDD
     variable energy_groups {rise_power fall_power}
     # a midpoint in a results file must match the axes' own to this share
     variable midpoint_match 1e-5
@@ -15,7 +16,8 @@ namespace eval escal::char {
 
 # The characteriser's results file of one corner: a corner line, a line of
 # column names, then a row a run. Returns a dict with the corner, the
-# column names and the rows, each row a dict by column name.
+# column names and the rows, each row a dict by column name. A row leaves
+# out the columns whose field is empty, the groups its cell does not have.
 proc escal::char::read_results {path {first cell}} {
     if {![file readable $path]} {
         error "no results file $path; run make lib first"
@@ -44,7 +46,13 @@ proc escal::char::read_results {path {first cell}} {
         }
         set row {}
         foreach column $columns field $fields {
-            if {$column ni {cell pin state} && ![string is double -strict $field]} {
+            if {$column in {cell pin state figure}} {
+                if {$field eq ""} {
+                    error "$path line $number gives no $column"
+                }
+            } elseif {$field eq ""} {
+                continue
+            } elseif {![string is double -strict $field]} {
                 error "$path line $number gives $column as '$field', which is no number"
             }
             dict set row $column $field
@@ -65,7 +73,8 @@ proc escal::char::check_corner {path results name process vdd temp} {
 }
 
 # The timing and power tables of each arc of a cell, by the arc's input and
-# then by group name.
+# then by group name; an energy table's name holds its supply, as in
+# rise_power_VDD.
 proc escal::char::cell_tables {library name} {
     set found {}
     foreach cell [groups $library cell] {
@@ -76,10 +85,16 @@ proc escal::char::cell_tables {library name} {
             foreach kind {timing internal_power} {
                 foreach arc [groups $pin $kind] {
                     set input [attribute $arc related_pin]
+                    set suffix [expr {$kind eq "internal_power" ? "_[attribute $arc related_pg_pin]" : ""}]
                     foreach table [lindex $arc 3] {
-                        if {[lindex $table 0] eq "group"} {
-                            dict set found $input [lindex $table 1] $table
+                        if {[lindex $table 0] ne "group"} {
+                            continue
                         }
+                        set group [lindex $table 1]$suffix
+                        if {[dict exists $found $input $group]} {
+                            error "$name has two $group tables from $input"
+                        }
+                        dict set found $input $group $table
                     }
                 }
             }
@@ -111,7 +126,6 @@ proc escal::char::midpoint_cell {axis value what} {
 proc escal::char::midpoint_differences {library results name} {
     variable midpoint_floor_ns
     variable timing_groups
-    variable energy_groups
     set arcs [cell_tables $library $name]
     set seen {}
     set items {}
@@ -123,16 +137,23 @@ proc escal::char::midpoint_differences {library results name} {
             error "the results give no arc input of $name"
         }
         set pin [dict get $row pin]
+        foreach column {slew load} {
+            if {![dict exists $row $column]} {
+                error "the results give no $column of a point of $name from $pin"
+            }
+        }
         if {![dict exists $arcs $pin]} {
             error "the results give an arc of $name from $pin, which the library does not have"
         }
         set tables [dict get $arcs $pin]
         set slew [dict get $row slew]
         set load [dict get $row load]
-        foreach group [concat $timing_groups $energy_groups] {
-            if {![dict exists $tables $group]} {
-                error "$name has no $group table from $pin"
+        foreach group [dict keys $row] {
+            if {[table_group $group] && ![dict exists $tables $group]} {
+                error "the results give $name's $group from $pin, which the library does not have"
             }
+        }
+        foreach group [arc_groups $tables $pin $name] {
             if {![dict exists $row $group]} {
                 error "the results give no $group figure"
             }
@@ -150,15 +171,12 @@ proc escal::char::midpoint_differences {library results name} {
             }
             set difference [expr {$read - $simulated}]
             set percent [expr {100.0 * abs($difference) / abs($simulated)}]
-            set counts [expr {$group in $energy_groups || abs($difference) > $midpoint_floor_ns}]
+            set counts [expr {$group ni $timing_groups || abs($difference) > $midpoint_floor_ns}]
             lappend items [list $group $slew $load $simulated $read $percent $counts $pin]
         }
     }
     dict for {pin tables} $arcs {
-        foreach group [concat $timing_groups $energy_groups] {
-            if {![dict exists $tables $group]} {
-                error "$name has no $group table from $pin"
-            }
+        foreach group [arc_groups $tables $pin $name] {
             lassign [table_axes $library [dict get $tables $group]] slews loads
             set wanted [expr {([llength $slews] - 1) * ([llength $loads] - 1)}]
             set found [expr {[dict exists $seen $pin $group] ? [dict size [dict get $seen $pin $group]] : 0}]
@@ -170,13 +188,59 @@ proc escal::char::midpoint_differences {library results name} {
     return $items
 }
 
+# whether a results column names a table: a timing group, or an energy
+# group with its supply
+proc escal::char::table_group {column} {
+    variable timing_groups
+    variable energy_groups
+    if {$column in $timing_groups} {
+        return 1
+    }
+    foreach group $energy_groups {
+        if {[string match ${group}_* $column]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# The tables of an arc that the midpoints judge: every timing group, and
+# each energy group of at least one supply.
+proc escal::char::arc_groups {tables pin name} {
+    variable timing_groups
+    variable energy_groups
+    foreach group $timing_groups {
+        if {![dict exists $tables $group]} {
+            error "$name has no $group table from $pin"
+        }
+    }
+    foreach group $energy_groups {
+        if {![llength [dict keys $tables ${group}_*]]} {
+            error "$name has no $group table from $pin"
+        }
+    }
+    return [lmap group [dict keys $tables] {expr {[table_group $group] ? $group : [continue]}}]
+}
+
+# the group a table's name belongs to, rise_power for rise_power_VDDL
+proc escal::char::group_family {group} {
+    variable energy_groups
+    foreach family $energy_groups {
+        if {[string match ${family}_* $group]} {
+            return $family
+        }
+    }
+    return $group
+}
+
 # The item with the largest difference that counts, among items of the
-# given groups (all when none are named); an empty list when none counts.
+# given groups (all when none are named; an energy group takes in every
+# supply's table); an empty list when none counts.
 proc escal::char::largest_difference {items {groups {}}} {
     set largest {}
     foreach item $items {
         lassign $item group - - - - percent counts
-        if {!$counts || ([llength $groups] && $group ni $groups)} {
+        if {!$counts || ([llength $groups] && $group ni $groups && [group_family $group] ni $groups)} {
             continue
         }
         if {![llength $largest] || $percent > [lindex $largest 5]} {

@@ -9,7 +9,7 @@ namespace eval escal::char {
     # about two inputs of the kit's inverter
     variable specify_slew 6.0
     variable specify_load 0.005
-    # cells on the row axis are read at a kit gate's edge instead
+    # every other cell is read at a kit gate's edge instead
     variable row_specify_slew 0.1
 }
 
@@ -30,11 +30,17 @@ proc escal::char::verilog_expression {function} {
     return [string map {! ~ * & + |} $function]
 }
 
-# where a table is read for its specify delay
-proc escal::char::specify_slew {table} {
+# where a cell's tables are read for its specify delays: a level shifter's
+# at the bench's edge, any other cell's at a kit gate's
+proc escal::char::specify_slew {cell} {
     variable specify_slew
     variable row_specify_slew
-    return [expr {[string match row_* [lindex $table 2 0]] ? $row_specify_slew : $specify_slew}]
+    foreach item [lindex $cell 3] {
+        if {[lrange $item 0 1] eq {attribute is_level_shifter} && [lindex $item 2] eq "true"} {
+            return $specify_slew
+        }
+    }
+    return $row_specify_slew
 }
 
 proc escal::char::verilog_module {library cell} {
@@ -69,8 +75,8 @@ proc escal::char::verilog_module {library cell} {
         foreach timing [groups $pin timing] {
             set rise_table [lindex [groups $timing cell_rise] 0]
             set fall_table [lindex [groups $timing cell_fall] 0]
-            set rise [interpolate $library $rise_table [specify_slew $rise_table] $specify_load]
-            set fall [interpolate $library $fall_table [specify_slew $fall_table] $specify_load]
+            set rise [interpolate $library $rise_table [specify_slew $cell] $specify_load]
+            set fall [interpolate $library $fall_table [specify_slew $cell] $specify_load]
             lappend arcs "        ([attribute $timing related_pin] => [lindex $pin 2 0]) = ([picoseconds $rise], [picoseconds $fall]);"
         }
     }

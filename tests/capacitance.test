@@ -120,6 +120,7 @@ proc capacitance_test::project {{library capacitance_inv_1_run.lib} {corner typ_
         file copy [case $library] [file join $folder build lib escal_$corner.lib]
     }
     file copy [case capacitance_holds.tsv] [file join $folder build char $corner holds.tsv]
+    file copy [case capacitance_grid.tsv] [file join $folder build char $corner grid.tsv]
     return $folder
 }
 
@@ -150,23 +151,36 @@ proc capacitance_test::figures {output} {
     list $status [capacitance_test::figures $output]
 } -result {0 {{capacitance_pct = 30.7423} {rise_capacitance_pct = 28.4246} {fall_capacitance_pct = 33.1316} {difference_pct = 33.1316} {resimulated_pct = 0.0001} {simulated_rise_capacitance_pct = 0.0000} {simulated_fall_capacitance_pct = 0.0000} {same_deck_pct = 0.0000}}}
 
-# the run gives 3.74860 fF on the fall; 3.76750 fF is 0.502 % above it in
-# the Liberty figure's share, 3.76550 fF 0.449 %
+# the run gives 3.16174 fF on the fall at the first point; 3.14594 fF in the
+# characteriser's grid puts it 0.502 % above, 3.14762 fF 0.449 %
 proc capacitance_test::fall_off {value} {
     set folder [capacitance_test::project]
-    set path [file join $folder build lib escal_typ_1p20V_25C.lib]
-    escal::char::write_text $path [string map [list 0.0037486 $value] [escal::char::read_text $path]]
+    set path [file join $folder build char typ_1p20V_25C grid.tsv]
+    escal::char::write_text $path [string map [list 0.00316174 $value] [escal::char::read_text $path]]
     lassign [capacitance_test::signoff $folder typ_1p20V_25C] status output
     list $status [lindex [split $output \n] end]
 }
 
-::tcltest::test capacitance-4.2 {a Liberty figure just over 0.5 % off the run on signoff's netlist is not this circuit's} -body {
-    capacitance_test::fall_off 0.0037675
+::tcltest::test capacitance-4.2 {a characterised figure just over 0.5 % off the run on signoff's netlist is not this circuit's} -body {
+    capacitance_test::fall_off 0.00314594
 } -match glob -result {1 {*differs from a run on signoff's netlist by 0.502 %, more than 0.5 %, so it is not this circuit's}}
 
-::tcltest::test capacitance-4.9 {a Liberty figure just under 0.5 % off the run is taken} -body {
-    capacitance_test::fall_off 0.0037655
+::tcltest::test capacitance-4.9 {a characterised figure just under 0.5 % off the run is taken} -body {
+    capacitance_test::fall_off 0.00314762
 } -result {0 {same_deck_pct = 0.0000}}
+
+::tcltest::test capacitance-4.11 {no grid results at the corner exit 1} -body {
+    set folder [capacitance_test::project]
+    file delete [file join $folder build char typ_1p20V_25C grid.tsv]
+    capacitance_test::signoff $folder typ_1p20V_25C
+} -result {1 {capacitance: no results file build/char/typ_1p20V_25C/grid.tsv; run make lib first}}
+
+::tcltest::test capacitance-4.12 {grid results with no first point of the cell exit 1} -body {
+    set folder [capacitance_test::project]
+    set path [file join $folder build char typ_1p20V_25C grid.tsv]
+    escal::char::write_text $path [string map [list "\t0.0186\t" "\t0.0187\t"] [escal::char::read_text $path]]
+    capacitance_test::signoff $folder typ_1p20V_25C
+} -result {1 {capacitance: build/char/typ_1p20V_25C/grid.tsv gives no point of inv_1 at slew 0.0186 ns, load 0.001 pF}}
 
 ::tcltest::test capacitance-4.3 {no ESCAL Liberty at the corner exits 1} -body {
     capacitance_test::signoff [capacitance_test::project {}] typ_1p20V_25C

@@ -19,15 +19,14 @@ proc char_test::characterise {simulator {corner typ_1p20V_25C} {config signoff/e
     cd $root
     file mkdir $scratch/lib
     close [open $scratch/lib/escal_$corner.lib w]
-    set saved [list $escal::char::slews $escal::char::loads $escal::char::simulator]
-    set escal::char::slews {0.1 0.3}
-    set escal::char::loads {0.1 0.3}
+    set saved [list $escal::char::placed $escal::char::simulator]
+    dict set escal::char::placed ls_cc_1 {slews {0.1 0.3} loads {0.1 0.3}}
     set escal::char::simulator $simulator
     set escal::char::work $scratch/char
     set escal::char::output $scratch/lib
     set escal::char::config $config
     set status [catch {escal::char::characterise $corner {ls_cc_1 tap_1}} message]
-    lassign $saved escal::char::slews escal::char::loads escal::char::simulator
+    lassign $saved escal::char::placed escal::char::simulator
     set escal::char::work build/char
     set escal::char::output build/lib
     set escal::char::config signoff/escal.limits.toml
@@ -41,12 +40,16 @@ proc char_test::corner {} {
     return [escal::char::corner [file join $root signoff escal.limits.toml] typ_1p20V_25C]
 }
 
-# measures of one point with every held state settled, at VDD = 1.2 V
+# Measures of one point of ls_cc_1 with every held state settled, at VDD =
+# 1.2 V and VDDL = 0.4 V, slew 0.1 ns (a 1/6 ns ramp). The input's integrator
+# reads in fC; IN takes 2 fC while it falls and 4 fC while it rises, each by
+# the end of its ramp, and 1 fC more by OUT's threshold.
 proc char_test::settled {} {
     return {
         delay_fall 8e-9 slew_fall -4e-10 delay_rise 1e-9 slew_rise 2e-10
         out_set 1.2 out_low 0.0 out_high 1.2
-        q_vin_fall 4e-15 i_vin_fall 0 q_vin_rise -4e-15 i_vin_rise 0
+        i_vin_fall 0 qin_start_fall 10.0 qin_end_fall 8.0 qin_cross_fall 7.0
+        i_vin_rise 0 qin_start_rise 7.0 qin_end_rise 11.0 qin_cross_rise 12.0
         q_vvddl_fall -1e-15 i_vvddl_fall 0 q_vvddl_rise -1e-15 i_vvddl_rise 0
         q_vvdd_fall -3e-14 i_vvdd_fall -1e-10 q_vvdd_rise -2e-14 i_vvdd_rise -1e-10
     }
@@ -97,18 +100,36 @@ proc char_test::figures {values} {
     list [catch {escal::char::check_grid {0.1 0.3} {0.0999 0.3}} message] $message
 } -result {1 {the loads axis steps from 0.0999 to 0.3, more than 3.0 times}}
 
-::tcltest::test char-1.6 {the library's own axes are taken} -body {
-    escal::char::check_grid $escal::char::slews $escal::char::loads
-} -result {}
+::tcltest::test char-1.6 {every cell's placed axes are taken, span its table and hold 7 to 15 points} -body {
+    set found {}
+    foreach name {ls_cc_1 ls_dl_1 inv_1 iso_lo_1} {
+        lassign [escal::char::axes $name] slews loads
+        lassign [escal::char::span $name] slew_span load_span
+        lappend found [list $name [escal::char::check_grid $slews $loads] \
+            [expr {[lindex $slews 0] == [lindex $slew_span 0] && [lindex $slews end] == [lindex $slew_span end]}] \
+            [expr {[lindex $loads 0] == [lindex $load_span 0] && [lindex $loads end] == [lindex $load_span end]}] \
+            [expr {[llength $slews] >= 7 && [llength $slews] <= 15 && [llength $loads] >= 7 && [llength $loads] <= 15}]]
+    }
+    set found
+} -result {{ls_cc_1 {} 1 1 1} {ls_dl_1 {} 1 1 1} {inv_1 {} 1 1 1} {iso_lo_1 {} 1 1 1}}
 
-::tcltest::test char-1.7 {the row cells' axes are taken, and hold the kit's own first and last slew} -body {
+::tcltest::test char-1.7 {the row cells' span starts at the kit's own first slew and ends at its last load} -body {
     set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
-    regexp {lu_table_template \(TIMING_DELAY_7x7ds1\) \{[^\}]*index_1 \("([^"]*)"\)} [escal::char::read_text $kit] -> index
-    set kit_slews [lmap value [split $index ,] {string trim $value}]
-    lassign [escal::char::axes inv_1] slews loads
-    list [escal::char::check_grid $slews $loads] [expr {[lindex $slews 0] == [lindex $kit_slews 0]}] \
-        [expr {[lindex $kit_slews end] in $slews}]
-} -result {{} 1 1}
+    regexp {lu_table_template \(TIMING_DELAY_7x7ds1\) \{[^\}]*index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\)} \
+        [escal::char::read_text $kit] -> slew_index load_index
+    set kit_slews [lmap value [split $slew_index ,] {string trim $value}]
+    set kit_loads [lmap value [split $load_index ,] {string trim $value}]
+    lassign [escal::char::span inv_1] slews loads
+    list [expr {[lindex $slews 0] == [lindex $kit_slews 0]}] [expr {[lindex $loads end] == [lindex $kit_loads end]}]
+} -result {1 1}
+
+::tcltest::test char-1.8 {a cell with no placed axes is refused} -body {
+    set saved $escal::char::placed
+    dict unset escal::char::placed inv_1
+    set status [catch {escal::char::axes inv_1} message]
+    set escal::char::placed $saved
+    list $status $message
+} -result {1 {inv_1 has no placed axes in char/axes.tcl; make axes places them}}
 
 # table lookup
 
@@ -133,21 +154,62 @@ proc char_test::figures {values} {
     list [catch {escal::char::interpolate $library [lindex [escal::char::groups $timing cell_rise] 0] 20 0.3001} message] $message
 } -match glob -result {1 {load 0.3001 lies outside the table's axis*}}
 
-# worst of two
+# input capacitance
 
-::tcltest::test char-3.1 {the worst of two figures, the larger first} -body {
-    escal::char::worst 0.012 0.011
-} -result 0.012
+# a grid of ls_cc_1's axes whose every point takes 2 fF on a rising input
+# and 3 fF on a falling one, but for one point of each edge
+proc char_test::capacitance_grid {rise_point rise_value fall_point fall_value} {
+    lassign [escal::char::axes ls_cc_1] slews loads
+    set grid {}
+    foreach slew $slews {
+        foreach load $loads {
+            dict set grid "$slew $load" {capacitance_rise 0.002 capacitance_fall 0.003}
+        }
+    }
+    dict set grid $rise_point capacitance_rise $rise_value
+    dict set grid $fall_point capacitance_fall $fall_value
+    return $grid
+}
 
-::tcltest::test char-3.2 {the worst of two figures, the larger second} -body {
-    escal::char::worst 0.011 0.012
-} -result 0.012
+::tcltest::test char-3.1 {a pin's capacitance: the mean over its table with the least and greatest, the odd point first} -body {
+    lassign [escal::char::axes ls_cc_1] slews loads
+    set count [expr {[llength $slews] * [llength $loads]}]
+    set first "[lindex $slews 0] [lindex $loads 0]"
+    set grid [char_test::capacitance_grid $first 0.004 $first 0.001]
+    lassign [escal::char::capacitances ls_cc_1 $grid rise] mean least greatest
+    lassign [escal::char::capacitances ls_cc_1 $grid fall] fall_mean fall_least fall_greatest
+    list [format %.6f [expr {$mean - (0.002 + 0.002 / $count)}]] $least $greatest \
+        [format %.6f [expr {$fall_mean - (0.003 - 0.002 / $count)}]] $fall_least $fall_greatest
+} -result {0.000000 0.002 0.004 0.000000 0.001 0.003}
 
-::tcltest::test char-3.3 {the pin capacitance is the larger edge's, whichever edge it is} -body {
-    set rise [dict get [char_test::figures [dict replace [char_test::settled] q_vin_rise -6e-15]] capacitance_rise]
-    set fall [dict get [char_test::figures [dict replace [char_test::settled] q_vin_fall 6e-15]] capacitance_fall]
-    list [format %.4f $rise] [format %.4f $fall]
-} -result {0.0150 0.0150}
+::tcltest::test char-3.2 {a pin's capacitance: the least and greatest, the odd point last} -body {
+    lassign [escal::char::axes ls_cc_1] slews loads
+    set last "[lindex $slews end] [lindex $loads end]"
+    set grid [char_test::capacitance_grid $last 0.001 $last 0.004]
+    list [lrange [escal::char::capacitances ls_cc_1 $grid rise] 1 2] [lrange [escal::char::capacitances ls_cc_1 $grid fall] 1 2]
+} -result {{0.001 0.002} {0.003 0.004}}
+
+# OUT rises 8 ns after IN falls and falls 1 ns after IN rises, both after
+# the 1/6 ns ramp, so each edge's charge runs to OUT's threshold: 3 fC while
+# IN falls and 5 fC while it rises, over 0.4 V.
+::tcltest::test char-3.3 {an input's charge is taken to the output's threshold where it comes after the ramp} -body {
+    set figures [char_test::figures [char_test::settled]]
+    list [format %.4f [dict get $figures capacitance_fall]] [format %.4f [dict get $figures capacitance_rise]]
+} -result {0.0075 0.0125}
+
+# With a delay of 1/12 ns OUT's threshold comes as the ramp ends: just
+# before it the charge stops at the ramp's end, just after it at OUT.
+::tcltest::test char-3.4 {an input's charge stops at the ramp's end where the output crosses before it} -body {
+    set before [char_test::figures [dict replace [char_test::settled] delay_rise [expr {0.999e-9 / 12}]]]
+    set after [char_test::figures [dict replace [char_test::settled] delay_rise [expr {1.001e-9 / 12}]]]
+    list [format %.4f [dict get $before capacitance_rise]] [format %.4f [dict get $after capacitance_rise]]
+} -result {0.0100 0.0125}
+
+::tcltest::test char-3.5 {an input's standing current over the window is taken off its charge} -body {
+    # 1 uA for 1/12 + 1 ns leaves 5 fC - 1.0833 fC
+    set figures [char_test::figures [dict replace [char_test::settled] i_vin_rise 1e-6]]
+    format %.5f [dict get $figures capacitance_rise]
+} -result 0.00979
 
 # held states
 
@@ -163,10 +225,13 @@ proc char_test::figures {values} {
     list [catch {char_test::figures [dict replace [char_test::settled] out_high 1.0799]} message] $message
 } -match glob -result {1 {*OUT is at 1.080 V where it must have settled high}}
 
-::tcltest::test char-4.4 {energy and leakage of settled measures against a hand calculation} -body {
+# VDD gives 30 fC on the fall and 20 fC on the rise, less 0.1 nA over the
+# 200.67 ns windows: 1.2 V x (49.96 fC) - 1 fF x 1.44 V^2, halved. VDDL gives
+# 1 fC on each: 0.4 V x 2 fC, halved.
+::tcltest::test char-4.4 {each supply's internal energy against a hand calculation} -body {
     set figures [char_test::figures [char_test::settled]]
-    lmap key {energy_fall energy_rise internal_rise} {format %.4g [dict get $figures $key]}
-} -result {0.03638 0.02438 0.02294}
+    lmap key {internal_rise_VDD internal_fall_VDD internal_rise_VDDL internal_fall_VDDL} {format %.5g [dict get $figures $key]}
+} -result {0.029256 0.029256 0.0004 0.0004}
 
 # leakage run: measures of both held states, settled, at VDD = 1.2 V and
 # VDDL = 0.4 V
@@ -310,8 +375,8 @@ proc char_test::leakage {values} {
 } -result {1 {a hold of '199' ns is shorter than the energy window's 200.0 ns}}
 
 # Internal energy of a buffer whose inner node carries 100 fF: IN falling
-# charges that node from VDD, so the falling table holds C VDD^2 and the
-# rising one little, which a factor of 2 or a swapped edge would break.
+# charges that node from VDD, and each edge's entry holds half of its
+# C VDD^2, which a factor of 2 would break.
 ::tcltest::test char-6.1 {internal energy against C VDD^2 of a known node} -setup {
     dict set escal::char::cells char_cap_buffer {
         input A input_supply VDD output X output_supply VDD function A
@@ -326,17 +391,18 @@ proc char_test::leakage {values} {
     escal::char::run_all [list $folder]
     set values [escal::char::measures $folder [escal::char::measure_names char_cap_buffer $ports]]
     set figures [escal::char::timing_figures char_cap_buffer $corner $ports 0.1 0.001 $values]
-    set hand [expr {100e-3 * 1.2 * 1.2}]
-    set fall [expr {[dict get $figures internal_fall] / $hand}]
-    set rise [expr {[dict get $figures internal_rise] / $hand}]
-    list [expr {$fall > 0.95 && $fall < 1.2}] [expr {$rise < 0.2}]
+    set hand [expr {100e-3 * 1.2 * 1.2 / 2}]
+    set fall [expr {[dict get $figures internal_fall_VDD] / $hand}]
+    set rise [expr {[dict get $figures internal_rise_VDD] / $hand}]
+    list [expr {$fall > 0.95 && $fall < 1.2}] [expr {$rise == $fall}]
 } -cleanup {
     dict unset escal::char::cells char_cap_buffer
     file delete -force $char_test::scratch
 } -result {1 1}
 
-# The same through an inverting arc: IN falling charges the node, and OUT
-# rises then, so the rising table holds C VDD^2.
+# The same through an inverting arc, whose edges are named by the output.
+# The two inverters after the node add their own nodes and crossing
+# current, about a fifth of C VDD^2 more.
 ::tcltest::test char-6.2 {internal energy of an inverting arc against C VDD^2 of a known node} -setup {
     dict set escal::char::cells char_cap_inverter {
         input A input_supply VDD output X output_supply VDD function !A sense negative
@@ -350,15 +416,94 @@ proc char_test::leakage {values} {
     escal::char::run_all [list $folder]
     set values [escal::char::measures $folder [escal::char::measure_names char_cap_inverter $ports]]
     set figures [escal::char::timing_figures char_cap_inverter $corner $ports 0.1 0.001 $values]
-    set hand [expr {100e-3 * 1.2 * 1.2}]
-    set rise [expr {[dict get $figures internal_rise] / $hand}]
-    set fall [expr {[dict get $figures internal_fall] / $hand}]
-    list [expr {$rise > 0.95 && $rise < 1.2}] [expr {$fall < 0.2}] \
+    set hand [expr {100e-3 * 1.2 * 1.2 / 2}]
+    set rise [expr {[dict get $figures internal_rise_VDD] / $hand}]
+    set fall [expr {[dict get $figures internal_fall_VDD] / $hand}]
+    list [expr {$rise > 0.95 && $rise < 1.3}] [expr {$rise == $fall}] \
         [expr {[dict get $figures delay_rise] > 0 && [dict get $figures delay_fall] > 0}]
 } -cleanup {
     dict unset escal::char::cells char_cap_inverter
     file delete -force $char_test::scratch
 } -result {1 1 1}
+
+# The supply currents of ls_cc_1 at one point, written by ngspice and
+# integrated here by the trapezoid rule over each edge's window with the
+# standing current of its last 10 ns taken off, give each supply's internal
+# energy by hand: VDD's less the load's C VDD^2, each halved between the
+# edges. VSS returns the charge of both supplies, so the shifter's counting
+# is shown on each supply pin.
+proc char_test::integral {times currents from to} {
+    set total 0.0
+    set previous_time $from
+    set previous_current [char_test::at $times $currents $from]
+    foreach time $times current $currents {
+        if {$time <= $from} {
+            continue
+        }
+        if {$time >= $to} {
+            break
+        }
+        set total [expr {$total + ($time - $previous_time) * ($current + $previous_current) / 2}]
+        set previous_time $time
+        set previous_current $current
+    }
+    set last [char_test::at $times $currents $to]
+    return [expr {$total + ($to - $previous_time) * ($last + $previous_current) / 2}]
+}
+
+proc char_test::at {times currents moment} {
+    set index [lsearch -sorted -real -bisect $times $moment]
+    lassign [lrange $times $index $index+1] low high
+    lassign [lrange $currents $index $index+1] low_current high_current
+    if {$high eq "" || $high == $low} {
+        return $low_current
+    }
+    return [expr {$low_current + ($moment - $low) / ($high - $low) * ($high_current - $low_current)}]
+}
+
+::tcltest::test char-6.3 {a shifter's energy on each supply pin against its integrated supply currents} -body {
+    set corner [char_test::corner]
+    set netlist [file join $char_test::root build extracted ls_cc_1.spice]
+    set ports [escal::char::subckt_ports $netlist ls_cc_1]
+    set slew 0.8
+    set load 0.008
+    set folder [file join $char_test::scratch currents]
+    set deck [escal::char::timing_deck ls_cc_1 $corner $netlist $ports $slew $load]
+    set deck [string map [list ".end\n" ".control\nrun\nwrdata supplies.dat i(vvdd) i(vvddl)\n.endc\n.end\n"] $deck]
+    escal::char::run_folder $folder $deck
+    escal::char::run_all [list $folder]
+    set values [escal::char::measures $folder [escal::char::measure_names ls_cc_1 $ports]]
+    set figures [escal::char::timing_figures ls_cc_1 $corner $ports $slew $load $values]
+
+    set times {}
+    set vdd {}
+    set vddl {}
+    foreach line [split [string trim [escal::char::read_text [file join $folder supplies.dat]]] \n] {
+        lassign $line time first - second
+        lappend times $time
+        lappend vdd $first
+        lappend vddl $second
+    }
+    lassign [escal::char::edge_times $slew] - fall rise
+    set window [escal::char::energy_window $slew]
+    set found {}
+    foreach supply {VDD VDDL} currents [list $vdd $vddl] volts {1.2 0.4} {
+        set charge 0.0
+        foreach start [list $fall $rise] {
+            set from [expr {$start * 1e-9}]
+            set to [expr {($start + $window) * 1e-9}]
+            set standing [expr {[char_test::integral $times $currents [expr {$to - 10e-9}] $to] / 10e-9}]
+            set charge [expr {$charge + [char_test::integral $times $currents $from $to] - $standing * ($to - $from)}]
+        }
+        set energy [expr {-$volts * $charge - ($supply eq "VDD" ? $load * 1e-12 * 1.44 : 0)}]
+        set hand [expr {$energy / 2 * 1e12}]
+        lappend found $supply [expr {abs([dict get $figures internal_rise_$supply] / $hand - 1) < 0.01}] \
+            [expr {[dict get $figures internal_fall_$supply] == [dict get $figures internal_rise_$supply]}]
+    }
+    set found
+} -cleanup {
+    file delete -force $char_test::scratch
+} -result {VDD 1 1 VDDL 1 1}
 
 # arcs and states
 
@@ -382,11 +527,13 @@ proc char_test::leakage {values} {
 } -result {0 1 {inv_1 at typ_1p20V_25C, slew 0.1 ns, load 0.001 pF: Y is at 0.120 V where it must have settled low}}
 
 ::tcltest::test char-10.4 {an inverting arc's input capacitance is named by the input's edge} -body {
-    # the input source gives 6 fC while A rises, which is the window of Y's fall
+    # A takes 6 fC while it rises and 3 fC while it falls, both by the end of
+    # its ramp; the standing current of its rise is named by Y's fall
     set values {
-        delay_fall 1e-10 slew_fall 1e-10 delay_rise 1e-10 slew_rise 1e-10
+        delay_fall 1e-11 slew_fall 1e-10 delay_rise 1e-11 slew_rise 1e-10
         out_set 0.0 out_low 1.2 out_high 0.0
-        q_va_fall -6e-15 i_va_fall 0 q_va_rise 3e-15 i_va_rise 0
+        qin_start_rise 0.0 qin_end_rise 6.0 qin_cross_rise 7.0 i_va_fall 0
+        qin_start_fall 6.0 qin_end_fall 3.0 qin_cross_fall 2.0 i_va_rise 0
         q_vvdd_fall -1e-15 i_vvdd_fall 0 q_vvdd_rise -2e-15 i_vvdd_rise 0
     }
     set figures [escal::char::timing_figures inv_1 [char_test::corner] {A Y VDD VSS} 0.1 0.001 $values]
@@ -468,7 +615,7 @@ proc char_test::iso_held {} {
 
 ::tcltest::test char-10.13 {the clamp's Liberty marks its enable and data pins and both arcs} -body {
     set point {capacitance_rise 0.002 capacitance_fall 0.002 delay_rise 0.1 delay_fall 0.1 slew_rise 0.1 slew_fall 0.1
-        internal_rise 0.001 internal_fall 0.001}
+        internal_rise_VDD 0.001 internal_fall_VDD 0.001}
     lassign [escal::char::axes iso_lo_1] slews loads
     set grid {}
     foreach slew $slews {
@@ -527,12 +674,12 @@ proc char_test::iso_held {} {
     file delete -force $char_test::scratch
 } -result {{(A => X) = (1.270, 2.270);}}
 
-# A row-axis copy of the grid read at 1 ns, its first row, in place of 0.1
-# ns; a tie's constants are Verilog's one-bit values.
-::tcltest::test char-7.5 {a table on the row axis is read at the row cells' specify slew} -body {
+# A copy of the grid that is no level shifter, read at 1 ns, its first row,
+# in place of 0.1 ns.
+::tcltest::test char-7.5 {a cell that is no level shifter is read at the row cells' specify slew} -body {
     file mkdir $char_test::scratch
     set text [escal::char::read_text [file join $char_test::cases char_grid.lib]]
-    escal::char::write_text $char_test::scratch/row.lib [string map {delay_template row_delay_template} $text]
+    escal::char::write_text $char_test::scratch/row.lib [string map {"is_level_shifter : true;" ""} $text]
     set escal::char::row_specify_slew 1.0
     escal::char::verilog $char_test::scratch/row.lib $char_test::scratch/cells.v
     regexp -inline {\(A => X\) = \([^)]*\);} [escal::char::read_text $char_test::scratch/cells.v]
@@ -591,7 +738,8 @@ proc char_test::driver_slew {corner_name shifter} {
         puts "    sg13g2_inv_1 on VDDL into $name, slowest 20-80 % edge (ns): $edges"
         lappend slews {*}$edges
     }
-    expr {[tcl::mathfunc::max {*}$slews] <= [lindex $escal::char::slews end]}
+    set reach [tcl::mathfunc::min {*}[lmap name {ls_cc_1 ls_dl_1} {lindex [escal::char::axes $name] 0 end}]]
+    expr {[tcl::mathfunc::max {*}$slews] <= $reach}
 } -cleanup {
     file delete -force $char_test::scratch
 } -result 1

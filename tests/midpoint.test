@@ -45,6 +45,20 @@ proc midpoint_test::differences {{edit {set lines}} {library_edit {}}} {
     escal::char::midpoint_differences [library $library_edit] $results grid_cell
 }
 
+# a scratch project of the case files with the Liberty file edited
+proc midpoint_test::project {library_edit} {
+    variable cases
+    variable scratch
+    set project [file join $scratch edited_project]
+    file delete -force $project
+    file mkdir [file join $project build char typ_1p20V_25C] [file join $project build lib]
+    escal::char::write_text [file join $project build lib escal_typ_1p20V_25C.lib] \
+        [string map $library_edit [escal::char::read_text [file join $cases midpoint_grid.lib]]]
+    file copy [file join $cases midpoint_holds.tsv] [file join $project build char typ_1p20V_25C holds.tsv]
+    file copy [file join $cases midpoint_results.tsv] [file join $project build char typ_1p20V_25C midpoints.tsv]
+    return $project
+}
+
 # the bench on cell in a project folder, by default a scratch one of the case
 # files; returns its exit status and what it printed
 proc midpoint_test::bench {{edit {set lines}} {environment {}} {cell grid_cell} {project {}}} {
@@ -152,12 +166,13 @@ proc midpoint_test::printed {output name} {
 } -result {cell_fall 1.41421 0.0519615 6.108}
 
 ::tcltest::test midpoint-2.4 {the largest of one group leaves the other groups out} -body {
-    set items [midpoint_test::differences {midpoint_test::set_figure 0 rise_power 0.0190}]
+    set items [midpoint_test::differences {midpoint_test::set_figure 0 rise_power_VDD 0.0190}]
     list [lindex [escal::char::largest_difference $items] 0] \
-        [expr {[lindex [escal::char::largest_difference $items cell_rise] 5] < 1e-3}]
+        [expr {[lindex [escal::char::largest_difference $items cell_rise] 5] < 1e-3}] \
+        [lindex [escal::char::largest_difference $items rise_power] 0]
 } -cleanup {
     file delete -force $midpoint_test::scratch
-} -result {rise_power 1}
+} -result {rise_power_VDD 1 rise_power_VDD}
 
 # the limit and the 2 ps floor
 
@@ -205,7 +220,7 @@ namespace eval midpoint_test {
 } -result 4.03
 
 ::tcltest::test midpoint-3.5 {an energy counts with its share however small its difference} -body {
-    set items [midpoint_test::differences {midpoint_test::set_figure 0 fall_power 0.0388}]
+    set items [midpoint_test::differences {midpoint_test::set_figure 0 fall_power_VDD 0.0388}]
     format %.2f [lindex [escal::char::largest_difference $items fall_power] 5]
 } -cleanup {
     file delete -force $midpoint_test::scratch
@@ -215,7 +230,7 @@ namespace eval midpoint_test {
 
 ::tcltest::test midpoint-4.1 {every group prints a figure} -body {
     set lines [midpoint::group_lines [midpoint_test::differences]]
-    llength [regexp -all -inline -line {^[a-z_]+_pct = [0-9.]+$} [join $lines \n]]
+    llength [regexp -all -inline -line {^[A-Za-z_]+_pct = [0-9.]+$} [join $lines \n]]
 } -cleanup {
     file delete -force $midpoint_test::scratch
 } -result 6
@@ -293,10 +308,28 @@ namespace eval midpoint_test {
 } -match glob -result {1 {*an arc of grid_cell from B, which the library does not have*}}
 
 ::tcltest::test midpoint-4.12 {a zero from ngspice fails rather than dividing} -body {
-    midpoint_test::bench {midpoint_test::set_figure 0 rise_power 0}
+    midpoint_test::bench {midpoint_test::set_figure 0 rise_power_VDD 0}
 } -cleanup {
     file delete -force $midpoint_test::scratch
-} -match glob -result {1 {*rise_power of grid_cell at slew 1.41421 ns, load 0.0173205 pF is 0*}}
+} -match glob -result {1 {*rise_power_VDD of grid_cell at slew 1.41421 ns, load 0.0173205 pF is 0*}}
+
+::tcltest::test midpoint-4.14 {an empty figure of a table the library holds fails the bench} -body {
+    midpoint_test::bench {midpoint_test::set_figure 1 fall_power_VDD {}}
+} -cleanup {
+    file delete -force $midpoint_test::scratch
+} -match glob -result {1 {*the results give no fall_power_VDD figure*}}
+
+::tcltest::test midpoint-4.15 {an energy of a supply the library has no table of fails the bench} -body {
+    midpoint_test::bench {apply {{lines} {string map {fall_power_VDD fall_power_VDDL} $lines}}}
+} -cleanup {
+    file delete -force $midpoint_test::scratch
+} -match glob -result {1 {*the results give grid_cell's fall_power_VDDL from A, which the library does not have*}}
+
+::tcltest::test midpoint-4.16 {an internal power group that names no supply fails the bench} -body {
+    midpoint_test::bench {set lines} {} grid_cell [midpoint_test::project {"related_pg_pin : VDD;" ""}]
+} -cleanup {
+    file delete -force $midpoint_test::scratch
+} -match glob -result {1 {*internal_power * has no attribute related_pg_pin*}}
 
 # the bench on the built ls_cc_1, run again on a netlist of signoff's
 
@@ -331,6 +364,7 @@ proc midpoint_test::page {{leave {}} {holds_corner {}}} {
     file mkdir [file join $work typ_1p20V_25C] $output
     foreach {source target} [list midpoint_results.tsv [file join $work typ_1p20V_25C midpoints.tsv] \
             midpoint_holds.tsv [file join $work typ_1p20V_25C holds.tsv] \
+            midpoint_kit.tsv [file join $work typ_1p20V_25C kit.tsv] \
             midpoint_grid.lib [file join $output escal_typ_1p20V_25C.lib]] {
         if {[file tail $target] ne $leave} {
             file copy -force [file join $cases $source] $target
@@ -357,6 +391,20 @@ proc midpoint_test::page {{leave {}} {holds_corner {}}} {
 } -cleanup {
     file delete -force $midpoint_test::scratch
 } -result {0 1 1}
+
+::tcltest::test midpoint-5.5 {the page gives the kit's entries reproduced} -body {
+    lassign [midpoint_test::page] status text
+    list $status [regexp {\* - typ_1p20V_25C\s+- rise_power\s+- 2 of 2\s+- 5.3\s+- 6.1\s+- 0\s+- 4.5 to 6.1} $text] \
+        [regexp {\* - typ_1p20V_25C\s+- rise_capacitance_low\s+- 2.5764\s+- 2.654\d\s+- 3.0} $text]
+} -cleanup {
+    file delete -force $midpoint_test::scratch
+} -result {0 1 1}
+
+::tcltest::test midpoint-5.6 {a missing file of the kit's entries stops the page} -body {
+    midpoint_test::page kit.tsv
+} -cleanup {
+    file delete -force $midpoint_test::scratch
+} -match glob -result {1 {no results file *kit.tsv*}}
 
 ::tcltest::test midpoint-5.2 {a missing holds file stops the page} -body {
     midpoint_test::page holds.tsv

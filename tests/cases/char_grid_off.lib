@@ -7,6 +7,7 @@ library (char_grid) {
   }
   cell (char_buffer) {
     area : 10;
+    is_level_shifter : true;
     pin (A) {
       direction : input;
       capacitance : 0.002;

@@ -55,6 +55,7 @@ library (midpoint_grid) {
       }
       internal_power () {
         related_pin : "A";
+        related_pg_pin : VDD;
         rise_power (energy_template) {
           values ( \
             "0.02, 0.019, 0.018", \
