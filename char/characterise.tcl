@@ -73,9 +73,9 @@ proc escal::char::arc_text {name pin} {
 }
 
 # The hold of each state of each arc of each cell, from a series of runs at
-# the table's first point. nets maps each cell to its netlist and ports; the
-# result maps each cell and arc input to a record of its high and of its
-# low state.
+# its span's first point, where every table starts. nets maps each cell to
+# its netlist and ports; the result maps each cell and arc input to a record
+# of its high and of its low state.
 proc escal::char::find_holds {corner nets} {
     variable simulator
     variable hold_round
@@ -95,7 +95,7 @@ proc escal::char::find_holds {corner nets} {
         foreach key $open {
             lassign $key name pin
             lassign [dict get $nets $name] netlist ports
-            lassign [axes $name] slews loads
+            lassign [span $name] slews loads
             foreach hold $round {
                 set folder [run_path $corner_name $name [arc_leaf $name $pin hold[number $hold]]]
                 run_folder $folder [timing_deck $name $corner $netlist $ports [lindex $slews 0] [lindex $loads 0] \
@@ -107,7 +107,7 @@ proc escal::char::find_holds {corner nets} {
 
         foreach key $open {
             lassign $key name pin
-            lassign [axes $name] slews loads
+            lassign [span $name] slews loads
             set arc [arc $name $pin]
             foreach hold $round {
                 set folder [run_path $corner_name $name [arc_leaf $name $pin hold[number $hold]]]
@@ -301,7 +301,7 @@ proc escal::char::hold_text {corner holds} {
     set lines [list [corner_line $corner] \
         [join {cell pin state slew load hold_ns delay_ns longer_hold_ns longer_delay_ns moved_pct} \t]]
     dict for {name arcs} $holds {
-        lassign [axes $name] slews loads
+        lassign [span $name] slews loads
         dict for {pin states} $arcs {
             dict for {state record} $states {
                 lassign $record hold delay longer later moved
