@@ -17,6 +17,11 @@ namespace eval escal::sweep {
     variable target_pct 1.0
     # the specification's limit at the midpoints (percent)
     variable limit_pct 2.0
+    # A placement takes at most this many points an axis, so that the
+    # refinement has room left for the midpoints that miss; each round adds
+    # at most this many to an axis, those of the worst misses first.
+    variable placed_points 12
+    variable added_per_round 2
 }
 
 # A log-spaced axis from first to last that holds both, on an even number
@@ -66,14 +71,15 @@ proc escal::sweep::step_pct {dense curves first last} {
 }
 
 # Places an axis on the dense one: the fewest points whose every step holds
-# the target, at least the library's least and at most its most, with no
+# the target, at least the library's least and at most the placement's, with no
 # step wider than the widest ratio. Each step spans an even number of dense
 # steps, so that its log-midpoint is a swept point. Returns the axis and its
 # largest step error.
 proc escal::sweep::place {dense curves} {
     variable target_pct
+    variable placed_points
     set least $escal::char::least_points
-    set most $escal::char::most_points
+    set most $placed_points
     set count [llength $dense]
     set last [expr {$count - 1}]
     if {$last % 2} {
@@ -397,27 +403,12 @@ proc escal::sweep::run {cells corners simulate} {
         dict for {name items} $found {
             set axes [dict get $state $name axes]
             set largest [largest_by_corner $axes $corners [dict get $cells $name pins] [dict get $figures $name]]
-            set added {slews {} loads {}}
-            foreach item $items {
-                set axis [choose $axes [edge_errors $axes $item [dict get $figures $name]]]
-                if {$axis eq ""} {
-                    continue
-                }
-                set value [lindex $item [expr {$axis eq "slews" ? 6 : 7}]]
-                if {$value ni [dict get $added $axis]} {
-                    dict lappend added $axis $value
-                }
-            }
+            set added [additions $axes $items [dict get $figures $name]]
             set record [dict create axes $axes misses [llength $items] worst [worst $items] largest $largest added $added]
             dict set state $name rounds [concat [dict get $state $name rounds] [list $record]]
-            # the added points of both axes, each within its cap
             set grown {}
             foreach axis {slews loads} index {0 1} {
-                set values [lsort -real [concat [lindex $axes $index] [dict get $added $axis]]]
-                if {[llength $values] > $escal::char::most_points} {
-                    set values [cap [lindex $axes $index] [dict get $added $axis] $items $axis]
-                }
-                lappend grown $values
+                lappend grown [lsort -real [concat [lindex $axes $index] [dict get $added $axis]]]
             }
             if {![llength $items] || $grown eq $axes} {
                 dict set state $name open 0
@@ -437,19 +428,27 @@ proc escal::sweep::run {cells corners simulate} {
     return $result
 }
 
-# Where a round's additions would pass the cap, the points of the worst
-# misses join first until the axis holds the most points.
-proc escal::sweep::cap {axis added items name} {
-    set index [expr {$name eq "slews" ? 6 : 7}]
-    set ranked {}
+# The midpoints that join each axis in a round: those of the worst misses
+# first, at most the round's share of each axis and never past its cap.
+proc escal::sweep::additions {axes items figures} {
+    variable added_per_round
+    set added {slews {} loads {}}
     foreach item [lsort -real -decreasing -index 0 $items] {
-        set value [lindex $item $index]
-        if {$value in $added && $value ni $ranked} {
-            lappend ranked $value
+        set grown $axes
+        foreach axis {slews loads} index {0 1} {
+            lset grown $index [concat [lindex $axes $index] [dict get $added $axis]]
         }
+        set axis [choose $grown [edge_errors $axes $item $figures]]
+        if {$axis eq ""} {
+            break
+        }
+        set value [lindex $item [expr {$axis eq "slews" ? 6 : 7}]]
+        if {$value in [dict get $added $axis] || [llength [dict get $added $axis]] >= $added_per_round} {
+            continue
+        }
+        dict lappend added $axis $value
     }
-    set room [expr {$escal::char::most_points - [llength $axis]}]
-    return [lsort -real [concat $axis [lrange $ranked 0 [expr {$room - 1}]]]]
+    return $added
 }
 
 # the largest share at the midpoints at each corner, with its item, missed
@@ -504,6 +503,40 @@ namespace eval escal::sweep {
     variable nets {}
     variable settings {}
     variable holds {}
+    # Every simulated point is kept, so that a sweep run again after a change
+    # to the placement simulates only new points. A cell's points at a corner
+    # are kept under a stamp of all they depend on.
+    variable cache_file build/sweep/figures.tcl
+    variable cache {}
+    variable sources [lmap part {cells.tcl measure.tcl spice.tcl} {file join $here $part}]
+}
+
+# the stamp of what a cell's figures at a corner depend on: its netlist, the
+# corner, its holds and the characteriser's deck
+proc escal::sweep::stamp {name corner} {
+    variable nets
+    variable settings
+    variable holds
+    variable sources
+    package require md5
+    set text [escal::char::read_text [lindex [dict get $nets $name] 0]]
+    foreach path $sources {
+        append text [escal::char::read_text $path]
+    }
+    append text [dict get $settings $corner] [dict get $holds $corner $name]
+    return [md5::md5 -hex $text]
+}
+
+proc escal::sweep::load_cache {} {
+    variable cache_file
+    variable cache
+    set cache {}
+    if {[file readable $cache_file]} {
+        set cache [escal::char::read_text $cache_file]
+        if {[catch {dict size $cache}]} {
+            error "$cache_file is no dict; delete it"
+        }
+    }
 }
 
 # The figures of every wanted point, one ngspice run a point, on the
@@ -513,11 +546,23 @@ proc escal::sweep::simulate {wanted} {
     variable nets
     variable settings
     variable holds
+    variable cache
+    variable cache_file
     set runs {}
+    set found {}
+    set stamps {}
     dict for {name keys} $wanted {
         lassign [dict get $nets $name] netlist ports
         foreach key $keys {
             lassign $key corner pin slew load
+            if {![dict exists $stamps $name $corner]} {
+                dict set stamps $name $corner [stamp $name $corner]
+            }
+            set stamp [dict get $stamps $name $corner]
+            if {[dict exists $cache $name $corner $stamp $key]} {
+                dict set found $name $key [dict get $cache $name $corner $stamp $key]
+                continue
+            }
             if {![dict exists $holds $corner $name $pin]} {
                 error "no holds of $name from $pin at $corner"
             }
@@ -530,7 +575,6 @@ proc escal::sweep::simulate {wanted} {
         }
     }
     escal::char::run_all [lmap run $runs {lindex $run 2}] $escal::char::simulator
-    set found {}
     foreach run $runs {
         lassign $run name key folder
         lassign $key corner pin slew load
@@ -545,7 +589,13 @@ proc escal::sweep::simulate {wanted} {
             }
         }
         dict set found $name $key $groups
+        dict set cache $name $corner [dict get $stamps $name $corner] $key $groups
         file delete -force $folder
+    }
+    if {[llength $runs]} {
+        file mkdir [file dirname $cache_file]
+        escal::char::write_text $cache_file.part $cache
+        file rename -force $cache_file.part $cache_file
     }
     return $found
 }
@@ -571,6 +621,7 @@ proc escal::sweep::prepare {cells} {
         dict set settings $corner [escal::char::corner $escal::char::config $corner]
         dict set holds $corner [escal::char::find_holds [dict get $settings $corner] $nets]
     }
+    load_cache
     return $records
 }
 

@@ -74,11 +74,11 @@ proc sweep_test::grid {share} {
     list [expr {[llength $axis] > 7}] [expr {$worst <= 1.0}]
 } -result {1 1}
 
-::tcltest::test sweep-2.3 {a figure no 15 points can hold takes 15, with its error} -body {
+::tcltest::test sweep-2.3 {a figure that no placement holds takes the placement's most points, with its error} -body {
     set dense [escal::sweep::dense 0.1 50.0]
     lassign [escal::sweep::place $dense [list [list 0 [lmap s $dense {expr {2 + sin(20 * log($s))}}]]]] axis worst
-    list [llength $axis] [expr {$worst > 1.0}]
-} -result {15 1}
+    list [expr {[llength $axis] == $escal::sweep::placed_points}] [expr {$worst > 1.0}]
+} -result {1 1}
 
 ::tcltest::test sweep-2.4 {a timing figure within 2 ps of the chord counts as no error} -body {
     set dense [escal::sweep::dense 0.1 50.0]
@@ -139,6 +139,35 @@ proc sweep_test::grid {share} {
 ::tcltest::test sweep-4.4 {a miss joins no axis where both are full} -body {
     escal::sweep::choose [list [lrepeat 15 0] [lrepeat 15 0]] {1.0 3.0}
 } -result {}
+
+# Two misses of one grid cell's row, each along the slews, and the round's
+# share of one point: the worse miss's midpoint joins, whichever comes first.
+proc sweep_test::two_misses {first second} {
+    set axes {{1.0 4.0 16.0} {0.01 0.04}}
+    set figures {}
+    foreach s {1.0 2 4.0 8 16.0} {
+        foreach l {0.01 0.04} {
+            dict set figures [escal::sweep::key typ A $s $l] [dict create cell_rise [expr {$s * $s}]]
+        }
+    }
+    foreach s {1.0 4.0 16.0} {
+        dict set figures [escal::sweep::key typ A $s 0.02] [dict create cell_rise [expr {$s * $s}]]
+    }
+    set items [list [list $first cell_rise typ A 0 0 2 0.02] [list $second cell_rise typ A 1 0 8 0.02]]
+    set saved $escal::sweep::added_per_round
+    set escal::sweep::added_per_round 1
+    set added [escal::sweep::additions $axes $items $figures]
+    set escal::sweep::added_per_round $saved
+    return $added
+}
+
+::tcltest::test sweep-4.5 {the worse of two misses joins the axis first, the worse first} -body {
+    sweep_test::two_misses 3.0 2.5
+} -result {slews 2 loads {}}
+
+::tcltest::test sweep-4.6 {the worse of two misses joins the axis first, the worse last} -body {
+    sweep_test::two_misses 2.5 3.0
+} -result {slews 8 loads {}}
 
 # whole runs on formulas
 

@@ -18,7 +18,8 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make gds CELL=NAME` | redraws one cell's GDS and nothing else |
-| `make lib` | characterises the extracted netlists at typ_1p20V_25C and slow_1p08V_125C into build/lib, with a run at the log-midpoint of every grid cell, and rewrites doc/liberty.rst, the page of the tables' differences from ngspice there |
+| `make lib` | characterises the extracted netlists at typ_1p20V_25C and slow_1p08V_125C into build/lib, with a run at the log-midpoint of every grid cell, runs the kit's sg13g2_inv_1 through the same deck at every point of the kit's own table, and rewrites doc/liberty.rst, the page of the counting and of the tables' differences from ngspice |
+| `make axes` | sweeps each cell's slews and loads on its extracted netlist at both corners, places its table axes and refines them at the midpoints, into char/axes.tcl and doc/axes.rst (both committed); `CELL=NAME` sweeps one cell and keeps the others' axes |
 | `make verilog` | generates build/verilog/escal.v from the typical Liberty file |
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, which are committed |
 | `make lvs-klayout` | the kit's KLayout LVS on every cell with devices, abutted to tap_1, and on each filler between tap_1 and inv_1 |
@@ -30,7 +31,7 @@ CI (.ci/run) installs what the flow needs, runs the same steps on a clean clone 
 
 ## Tools
 
-The flow needs the kit ihp-sg13g2 under `$PDK_ROOT`, Magic, Netgen, KLayout (with its Python module in `$PYTHON_EXE`), xschem, ngspice, OpenROAD (which reads the LEF sizes for Liberty), Python 3.11 or later (its TOML reader gives the characteriser the corners), Tcl 8.6 with tcllib, gnuplot (for the plots of `make results`), and `signoff`.
+The flow needs the kit ihp-sg13g2 under `$PDK_ROOT`, Magic, Netgen, KLayout (with its Python module in `$PYTHON_EXE`), xschem, ngspice, OpenROAD (which reads the LEF sizes for Liberty), Python 3.11 or later (its TOML reader gives the characteriser the corners), Tcl 8.6 with tcllib, gnuplot (for the plots of `make results`), and `signoff`. The tests also read the built Liberty files with yosys-abc, OpenSTA (`sta`) and OpenROAD beside the platform's sg13g2_stdcell Liberty in `$FLOW_HOME`.
 
 `signoff` is the project's sign-off tool. Its last line is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -44,9 +45,9 @@ signoff/pending lists every figure not yet met, with its reason, and every cell,
 |---|---|
 | cells/CELL | schematic, symbol and Magic layout script of each cell |
 | layout | the template and drawing procedures, the LEF writer, the KLayout LVS runner |
-| char | the characteriser, the Verilog generator and the generator of doc/liberty.rst |
+| char | the characteriser, the placed table axes (char/axes.tcl) and their sweep, the run of the kit's sg13g2_inv_1 against its Liberty, the Verilog generator and the generator of doc/liberty.rst |
 | bench | the stepped and vmin benches, the recomputation script, the clamp's sweep and its recomputation, the clamp behind ls_cc_1, the command benches of the tables between grid points and of inv_1's input capacitance, and the generators of the stretch rows and the results tables |
 | lef, lib, verilog | the committed LEF, Liberty and Verilog views, copied from build/ by `make views` |
 | signoff | escal.toml, escal.limits.toml (the specification's corners and limits), escal.stretch.toml (generated stretch rows) and pending |
 | tests | tcltest files, with inputs written by the project in tests/cases and planted faults in tests/faults |
-| doc | the reference manual: the template, the bench, a page a cell (doc/cells), the Liberty tables between grid points (doc/liberty.rst, generated), the results (doc/results, generated), the records of sizing attempts that a spec row names as out of reach (doc/attempts) and the design review |
+| doc | the reference manual: the template, the bench, a page a cell (doc/cells), the Liberty counting and tables between grid points (doc/liberty.rst, generated), the placement of the table axes (doc/axes.rst, generated), the results (doc/results, generated), the records of sizing attempts that a spec row names as out of reach (doc/attempts) and the design review |
