@@ -22,6 +22,12 @@ namespace eval escal::sweep {
     # at most this many to an axis, those of the worst misses first.
     variable placed_points 12
     variable added_per_round 2
+    # the turns of the placement of both axes on the plane, at most
+    variable turns 6
+    # On the plane the midpoints themselves are held, within the limit less
+    # the 0.2 % that a later change of the characteriser, within 0.1 % of
+    # each entry, can move a midpoint's error.
+    variable plane_target_pct 1.8
 }
 
 # A log-spaced axis from first to last that holds both, on an even number
@@ -70,38 +76,37 @@ proc escal::sweep::step_pct {dense curves first last} {
     return $largest
 }
 
-# Places an axis on the dense one: the fewest points whose every step holds
-# the target, at least the library's least and at most the placement's, with no
-# step wider than the widest ratio. Each step spans an even number of dense
-# steps, so that its log-midpoint is a swept point. Returns the axis and its
-# largest step error.
-proc escal::sweep::place {dense curves} {
-    variable target_pct
-    variable placed_points
-    set least $escal::char::least_points
-    set most $placed_points
-    set count [llength $dense]
-    set last [expr {$count - 1}]
+# The error of every step of a dense axis that a placement may take: an
+# even number of dense steps, so that its log-midpoint is a swept point, and
+# no wider than the widest ratio. error is a command that takes the step's
+# first and last index; returns a dict by first and last index.
+proc escal::sweep::step_errors {dense error} {
+    set last [expr {[llength $dense] - 1}]
     if {$last % 2} {
         error "the swept axis has an odd number of steps"
     }
-    foreach curve $curves {
-        if {[llength [lindex $curve 1]] != $count} {
-            error "a swept curve has [llength [lindex $curve 1]] values for [llength $dense] points"
-        }
-    }
-
-    # best(points,index): least worst step error of a path from the first
-    # point to index with that many points, and the index before
     set errors {}
     for {set first 0} {$first < $last} {incr first 2} {
         for {set end [expr {$first + 2}]} {$end <= $last} {incr end 2} {
             if {[lindex $dense $end] > $escal::char::widest_step * [lindex $dense $first] * (1 + 1e-9)} {
                 break
             }
-            dict set errors $first $end [step_pct $dense $curves $first $end]
+            dict set errors $first $end [{*}$error $first $end]
         }
     }
+    return $errors
+}
+
+# The path of steps from the first to the last dense point with the fewest
+# points whose every step holds the target, at least the library's least and
+# at most most; where no count holds it, the fewest points of the least
+# error. Returns the dense indices and the largest step error.
+proc escal::sweep::path {dense errors most target} {
+    set least $escal::char::least_points
+    set last [expr {[llength $dense] - 1}]
+
+    # best(points,index): least worst step error of a path from the first
+    # point to index with that many points, and the index before
     set best [dict create 1 [dict create 0 {0.0 {}}]]
     for {set points 2} {$points <= $most} {incr points} {
         set here {}
@@ -126,7 +131,7 @@ proc escal::sweep::place {dense curves} {
             if {![llength $chosen]} {
                 set chosen $points
             }
-            if {[lindex [dict get $best $points $last] 0] <= $target_pct} {
+            if {[lindex [dict get $best $points $last] 0] <= $target} {
                 set chosen $points
                 break
             }
@@ -135,9 +140,21 @@ proc escal::sweep::place {dense curves} {
     if {![llength $chosen]} {
         error "no axis of $least to $most points spans [lindex $dense 0] to [lindex $dense end] in steps of at most $escal::char::widest_step"
     }
-    # where no count holds the target, the most points give the least error
-    if {[lindex [dict get $best $chosen $last] 0] > $target_pct && [dict exists $best $most $last]} {
-        set chosen $most
+    # where no count holds the target, the fewest points of the least error,
+    # because where another axis sets the error more points here win nothing
+    if {[lindex [dict get $best $chosen $last] 0] > $target} {
+        set least_error [lindex [dict get $best $chosen $last] 0]
+        for {set points $chosen} {$points <= $most} {incr points} {
+            if {[dict exists $best $points $last]} {
+                set least_error [expr {min($least_error, [lindex [dict get $best $points $last] 0])}]
+            }
+        }
+        for {set points $chosen} {$points <= $most} {incr points} {
+            if {[dict exists $best $points $last] && [lindex [dict get $best $points $last] 0] <= $least_error + 1e-6} {
+                set chosen $points
+                break
+            }
+        }
     }
     set worst [lindex [dict get $best $chosen $last] 0]
     set indices [list $last]
@@ -146,7 +163,123 @@ proc escal::sweep::place {dense curves} {
         set index [lindex [dict get $best $points $index] 1]
         set indices [linsert $indices 0 $index]
     }
+    return [list $indices $worst]
+}
+
+# Places an axis on the dense one from curves along it: the fewest points,
+# up to the placement's most, whose every step keeps each curve's chord
+# error within the target. Returns the axis and its largest step error.
+proc escal::sweep::place {dense curves} {
+    variable target_pct
+    variable placed_points
+    foreach curve $curves {
+        if {[llength [lindex $curve 1]] != [llength $dense]} {
+            error "a swept curve has [llength [lindex $curve 1]] values for [llength $dense] points"
+        }
+    }
+    set errors [step_errors $dense [list escal::sweep::step_pct $dense $curves]]
+    lassign [path $dense $errors $placed_points $target_pct] indices worst
     return [list [lmap index $indices {lindex $dense $index}] $worst]
+}
+
+# The plane of a cell: every figure of every arc at every corner on the
+# dense slews by the dense loads, each a surface {timing rows}, rows by
+# slew.
+proc escal::sweep::plane {figures corners pins dense_slews dense_loads} {
+    set surfaces {}
+    foreach corner $corners {
+        foreach pin $pins {
+            set first [point $figures [key $corner $pin [lindex $dense_slews 0] [lindex $dense_loads 0]]]
+            foreach group [dict keys $first] {
+                set rows [lmap slew $dense_slews {
+                    lmap load $dense_loads {group_value [point $figures [key $corner $pin $slew $load]] $group}
+                }]
+                lappend surfaces [list [expr {$group in $escal::char::timing_groups}] $rows]
+            }
+        }
+    }
+    return $surfaces
+}
+
+# The largest error, over every surface, of the table read at the
+# log-midpoint of the grid cell of dense slews first to last and dense loads
+# low to high, both even steps, so that the midpoint is a swept point.
+proc escal::sweep::cell_pct {surfaces dense_slews dense_loads first last low high} {
+    set row [expr {($first + $last) / 2}]
+    set column [expr {($low + $high) / 2}]
+    set across [expr {([lindex $dense_slews $row] - [lindex $dense_slews $first])
+        / ([lindex $dense_slews $last] - [lindex $dense_slews $first])}]
+    set down [expr {([lindex $dense_loads $column] - [lindex $dense_loads $low])
+        / ([lindex $dense_loads $high] - [lindex $dense_loads $low])}]
+    set largest 0.0
+    foreach surface $surfaces {
+        lassign $surface timing rows
+        set value [lindex $rows $row $column]
+        set read [expr {(1 - $across) * ((1 - $down) * [lindex $rows $first $low] + $down * [lindex $rows $first $high])
+            + $across * ((1 - $down) * [lindex $rows $last $low] + $down * [lindex $rows $last $high])}]
+        set difference [expr {abs($read - $value)}]
+        if {$timing && $difference <= $escal::char::midpoint_floor_ns} {
+            continue
+        }
+        if {$value == 0} {
+            error "a figure of 0 at a midpoint gives no share"
+        }
+        set largest [expr {max($largest, 100.0 * $difference / abs($value))}]
+    }
+    return $largest
+}
+
+# the largest midpoint error of a slew step over every load step of loads
+proc escal::sweep::slew_step_pct {surfaces dense_slews dense_loads loads first last} {
+    set largest 0.0
+    foreach low [lrange $loads 0 end-1] high [lrange $loads 1 end] {
+        set largest [expr {max($largest, [cell_pct $surfaces $dense_slews $dense_loads $first $last $low $high])}]
+    }
+    return $largest
+}
+
+# the largest midpoint error of a load step over every slew step of slews
+proc escal::sweep::load_step_pct {surfaces dense_slews dense_loads slews low high} {
+    set largest 0.0
+    foreach first [lrange $slews 0 end-1] last [lrange $slews 1 end] {
+        set largest [expr {max($largest, [cell_pct $surfaces $dense_slews $dense_loads $first $last $low $high])}]
+    }
+    return $largest
+}
+
+# Places both axes on the plane against the midpoint check itself: the
+# slews for the loads, then the loads for the slews, in turn, each the
+# fewest points up to the placement's most that keep every midpoint within
+# the target, from the axes given as dense indices. Keeps the pair with the
+# fewest points within the target, else the least error. Returns both axes
+# as dense indices and their largest midpoint error.
+proc escal::sweep::optimise {surfaces dense_slews dense_loads slews loads} {
+    variable target_pct
+    variable placed_points
+    variable turns
+    variable plane_target_pct
+    set best {}
+    set previous {}
+    for {set turn 0} {$turn < $turns} {incr turn} {
+        set errors [step_errors $dense_slews \
+            [list escal::sweep::slew_step_pct $surfaces $dense_slews $dense_loads $loads]]
+        set slews [lindex [path $dense_slews $errors $placed_points $plane_target_pct] 0]
+        set errors [step_errors $dense_loads \
+            [list escal::sweep::load_step_pct $surfaces $dense_slews $dense_loads $slews]]
+        lassign [path $dense_loads $errors $placed_points $plane_target_pct] loads worst
+        set count [expr {[llength $slews] + [llength $loads]}]
+        set record [list $slews $loads $worst $count]
+        set target $plane_target_pct
+        if {![llength $best] || ($worst <= $target && ([lindex $best 2] > $target || $count < [lindex $best 3]))
+                || ($worst > $target && [lindex $best 2] > $target && $worst < [lindex $best 2])} {
+            set best $record
+        }
+        if {[lrange $record 0 1] eq [lrange $previous 0 1]} {
+            break
+        }
+        set previous $record
+    }
+    return [lrange $best 0 2]
 }
 
 # the key of one simulated point
@@ -264,14 +397,19 @@ proc escal::sweep::edge_errors {axes item figures} {
 }
 
 # The axis that a missed grid cell's midpoint joins: the one along which
-# its edge errors are larger (the slew axis of two equal), or the other where
-# that one is full; none where both are.
+# its edge errors are larger (the slew axis of two equal). Where that one is
+# full, the other takes it only if its own edge error is over the limit,
+# because points on an axis along which the figure is straight win nothing.
 proc escal::sweep::choose {axes errors} {
+    variable limit_pct
     lassign $errors along_slews along_loads
     set order [expr {$along_loads > $along_slews ? {loads slews} : {slews loads}}]
     foreach axis $order {
         set index [expr {$axis eq "slews" ? 0 : 1}]
         if {[llength [lindex $axes $index]] < $escal::char::most_points} {
+            if {$axis eq [lindex $order 1] && [lindex $errors $index] <= $limit_pct} {
+                return ""
+            }
             return $axis
         }
     }
@@ -297,25 +435,20 @@ proc escal::sweep::table_points {axes corners pins} {
     return $found
 }
 
-# the points of the dense sweeps of one cell: each dense axis at the other
-# axis' first, log-middle and last value
+# the points of the dense sweep of one cell: every dense slew by every
+# dense load
 proc escal::sweep::sweep_points {dense_slews dense_loads corners pins} {
     set found {}
     foreach corner $corners {
         foreach pin $pins {
-            foreach load [fixed $dense_loads] {
-                foreach slew $dense_slews {
-                    lappend found [key $corner $pin $slew $load]
-                }
-            }
-            foreach slew [fixed $dense_slews] {
+            foreach slew $dense_slews {
                 foreach load $dense_loads {
                     lappend found [key $corner $pin $slew $load]
                 }
             }
         }
     }
-    return [lsort -unique $found]
+    return $found
 }
 
 # the first, middle and last point of a dense axis, where the other is swept
@@ -370,8 +503,15 @@ proc escal::sweep::run {cells corners simulate} {
         set own [dict get $figures $name]
         lassign [place $dense_slews [curves $own slews $dense_slews $dense_loads $corners $pins]] slews slew_error
         lassign [place $dense_loads [curves $own loads $dense_loads $dense_slews $corners $pins]] loads load_error
+        set surfaces [plane $own $corners $pins $dense_slews $dense_loads]
+        lassign [optimise $surfaces $dense_slews $dense_loads \
+            [lmap value $slews {lsearch -exact $dense_slews $value}] \
+            [lmap value $loads {lsearch -exact $dense_loads $value}]] slew_indices load_indices plane_error
+        set slews [lmap index $slew_indices {lindex $dense_slews $index}]
+        set loads [lmap index $load_indices {lindex $dense_loads $index}]
         dict set state $name [dict create axes [list $slews $loads] placed [list $slews $loads] \
-            placement [list [llength $dense_slews] [llength $dense_loads] $slew_error $load_error] rounds {} open 1]
+            placement [list [llength $dense_slews] [llength $dense_loads] $slew_error $load_error $plane_error] \
+            rounds {} open 1]
     }
 
     while 1 {
@@ -655,36 +795,47 @@ proc escal::sweep::item_text {item} {
 
 proc escal::sweep::page_text {run result} {
     variable target_pct
+    variable plane_target_pct
     variable limit_pct
     variable per_octave
+    variable placed_points
+    variable added_per_round
     set text ".. Generated by char/sweep.tcl (make axes) from the run named below; edit\n"
     append text "   the generator, not this file.\n\n"
     append text [results::title "Placement of the table axes" =] \n
     append text "Run: $run.\n\n"
-    append text "Each cell's slews are swept at [format %g $per_octave] points an octave over its span at its\n"
-    append text "lightest, log-middle and heaviest load, and its loads likewise at three slews,\n"
-    append text "at both Liberty corners on the netlist that ``signoff extract`` writes. Each\n"
-    append text "axis is placed on the swept points with the fewest points, from\n"
-    append text "$escal::char::least_points to $escal::char::most_points, that keep every figure's chord error at every\n"
-    append text "log-midpoint within [format %g $target_pct] %, with no step wider than $escal::char::widest_step times. The table is\n"
+    append text "Each cell is swept at [format %g $per_octave] slews an octave over its span by [format %g $per_octave] loads an\n"
+    append text "octave, at both Liberty corners, on the netlist that ``signoff extract``\n"
+    append text "writes and at the holds that the characteriser finds. A first placement\n"
+    append text "takes each axis alone, from the curves along it at the other axis' first,\n"
+    append text "log-middle and last value, with the fewest points that keep every chord\n"
+    append text "error within [format %g $target_pct] %. Both axes are then placed in turn against the\n"
+    append text "midpoint check itself on the swept plane, each step an even number of\n"
+    append text "swept steps so that its log-midpoint is a swept point: the slews for the\n"
+    append text "loads, then the loads for the slews, each with the fewest points, from\n"
+    append text "$escal::char::least_points to $placed_points, that keep every midpoint within [format %g $plane_target_pct] % (the\n"
+    append text "specification's [format %g $limit_pct] % less the 0.2 % that the characteriser's later\n"
+    append text "changes may move it), with no step wider than $escal::char::widest_step times. The table is\n"
     append text "then simulated at every grid point and log-midpoint. A midpoint that\n"
-    append text "misses the specification's [format %g $limit_pct] % (or 2 ps) is run again beside its grid\n"
-    append text "cell's edges, and joins the axis along which the edge error is larger,\n"
-    append text "until no midpoint misses or the axis holds $escal::char::most_points points.\n\n"
+    append text "misses the limit (or 2 ps) is run again beside its grid cell's edges and\n"
+    append text "joins the axis along which the edge error is larger, at most $added_per_round an axis\n"
+    append text "a round, the worst first, until no midpoint misses or both axes hold\n"
+    append text "$escal::char::most_points points.\n\n"
     set rows {}
     dict for {name record} $result {
-        lassign [dict get $record placement] slew_count load_count slew_error load_error
+        lassign [dict get $record placement] slew_count load_count slew_error load_error plane_error
         lassign [dict get $record placed] slews loads
         lassign [dict get $record axes] final_slews final_loads
-        lappend rows [list $name "[llength $slews] x [llength $loads]" \
-            "[format %.2f $slew_error] / [format %.2f $load_error]" [llength [dict get $record rounds]] \
+        lappend rows [list $name "$slew_count x $load_count" "[format %.2f $slew_error] / [format %.2f $load_error]" \
+            "[llength $slews] x [llength $loads]" [format %.2f $plane_error] [llength [dict get $record rounds]] \
             "[llength $final_slews] x [llength $final_loads]" [dict get $record misses]]
     }
     append text [results::title "Summary" -] \n
-    append text "The placement's error is the largest chord error of the slew and the load\n"
-    append text "axis along the swept curves (percent). Misses are the midpoints still over\n"
-    append text "the limit in the last round.\n\n"
-    append text [results::list_table {Cell Placed {Placement error (%)} Rounds Final Misses} $rows] \n
+    append text "Swept is the plane's size. The chord errors are those of the first\n"
+    append text "placement along the slews and the loads, and the plane's error is the\n"
+    append text "largest midpoint error of the placed table on the swept plane (percent).\n"
+    append text "Misses are the midpoints still over the limit in the last round.\n\n"
+    append text [results::list_table {Cell Swept {Chord errors (%)} Placed {Plane error (%)} Rounds Final Misses} $rows] \n
     dict for {name record} $result {
         lassign [dict get $record axes] slews loads
         append text [results::title $name -] \n

@@ -74,11 +74,39 @@ proc sweep_test::grid {share} {
     list [expr {[llength $axis] > 7}] [expr {$worst <= 1.0}]
 } -result {1 1}
 
-::tcltest::test sweep-2.3 {a figure that no placement holds takes the placement's most points, with its error} -body {
+::tcltest::test sweep-2.3 {a figure that no placement holds takes at most the placement's points, with its error} -body {
     set dense [escal::sweep::dense 0.1 50.0]
     lassign [escal::sweep::place $dense [list [list 0 [lmap s $dense {expr {2 + sin(20 * log($s))}}]]]] axis worst
-    list [expr {[llength $axis] == $escal::sweep::placed_points}] [expr {$worst > 1.0}]
+    list [expr {[llength $axis] <= $escal::sweep::placed_points}] [expr {$worst > 1.0}]
 } -result {1 1}
+
+# paths over five points, two steps of two or one of four, with two points
+# at least
+proc sweep_test::path {errors target} {
+    set saved $escal::char::least_points
+    set escal::char::least_points 2
+    try {
+        return [escal::sweep::path {1 2 3 4 5} $errors 3 $target]
+    } finally {
+        set escal::char::least_points $saved
+    }
+}
+
+::tcltest::test sweep-2.6 {where no path holds the target, the least error wins, the wide step's the lesser} -body {
+    sweep_test::path {0 {2 3.0 4 1.0} 2 {4 3.0}} 0.5
+} -result {{0 4} 1.0}
+
+::tcltest::test sweep-2.7 {where no path holds the target, the least error wins, the two steps' the lesser} -body {
+    sweep_test::path {0 {2 1.0 4 3.0} 2 {4 1.0}} 0.5
+} -result {{0 2 4} 1.0}
+
+::tcltest::test sweep-2.8 {of the paths that hold the target, the fewest points win} -body {
+    sweep_test::path {0 {2 1.0 4 1.5} 2 {4 1.0}} 2.0
+} -result {{0 4} 1.5}
+
+::tcltest::test sweep-2.9 {where no path holds the target, the fewest points of the least error win} -body {
+    sweep_test::path {0 {2 3.0 4 3.0} 2 {4 3.0}} 0.5
+} -result {{0 4} 3.0}
 
 ::tcltest::test sweep-2.4 {a timing figure within 2 ps of the chord counts as no error} -body {
     set dense [escal::sweep::dense 0.1 50.0]
@@ -132,9 +160,13 @@ proc sweep_test::grid {share} {
     escal::sweep::choose {{1 2} {1 2}} {1.0 3.0}
 } -result loads
 
-::tcltest::test sweep-4.3 {a miss joins the other axis where the one it would join is full} -body {
-    escal::sweep::choose [list {1 2} [lrepeat 15 0]] {1.0 3.0}
+::tcltest::test sweep-4.3 {a miss joins the other axis where the one it would join is full and the other's error is over the limit} -body {
+    escal::sweep::choose [list {1 2} [lrepeat 15 0]] {2.01 3.0}
 } -result slews
+
+::tcltest::test sweep-4.7 {a miss joins no axis where the one it would join is full and the other's error is within the limit} -body {
+    escal::sweep::choose [list {1 2} [lrepeat 15 0]] {1.99 3.0}
+} -result {}
 
 ::tcltest::test sweep-4.4 {a miss joins no axis where both are full} -body {
     escal::sweep::choose [list [lrepeat 15 0] [lrepeat 15 0]] {1.0 3.0}
@@ -177,14 +209,24 @@ proc sweep_test::two_misses {first second} {
 } -result {1 0 1}
 
 # A bend in the product of slew and load moves along each axis with the
-# other, so an axis placed at three values of the other misses between
-# them until the midpoints join it.
-::tcltest::test sweep-5.2 {a table that misses between its points is refined until it holds} -body {
+# other, so axes placed alone from curves at three values of the other miss
+# between them, and the placement on the plane holds every midpoint.
+::tcltest::test sweep-5.2 {a table placed on the plane holds where the axes placed alone miss} -body {
     set result [dict get [sweep_test::run {1 + $s + 3 * $s * $l / ($s * $l + 0.0005)}] cell]
+    lassign [dict get $result placement] - - along_slews along_loads plane
+    list [expr {$along_slews <= 1.0 && $along_loads <= 1.2}] [expr {$plane <= $escal::sweep::plane_target_pct}] \
+        [dict get $result misses] [llength [dict get $result rounds]]
+} -result {1 1 0 1}
+
+# A ripple along the slews that steps of the swept plane cannot follow
+# within the target; the finer midpoints of the refinement can.
+::tcltest::test sweep-5.5 {a table that misses between its points is refined until it holds} -body {
+    set result [dict get [sweep_test::run {2 + 0.3 * sin(3 * log($s)) + $l}] cell]
     set first [lindex [dict get $result rounds] 0]
     list [expr {[dict get $first misses] > 0}] [dict get $result misses] \
-        [expr {[llength [join [dict get $result axes]]] > [llength [join [dict get $result placed]]]}]
-} -result {1 0 1}
+        [expr {[llength [lindex [dict get $result axes] 0]] > [llength [lindex [dict get $result placed] 0]]}] \
+        [expr {[lindex [dict get $result axes] 1] eq [lindex [dict get $result placed] 1]}]
+} -result {1 0 1 1}
 
 ::tcltest::test sweep-5.3 {an axis that reaches 15 points stops with its misses listed} -body {
     set result [dict get [sweep_test::run {2 + sin(20 * log($s)) + $l}] cell]
