@@ -153,9 +153,10 @@ clamp_ls_cc_1       ls_cc_1 drives iso_lo_1's IN with ISO at VDD while VDDL drop
 capacitance_inv_1   A command bench (bench/capacitance.tcl). It reads inv_1's input
                     capacitance from ESCAL's Liberty and sg13g2_inv_1's from the kit's
                     Liberty of the same corner, and runs both cells through the
-                    characteriser's deck at the first point of the row table: inv_1 on
-                    signoff's netlist, which must agree with its Liberty within 0.5 %,
-                    and sg13g2_inv_1 on the kit's netlist.
+                    characteriser's deck at the first point of inv_1's table: inv_1 on
+                    signoff's netlist, which must agree with the characteriser's
+                    figure at that point within 0.5 %, and sg13g2_inv_1 on the kit's
+                    netlist.
 ==================  ======================================================================
 
 =========================  ==============================================================  ======================
