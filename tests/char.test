@@ -293,7 +293,7 @@ proc char_test::leakage {values} {
     char_test::characterise ngspice slow_cold tests/cases/char_cold.toml
 } -cleanup {
     file delete -force $char_test::scratch
-} -match glob -result {1 {ls_cc_1 at slow_cold, slew 0.1 ns, load 0.1 pF: OUT is at * V where it must have settled high} 0 0}
+} -match glob -result {1 {ls_cc_1 at slow_cold, slew 0.1 ns, load 0.001 pF: OUT is at * V where it must have settled high} 0 0}
 
 ::tcltest::test char-5.6 {a failed midpoint run stops the characteriser and leaves no Liberty or midpoint file} -body {
     char_test::characterise [file join $char_test::cases char_ngspice_midpoint_fails.sh]

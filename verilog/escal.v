@@ -53,8 +53,8 @@ module iso_lo_1 (OUT, IN, ISO);
     assign OUT = IN&~ISO;
 
     specify
-        (IN => OUT) = (0.104, 0.095);
-        (ISO => OUT) = (0.141, 0.126);
+        (IN => OUT) = (0.103, 0.093);
+        (ISO => OUT) = (0.140, 0.125);
     endspecify
 endmodule
 `endcelldefine
@@ -67,7 +67,7 @@ module ls_cc_1 (OUT, IN);
     assign OUT = IN;
 
     specify
-        (IN => OUT) = (3.626, 8.105);
+        (IN => OUT) = (3.669, 8.117);
     endspecify
 endmodule
 `endcelldefine
@@ -80,7 +80,7 @@ module ls_dl_1 (OUT, IN);
     assign OUT = IN;
 
     specify
-        (IN => OUT) = (5.585, 15.417);
+        (IN => OUT) = (5.663, 15.464);
     endspecify
 endmodule
 `endcelldefine
