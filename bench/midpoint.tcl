@@ -67,14 +67,8 @@ proc midpoint::resimulate {cell setting slew load holds {pin ""}} {
     escal::char::check_settled $cell $setting $slew $load \
         [escal::char::measures $folder {out_set out_low out_high}] $pin
     set values [escal::char::measures $folder [escal::char::measure_names $cell $ports $pin]]
-    set figures [escal::char::timing_figures $cell $setting $ports $slew $load $values $pin]
-    set found {}
-    foreach {group key} [escal::char::result_columns $cell $ports] {
-        if {[escal::char::table_group $group]} {
-            dict set found $group [dict get $figures $key]
-        }
-    }
-    return $found
+    return [escal::char::table_figures $cell $ports \
+        [escal::char::timing_figures $cell $setting $ports $slew $load $values $pin]]
 }
 
 # the largest share, in percent, by which two sets of figures differ

@@ -204,6 +204,17 @@ proc escal::char::table_group {column} {
     return 0
 }
 
+# a point's figures by the Liberty table each belongs to
+proc escal::char::table_figures {name ports figures} {
+    set found {}
+    foreach {group key} [result_columns $name $ports] {
+        if {[table_group $group]} {
+            dict set found $group [dict get $figures $key]
+        }
+    }
+    return $found
+}
+
 # The tables of an arc that the midpoints judge: every timing group, and
 # each energy group of at least one supply.
 proc escal::char::arc_groups {tables pin name} {

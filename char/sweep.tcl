@@ -721,13 +721,8 @@ proc escal::sweep::simulate {wanted} {
         set ports [lindex [dict get $nets $name] 1]
         set setting [dict get $settings $corner]
         set values [escal::char::measures $folder [escal::char::measure_names $name $ports $pin]]
-        set result [escal::char::timing_figures $name $setting $ports $slew $load $values $pin]
-        set groups {}
-        foreach {group figure} [escal::char::result_columns $name $ports] {
-            if {[escal::char::table_group $group]} {
-                dict set groups $group [dict get $result $figure]
-            }
-        }
+        set groups [escal::char::table_figures $name $ports \
+            [escal::char::timing_figures $name $setting $ports $slew $load $values $pin]]
         dict set found $name $key $groups
         dict set cache $name $corner [dict get $stamps $name $corner] $key $groups
         file delete -force $folder

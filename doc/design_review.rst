@@ -533,3 +533,87 @@ cores (``taskset -c 0,1``) at revision 9ef62fd the characterise step took
 1546 s (689 s at revision 5a52d02, before the row cells) and the whole
 ``.ci/run`` 2020 s, within the plan's 45-minute target, while another clean
 clone ran on the machine's other six cores.
+
+Review of the Liberty counting and the characterisation budget
+--------------------------------------------------------------
+
+The change places each cell's axes from its own extracted netlist, counts
+internal energy and input capacitance as the kit's Liberty does, and brings
+characterisation back to its share of the CI budget. It came from the
+re-sized shifters and the row cells: ls_cc_1's midpoint had risen to
+10.36 %, inv_1's falling-output energy changed sign, inv_1's capacitance was
+11.48 % above the kit's Liberty while the two cells agreed within 0.84 %
+through one deck, and characterisation took 1546 of CI's 2020 s on 2 cores.
+It was given with the requirements and the changed plan to one reviewer who
+had no part in it, who ran small ngspice and yosys-abc trials with the kit's
+models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - ls_cc_1's worst midpoint lies at 1.7 fF at the typical corner and at
+       11 fF at the slow one, in a slew step of 2.75, so a sweep along one
+       axis at one load cannot place the bend, and the errors of the two
+       axes add at a grid cell's midpoint.
+     - blocks the release
+     - The sweep (``make axes``) takes the whole plane of slews by loads at
+       both corners and places both axes against the midpoint check on it;
+       a midpoint that still misses joins its axis, up to 15 points an
+       axis, and a miss at that cap stays listed.
+     - ``midpoint_ls_cc_1`` and the other midpoint rows at both corners;
+       tests/sweep.test (sweep-3.1 and 3.2 a midpoint just past and just
+       within 2 %, sweep-5.5 a table refined until it holds, sweep-5.3 an
+       axis that reaches 15 points and stops); ``doc/axes.rst``.
+   * - The CI table totals 53 minutes against its 45-minute target, and the
+       1546 s of characterisation was timed beside another clone on the
+       other cores.
+     - costs budget
+     - Characterisation is timed on 2 cores with nothing else running; the
+       removal of repeated start-up and hold, and the move of runs that bind
+       no row to ``make study``, are the characterisation budget's own
+       change.
+     - The characterise step of ``.ci/run`` held to 2 cores (``taskset -c
+       0,1``) on a clean clone: TIME_BEFORE s at revision bc7dc17 and
+       TIME_AFTER s at revision REVISION_AFTER, with the placed tables.
+   * - The counting booked the whole output charge on the rise (inv_1: 3.713
+       and -0.568 fJ against the kit's 1.518 and 1.549 fJ), took the input
+       capacitance at one point (3.069 fF) where the kit gives 2.576 to
+       3.266 fF, and inv_1 alone cannot show a shifter's counting, whose
+       VSS returns the charge of both supplies.
+     - wrong figure
+     - Each supply's internal energy is half of its rise-plus-fall energy,
+       in an internal_power group of its own; the input capacitance is
+       taken at every table point up to the output's threshold and written
+       as means with their ranges. Through the same deck the kit's own
+       sg13g2_inv_1 comes within 10 % of the kit's lightest-load energy
+       entries at KIT_COUNT of the 28 (both edges, both corners), with no
+       sign changed, and within 6.6 % in every capacitance figure.
+     - tests/kit.test (kit-4.1, on the kit's netlist as signoff extracts
+       it); tests/char.test (char-6.3, ls_cc_1 on each supply pin against
+       its supply currents integrated by hand; char-6.1 and 6.2, a node of
+       known capacitance); ``capacitance_inv_1``; ``doc/liberty.rst``.
+   * - ngspice's snapshots hold charges, so a load changed after loading
+       one steps OUT and couples into ls_dl_1's slow nodes.
+     - wrong figure
+     - Not built yet: every table point still simulates its own holds. The
+       snapshots belong to the characterisation budget's change.
+     - none yet
+   * - yosys-abc aborts in its Liberty reader when a table's own index_1
+       has another count than its template's, and ORFS hands every Liberty
+       file to ABC.
+     - blocks the release
+     - Each distinct pair of axes has its own template, named after the
+       first cell that takes it, and no table carries an index of its own.
+     - tests/liberty.test: yosys-abc, OpenSTA and OpenROAD read both built
+       files after the platform's sg13g2_stdcell Liberty with no warning
+       (liberty-1.x), and a planted table with its own index is seen to
+       abort yosys-abc (liberty-3.1).
+
+Not taken: a floor of 0.01 fJ on the 2 % midpoint limit for energy, which
+would ease the specification's limit. The even split of each supply's energy
+removes the sign change that made inv_1's falling energy ill-posed.

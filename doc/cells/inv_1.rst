@@ -47,22 +47,24 @@ Input capacitance
 ==========================================  ===============  ===============
 Figure (fF)                                 typ_1p20V_25C    slow_1p08V_125C
 ==========================================  ===============  ===============
-inv_1, Liberty, rise / fall                 3.069 / 3.069    2.951 / 2.950
+inv_1, Liberty, rise / fall                 2.936 / 2.921    2.793 / 2.779
 sg13g2_inv_1, the kit's Liberty, rise/fall  2.919 / 2.816    2.759 / 2.646
-sg13g2_inv_1 through the same deck          3.094 / 3.094    2.976 / 2.975
+inv_1 through the deck, first point         2.634 / 2.624    2.532 / 2.521
+sg13g2_inv_1 through the same deck          2.654 / 2.644    2.551 / 2.540
 ==========================================  ===============  ===============
 
-The first and last rows come from one deck, the characteriser's own at the
-first point of the row table, each cell as ``signoff extract`` writes it:
-inv_1 is 0.8 % below the kit's cell at both corners
-(``capacitance_deck_inv_1``). Against the kit's Liberty file the difference
-is 9.0 % at the typical corner and 11.5 % at the slow one, in the falling
-edge, because the two files count the input's charge differently: the
-characteriser takes the whole charge of the edge, the Miller charge of the
-switching output included. The row that compares the two Liberty files
-(``capacitance_inv_1``, within 10 %) is therefore open at the slow corner.
-The figures are from ``signoff run signoff/escal.toml --only spec`` at
-revision 7de6ddf.
+Both Liberty files now count the input's charge alike, up to the later of
+the input ramp's end and the output's threshold at each table point, and
+give the mean over the table with its range. inv_1's file is within 3.7 % of
+the kit's at the typical corner and 5.0 % at the slow one, in the falling
+edge (``capacitance_inv_1``, within 10 %). The last two rows come from one
+deck, the characteriser's own at the first point of inv_1's table (0.0186 ns,
+1 fF), each cell as ``signoff extract`` writes it: inv_1 is 0.74 % below the
+kit's cell at the typical corner and 0.77 % at the slow one
+(``capacitance_deck_inv_1``). The Liberty means lie above the first point's
+figures because the table reaches 20 ns of slew, where the output switches
+within the input's edge and the gate-drain charge counts in full. The figures
+are from ``signoff run signoff/escal.toml --only spec`` at revision 7ef2501.
 
 Liberty
 -------
@@ -71,12 +73,17 @@ inv_1 is characterised by ``make lib`` on the netlist that ``signoff extract``
 writes, at both Liberty corners, with one arc (A to Y, negative unate). It is
 extracted with capacitance only: Magic's resistance extraction of a tapless
 cell leaves the PMOS body on an NWell node apart from VDD, which signoff
-refuses, so the netlist carries no wire resistance. Its tables use the row
-table of doc/liberty.rst: 17 input slews from 0.0186 to 20 ns (the kit's own
-first and last index are among them) by 12 loads from 0.001 to 0.3 pF, and A
-carries ``max_transition`` of 20 ns. The slews reach past the kit's because a
-row cell can follow a shifter, whose output edges are slow (ls_dl_1 falls in
-up to 9.65 ns into 16 fF at the slow corner).
+refuses, so the netlist carries no wire resistance. Its tables span the row
+cells' range, input slews from 0.0186 to 20 ns (the kit's own first index is
+the first) by loads from 0.001 to 0.3 pF, and A carries ``max_transition`` of
+20 ns. The slews reach past the kit's because a row cell can follow a
+shifter, whose output edges are slow (up to 9.32 ns into 16 fF at the slow
+corner, test char-8.2). ``make axes`` placed 15 slews (0.0186, 0.0504,
+0.0980, 0.191, 0.370, 0.720, 1.40, 1.95, 2.72, 3.80, 5.29, 7.38, 10.3, 14.3 and
+20 ns) by 13 loads (0.001, 0.00274, 0.00535, 0.0105, 0.0205, 0.0287, 0.0401,
+0.0560, 0.0784, 0.110, 0.153, 0.214 and 0.3 pF) from the cell's own sweep at
+revision c464bc1 (``doc/axes.rst``). The counting is that of ls_cc_1's page
+and ``doc/liberty.rst``.
 
 =====================================  ===============  ===============
 Liberty figure                         typ_1p20V_25C    slow_1p08V_125C
@@ -85,25 +92,39 @@ Leakage, A high / A low (pW)           54.0 / 37.5      470.7 / 131.9
 cell_rise / cell_fall at 0.0966 ns,    0.115 / 0.103    0.159 / 0.144
 23.4 fF (ns)
 the same in the kit's Liberty (ns)     0.127 / 0.118    0.172 / 0.162
+Internal energy an edge at 0.1 ns,     1.56             1.24
+1 fF (fJ)
+the kit's, rise / fall, at 0.0966 ns,  1.52 / 1.43      1.18 / 1.17
+1 fF (fJ)
 =====================================  ===============  ===============
 
-The figures are read from lib/ of revision 3bc189f (``make lib`` at revision
-64e4156); the delays at the kit's own grid point, as OpenSTA interpolates
-ESCAL's table. ESCAL's tables read 8 to 12 % faster than the kit's, while
+The figures are read from lib/ of revision 59fb248 (``make lib`` at revision
+622e581); the delays at the kit's own grid point, as OpenSTA interpolates
+ESCAL's table. ESCAL's tables read 7 to 13 % faster than the kit's, while
 both cells through the characteriser's deck, each as ``signoff extract``
 writes it, differ by at most 1.1 % in delay and 1.3 % in rising energy (a
 scratch run at two table points, not part of CI), so the gap lies between the two
-Liberty files' methods and extractions, as for the capacitance.
+Liberty files' extractions and methods. Through the same deck the kit's own
+sg13g2_inv_1 comes within 10 % of the kit's energy entries at 23 of the 28
+points of its lightest load (both edges, both corners) and with the same
+sign at all, and within 6.6 % in every capacitance figure (``doc/liberty.rst``,
+test kit-4.1).
 
-Falling-output energy
----------------------
+Internal energy and the midpoints
+---------------------------------
 
 While Y falls after a fast input edge, VDD delivers almost nothing: the
 rising input couples through the gate-drain capacitance and returns charge
-to VDD, so the internal energy of the falling edge is negative (-0.66 fJ at
-most, typical corner). After a slow edge the crossing current dominates (88 fJ
-at 20 ns), so the figure changes sign between slews of 0.27 and 0.42 ns. No
-relative limit can hold a figure near that crossing: at the midpoint beside
-it ngspice gives -0.0035 fJ and the table 0.0075 fJ, so ``midpoint_inv_1``
-(within 2 %) stays open. The rising energy misses it too, by 2.33 % (typical)
-and 2.47 % (slow), and every timing figure is within 1.81 % (doc/liberty.rst).
+to VDD. Counted by edge, the falling energy was negative (-0.66 fJ at most,
+typical corner) and changed sign between slews of 0.27 and 0.42 ns, where no
+relative limit can hold it. VDD's energy is now split evenly between the two
+edges, as the kit's Liberty does, so both tables are equal and positive.
+
+``midpoint_inv_1`` (within 2 %) stays open: at the placed 15 by 13 table the
+largest difference is 2.99 % at the typical corner (the internal energy at
+1.00 ns and 92.7 fF) and 3.04 % at the slow one (cell_rise at 1.00 ns and
+14.6 fF), with 94 midpoints over the limit (``make lib`` at revision
+622e581). The sweep filled the slew axis to its cap of 15 points over a span
+of 1075 times, and on its swept plane no placement of 15 slews held the
+midpoints better than 2.99 % (``doc/axes.rst``). The earlier table of 17
+slews by 12 loads, past that cap, held every timing figure within 1.81 %.

@@ -85,24 +85,29 @@ on ISO, ``isolation_cell_data_pin`` on IN and ``dont_use``, so no synthesis or
 resizer step inserts it as an AND gate. It has two arcs, each characterised
 with the other input held where the arc goes through: IN to OUT (positive
 unate) with ISO low, and ISO to OUT (negative unate) with IN high. Leakage is
-given in each of the four input states. The tables use the row table of
-doc/liberty.rst (17 slews to 20 ns by 12 loads), so a shifter's slow output
-edge on IN lies on the table, and both inputs carry ``max_transition`` of
-20 ns. The cell is extracted with capacitance only, as inv_1 is.
+given in each of the four input states. The tables span the row cells' range,
+0.0186 to 20 ns of slew by 0.001 to 0.3 pF, so a shifter's slow output edge on
+IN lies on the table, and both inputs carry ``max_transition`` of 20 ns.
+``make axes`` placed 12 slews (0.0186, 0.0504, 0.137, 0.266, 0.517, 1.00,
+1.95, 3.80, 7.38, 10.3, 14.3 and 20 ns) by 12 loads (0.001, 0.00274, 0.00535,
+0.00749, 0.0105, 0.0146, 0.0205, 0.0287, 0.0401, 0.0560, 0.110 and 0.3 pF)
+from the cell's own sweep at revision c464bc1 (``doc/axes.rst``); both arcs
+share them. The counting is that of ls_cc_1's page and ``doc/liberty.rst``.
+The cell is extracted with capacitance only, as inv_1 is.
 
 =====================================  ===============  ===============
 Liberty figure                         typ_1p20V_25C    slow_1p08V_125C
 =====================================  ===============  ===============
-IN / ISO capacitance (fF)              2.69 / 1.93      2.59 / 1.87
+IN / ISO capacitance (fF)              2.68 / 1.93      2.58 / 1.87
 Leakage, mean of the four states (pW)  148.1            791.6
-IN to OUT, cell_rise / cell_fall at    0.156 / 0.136    0.230 / 0.200
+IN to OUT, cell_rise / cell_fall at    0.155 / 0.135    0.230 / 0.200
 0.0966 ns, 23.4 fF (ns)
 sg13g2_and2_1, A to X, the same (ns)   0.168 / 0.147    0.247 / 0.215
 =====================================  ===============  ===============
 
-The figures are read from lib/ of revision 3bc189f (``make lib`` at revision
-64e4156). At this point the clamp's data path reads 7 % faster than the
+The figures are read from lib/ of revision 59fb248 (``make lib`` at revision
+622e581). At this point the clamp's data path reads 8 % faster than the
 kit's sg13g2_and2_1 of the same widths, about the gap between the two
 Liberty files that inv_1 shows against the kit's inverter, in 14.52 um2
-against that cell's 9.07 um2. Every table is within
-1.12 % of ngspice at the midpoints (``midpoint_iso_lo_1``, doc/liberty.rst).
+against that cell's 9.07 um2. Every table is within 1.72 % of ngspice at the
+midpoints at both corners (``midpoint_iso_lo_1``, doc/liberty.rst).

@@ -150,44 +150,42 @@ slow file is therefore optimistic for delay, and a block that must work on a
 slow die in the cold cannot be timed with it; a cold slow Liberty corner is an
 open item (``plan:corner:slow_cold_liberty``).
 
-Each table is indexed by input slew and output load, 9 by 7 (the kit's
-Liberty files are 7 by 7):
+Each table is indexed by input slew and output load, 15 by 12 (the kit's
+Liberty files are 7 by 7), on axes that ``make axes`` placed from this cell's
+own extracted netlist at both corners (``doc/axes.rst``, run at revision
+c464bc1):
 
 =================  ===============================================================
 Axis               Points
 =================  ===============================================================
-Input slew (ns)    0.1, 0.28, 0.8, 2.2, 3.6, 10, 20, 30, 50, from 20 to 80 % of the VDDL swing
-Output load (pF)   0.001, 0.003, 0.008, 0.016, 0.037, 0.11, 0.3
+Input slew (ns)    0.1, 0.141, 0.398, 1.12, 1.33, 1.58, 2.24, 3.16, 4.46, 6.30, 8.90,
+                   12.6, 25.1, 35.4, 50, from 20 to 80 % of the VDDL swing
+Output load (pF)   0.001, 0.00274, 0.00535, 0.0105, 0.0205, 0.0287, 0.0401, 0.0560,
+                   0.0784, 0.110, 0.153, 0.3
 =================  ===============================================================
 
 Delays run from IN at 50 % of VDDL to OUT at 50 % of VDD, and slews from 20 to
 80 % of each pin's own swing, as in the kit's stdcell Liberty. The input is a
 straight ramp. The load axis reaches the kit's 0.3 pF. The slew axis reaches
 the slowest edge of a VDDL driver: the kit's sg13g2_inv_1 on VDDL = 0.40 V
-into IN gives 39.7 ns at the typical corner and 28.7 ns at the slow one (test
-char-8.1, run by ``make test`` on the Liberty files of revision cff8887). The
-first ls_cc_1, with 11 fF on IN, took 12.2 and 8.5 ns, and the axis then
-ended at 20 ns with 7 points.
+into IN's capacitance gives 36.7 ns at the typical corner and 26.9 ns at the
+slow one (test char-8.1, in ``make test`` on the Liberty files of revision
+622e581).
 
 OpenSTA interpolates a table linearly in the index values between grid points,
-so the points are placed where the figures bend, and no two neighbours are
-more than 3 times apart (the characteriser refuses a wider step). The points
-came from scratch runs of the first two shifters at both corners, 25 slews at
-three loads and 25 loads at three slews, which put the bends of the output
-transitions between 2 and 10 ns of input slew (where the input ramp starts to
-set the output edge) and between 3 and 40 fF of load. The axes were that
-placement, rounded, which gave the least largest chord error at the
-log-midpoints of those sweeps (about 3 % along each axis alone). For the
-re-sized cells the axis gained 30 and 50 ns. A trial 7-point axis of 0.1,
-0.28, 0.8, 2.2, 6, 18 and 50 ns, every step within 3 times, left up to 36 %
-at the midpoint between 18 and 50 ns (cell_rise at 30 ns and 1.73 fF, in a
-scratch ``make lib`` at revision 5315977), so the top of the axis takes two
-steps of 1.5 and 1.67 times. No new sweep has been run to place the points
-for the re-sized cells. The
-characteriser also simulates the log-midpoint of every grid cell, and the
+so the points crowd where the figures bend, and no two neighbours are more
+than 3 times apart (the characteriser refuses a wider step). The sweep ran
+the cell at 37 slews by 35 loads at each corner, placed both axes against the
+midpoint check on that plane, and then added the midpoints of 1.33, 3.16 and
+8.90 ns, which still missed. The bend of the rising output's transition
+between 1 and 2 ns of input slew at light loads, where the 9 by 7 table of
+the re-sized cell left 10.36 %, now holds three slew points. The
+characteriser simulates the log-midpoint of every grid cell, and the
 generated page ``doc/liberty.rst`` gives, for each cell, corner and table, the
-largest difference from the interpolated table there. The specification's
-limit is 2 % (or 2 ps), held by the rows ``midpoint_CELL``.
+largest difference from the interpolated table there: 1.87 % at the typical
+corner and 1.88 % at the slow one, both in rise_transition at 17.7 ns
+(``make lib`` at revision 622e581). The specification's limit is 2 % (or
+2 ps), held by the row ``midpoint_ls_cc_1``.
 
 Every table point is one transient. A first rising edge of IN sets the state,
 the state is held, IN falls (the measured falling edge), the new state is held,
@@ -210,19 +208,26 @@ Liberty figure            How it is measured
 cell_rise, cell_fall      IN at 50 % to OUT at 50 % in the measured edges
 rise_transition,          OUT from 20 to 80 %
 fall_transition
-rise_power                energy from VDD and VDDL over the rising window, less the
-                          standing current, less the load's C VDD^2
-fall_power                energy from VDD and VDDL over the falling window, less the
-                          standing current
-capacitance (IN)          charge from the input source over the window, less the standing
-                          current, over the VDDL swing, at the first grid point; the pin's
-                          capacitance is the larger of the rising and falling figures
+rise_power, fall_power    one internal_power group for VDD and one for VDDL: half of what
+                          the supply gives over both edges, less its standing current and,
+                          for VDD, the load's C VDD^2, so the two tables of a supply are
+                          equal
+capacitance (IN)          charge from the input source from the start of its edge to the
+                          later of the ramp's end and OUT's 50 %, less the standing
+                          current, over the VDDL swing, at every table point;
+                          rise_capacitance and fall_capacitance are the means, named by
+                          IN's edge, with their ranges, and the capacitance is the mean
+                          of the two
 leakage_power             power from VDD and VDDL in a run of its own, at the first grid
                           point's slew and load: each state is reached by an input edge and
                           held for 50 us, and its power is averaged over the last 1 us,
                           which must agree with the 1 us before it within 1 %;
                           ``cell_leakage_power`` is the mean of the two states
 ========================  ==================================================================
+
+The counting is that of the kit's own Liberty, which ``doc/liberty.rst``
+shows by running the kit's sg13g2_inv_1 through the same deck. It is the same
+for every ESCAL cell.
 
 Each shifter carries ``cell_footprint`` of its topology (``ls_cc`` here) and
 ``dont_use : true``. OpenROAD's resizer swaps a cell only for an equivalent
@@ -242,34 +247,40 @@ read from the typical file's tables at an input slew of 6 ns (the bench's
 1 ps. Neither lies on the grid, so the delay is the table interpolated as
 OpenSTA reads it.
 
-Figures from the committed Liberty files, made by ``make lib`` and held equal
-to CI's rebuild by signoff's rebuilt check (delays between grid points as
-OpenSTA interpolates them):
+Figures from the committed Liberty files, made by ``make lib`` at revision
+622e581 and held equal to CI's rebuild by signoff's rebuilt check (delays and
+energy between grid points as OpenSTA interpolates them):
 
 ==========================================  ==============  ================
 Figure                                      typ_1p20V_25C   slow_1p08V_125C
 ==========================================  ==============  ================
-Delay, OUT rising, 6 ns slew, 5 fF (ns)     3.63            2.72
-Delay, OUT falling, 6 ns slew, 5 fF (ns)    8.11            8.47
-IN capacitance (fF)                         39.64           39.97
+Delay, OUT rising, 6 ns slew, 5 fF (ns)     3.67            2.79
+Delay, OUT falling, 6 ns slew, 5 fF (ns)    8.12            8.61
+IN capacitance, rise / fall (fF)            35.41 / 37.69   36.36 / 38.28
+IN capacitance range (fF)                   30.27 to 39.63  31.11 to 39.96
+Internal energy an edge, 6 ns, 5 fF, VDD    39.8            28.6
+(fJ)
+The same, VDDL (fJ)                         1.20            1.19
 Leakage, IN low (pW)                        1528            18678
 Leakage, IN high (pW)                       721             8876
 ==========================================  ==============  ================
 
 Each table point costs one transient of up to 9.2 us at a 0.5 ns step limit
 (ls_dl_1 at the typical corner and 50 ns of slew: its 1.6 and 6.4 us holds,
-the 200 ns window and twelve ramps of 83 ns), and each cell and corner takes
-63 grid points, 48 midpoints, a leakage run and its hold series. On a clean
-clone held to 2 cores (``taskset -c 0,1``) the characterise step of
-``.ci/run`` (``make lib verilog``, extraction included) took 689 s at
-revision 5a52d02 with the 9 x 7 tables, against 505 s at revision 49a1489
-with 7 x 7; the whole of ``.ci/run`` took 1082 s. At 49a1489 one ls_dl_1 run
-(slew 3.6 ns, load 0.037 pF), run again alone, took 6.8 s of one core.
+the 200 ns window and twelve ramps of 83 ns), and ls_cc_1 takes 180 grid
+points and 154 midpoints at each corner, with a leakage run and its hold
+series. On a clean clone held to 2 cores (``taskset -c 0,1``) the characterise
+step of ``.ci/run`` (``make lib verilog``, extraction included) took 1145 s at
+revision bc7dc17, before the tables were placed, and CHAR_AFTER s at revision
+REV_AFTER.
 
 signoff's logic, liberty and arcs checks simulate the extracted netlist again
-at both corners and compare it with these files. The split of internal energy
-between the rising and falling tables, which signoff does not simulate, is
-held by test char-6.1 against C VDD^2 of a node of known capacitance.
+at both corners and compare it with these files; its arcs check holds each
+pin's rise plus fall energy, summed over the supplies, within a factor of
+1.35. The split between the edges and between the supplies, which signoff does
+not judge, is held by test char-6.3, which integrates ls_cc_1's VDD and VDDL
+currents by hand at one point, and by char-6.1 against C VDD^2 of a node of
+known capacitance.
 
 Planted faults
 --------------

@@ -191,8 +191,15 @@ Liberty and Verilog views
 -------------------------
 
 ls_dl_1 is characterised with ls_cc_1, by the same runs on the netlist that
-``signoff extract`` writes, on the same grid and at the same two corners (see
-the page of ls_cc_1 for the method). Its diode nodes settle over
+``signoff extract`` writes and at the same two corners (see the page of
+ls_cc_1 for the method and the counting). Its tables are 11 slews by 12 loads,
+on axes that ``make axes`` placed from this cell's own sweep at revision
+c464bc1 (``doc/axes.rst``): slews of 0.1, 0.282, 0.794, 2.24, 4.46, 8.90,
+12.6, 17.7, 25.1, 35.4 and 50 ns, and loads of 0.001, 0.00274, 0.00535,
+0.00749, 0.0105, 0.0146, 0.0205, 0.0287, 0.0401, 0.0784, 0.153 and 0.3 pF. At
+the log-midpoints they hold within 1.22 % at the typical corner and 1.53 % at
+the slow one (``midpoint_ls_dl_1``, ``make lib`` at revision 622e581). Its
+diode nodes settle over
 microseconds, so its states are held longer before the measured edges: at the
 typical corner 1.6 us high before the fall and 6.4 us low before the rise, at
 the slow corner 0.2 us and 0.8 us. At the table's first point and the typical
@@ -203,18 +210,21 @@ runs that priced the holds). The slow Liberty corner is optimistic for
 ls_dl_1 as for ls_cc_1, and more so: on the bench its falling delay is
 17.70 ns at the slow corner and 232.7 ns on a slow die at -40 C.
 
-Figures from the committed Liberty files, made by ``make lib`` and held equal
-to CI's rebuild by signoff's rebuilt check (delays between grid points as
-OpenSTA interpolates them):
+Figures from the committed Liberty files, made by ``make lib`` at revision
+622e581 and held equal to CI's rebuild by signoff's rebuilt check (delays and
+energy between grid points as OpenSTA interpolates them):
 
 ==========================================  ==============  ================
 Figure                                      typ_1p20V_25C   slow_1p08V_125C
 ==========================================  ==============  ================
-Delay, OUT rising, 6 ns slew, 5 fF (ns)     5.59            6.03
-Delay, OUT falling, 6 ns slew, 5 fF (ns)    15.42           18.43
-Delay, OUT rising, 6 ns slew, 0.3 pF (ns)   33.07           48.94
+Delay, OUT rising, 6 ns slew, 5 fF (ns)     5.66            6.13
+Delay, OUT falling, 6 ns slew, 5 fF (ns)    15.46           18.57
+Delay, OUT rising, 6 ns slew, 0.3 pF (ns)   33.11           48.97
 OUT rise time, 6 ns slew, 0.3 pF (ns)       30.14           45.76
-IN capacitance (fF)                         24.28           24.05
+IN capacitance, rise / fall (fF)            23.88 / 22.53   23.74 / 22.90
+Internal energy an edge, 6 ns, 5 fF, VDD    17.9            14.2
+(fJ)
+The same, VDDL (fJ)                         1.44            1.40
 Leakage, IN low (pW)                        1502            14923
 Leakage, IN high (pW)                       1163            13398
 ==========================================  ==============  ================
@@ -223,7 +233,7 @@ OUT is driven by a small split-gate inverter, so its edges slow down quickly
 with load. Into 0.3 pF its rise time at the typical corner (30 ns) is about
 twenty times that of the kit's sg13g2_inv_1 (1.2 to 1.7 ns in the kit's typical
 Liberty file), so a net with a heavy load should be buffered after the
-shifter. IN loads its VDDL driver with 24 fF, about eight sg13g2_inv_1 inputs
+shifter. IN loads its VDDL driver with 23 fF, about eight sg13g2_inv_1 inputs
 (2.87 fF each), most of it the gates of M11, M1 and M12.
 
 The leakage is read after each state has been held for 50 us, because the
