@@ -578,8 +578,9 @@ models.
        no row to ``make study``, are the characterisation budget's own
        change.
      - The characterise step of ``.ci/run`` held to 2 cores (``taskset -c
-       0,1``) on a clean clone: TIME_BEFORE s at revision bc7dc17 and
-       TIME_AFTER s at revision REVISION_AFTER, with the placed tables.
+       0,1``) on a clean clone: 1145 s at revision bc7dc17 and
+       1706 s at revision 7ef2501, with the placed tables, while the other
+       cores ran only short tests.
    * - The counting booked the whole output charge on the rise (inv_1: 3.713
        and -0.568 fJ against the kit's 1.518 and 1.549 fJ), took the input
        capacitance at one point (3.069 fF) where the kit gives 2.576 to
@@ -591,7 +592,7 @@ models.
        taken at every table point up to the output's threshold and written
        as means with their ranges. Through the same deck the kit's own
        sg13g2_inv_1 comes within 10 % of the kit's lightest-load energy
-       entries at KIT_COUNT of the 28 (both edges, both corners), with no
+       entries at 23 of the 28 (both edges, both corners), with no
        sign changed, and within 6.6 % in every capacitance figure.
      - tests/kit.test (kit-4.1, on the kit's netlist as signoff extracts
        it); tests/char.test (char-6.3, ls_cc_1 on each supply pin against

@@ -271,8 +271,8 @@ the 200 ns window and twelve ramps of 83 ns), and ls_cc_1 takes 180 grid
 points and 154 midpoints at each corner, with a leakage run and its hold
 series. On a clean clone held to 2 cores (``taskset -c 0,1``) the characterise
 step of ``.ci/run`` (``make lib verilog``, extraction included) took 1145 s at
-revision bc7dc17, before the tables were placed, and CHAR_AFTER s at revision
-REV_AFTER.
+revision bc7dc17, before the tables were placed, and 1706 s at revision
+7ef2501.
 
 signoff's logic, liberty and arcs checks simulate the extracted netlist again
 at both corners and compare it with these files; its arcs check holds each
