@@ -596,7 +596,7 @@ models.
        sign changed, and within 6.6 % in every capacitance figure.
      - tests/kit.test (kit-4.1, on the kit's netlist as signoff extracts
        it); tests/char.test (char-6.3, ls_cc_1 on each supply pin against
-       its supply currents integrated by hand; char-6.1 and 6.2, a node of
+       its supply currents integrated by the test itself; char-6.1 and 6.2, a node of
        known capacitance); ``capacitance_inv_1``; ``doc/liberty.rst``.
    * - ngspice's snapshots hold charges, so a load changed after loading
        one steps OUT and couples into ls_dl_1's slow nodes.

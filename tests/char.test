@@ -429,9 +429,9 @@ proc char_test::leakage {values} {
 # The supply currents of ls_cc_1 at one point, written by ngspice and
 # integrated here by the trapezoid rule over each edge's window with the
 # standing current of its last 10 ns taken off, give each supply's internal
-# energy by hand: VDD's less the load's C VDD^2, each halved between the
-# edges. VSS returns the charge of both supplies, so the shifter's counting
-# is shown on each supply pin.
+# energy apart from the deck's measures: VDD's less the load's C VDD^2, each
+# halved between the edges. VSS returns the charge of both supplies, so the
+# shifter's counting is shown on each supply pin.
 proc char_test::integral {times currents from to} {
     set total 0.0
     set previous_time $from

@@ -279,8 +279,8 @@ at both corners and compare it with these files; its arcs check holds each
 pin's rise plus fall energy, summed over the supplies, within a factor of
 1.35. The split between the edges and between the supplies, which signoff does
 not judge, is held by test char-6.3, which integrates ls_cc_1's VDD and VDDL
-currents by hand at one point, and by char-6.1 against C VDD^2 of a node of
-known capacitance.
+currents itself by the trapezoid rule at one point, and by char-6.1 against
+C VDD^2 of a node of known capacitance.
 
 Planted faults
 --------------
