@@ -192,16 +192,7 @@ proc escal::char::midpoint_differences {library results name} {
 # group with its supply
 proc escal::char::table_group {column} {
     variable timing_groups
-    variable energy_groups
-    if {$column in $timing_groups} {
-        return 1
-    }
-    foreach group $energy_groups {
-        if {[string match ${group}_* $column]} {
-            return 1
-        }
-    }
-    return 0
+    return [expr {$column in $timing_groups || [group_family $column] ne $column}]
 }
 
 # a point's figures by the Liberty table each belongs to

@@ -207,16 +207,15 @@ proc escal::sweep::plane {figures corners pins dense_slews dense_loads} {
 proc escal::sweep::cell_pct {surfaces dense_slews dense_loads first last low high} {
     set row [expr {($first + $last) / 2}]
     set column [expr {($low + $high) / 2}]
-    set across [expr {([lindex $dense_slews $row] - [lindex $dense_slews $first])
-        / ([lindex $dense_slews $last] - [lindex $dense_slews $first])}]
-    set down [expr {([lindex $dense_loads $column] - [lindex $dense_loads $low])
-        / ([lindex $dense_loads $high] - [lindex $dense_loads $low])}]
+    set slews [list [lindex $dense_slews $first] [lindex $dense_slews $last]]
+    set loads [list [lindex $dense_loads $low] [lindex $dense_loads $high]]
     set largest 0.0
     foreach surface $surfaces {
         lassign $surface timing rows
         set value [lindex $rows $row $column]
-        set read [expr {(1 - $across) * ((1 - $down) * [lindex $rows $first $low] + $down * [lindex $rows $first $high])
-            + $across * ((1 - $down) * [lindex $rows $last $low] + $down * [lindex $rows $last $high])}]
+        set corners [list [list [lindex $rows $first $low] [lindex $rows $first $high]] \
+            [list [lindex $rows $last $low] [lindex $rows $last $high]]]
+        set read [escal::char::bilinear $slews $loads $corners [lindex $dense_slews $row] [lindex $dense_loads $column]]
         set difference [expr {abs($read - $value)}]
         if {$timing && $difference <= $escal::char::midpoint_floor_ns} {
             continue
@@ -291,8 +290,11 @@ proc escal::sweep::key {corner pin slew load} {
 # limit. figures maps each point's key to its figures by Liberty group.
 # Each item holds the share, the group, the corner, the arc's input, the
 # cell's indices and its midpoint.
-proc escal::sweep::misses {axes corners pins figures} {
+proc escal::sweep::misses {axes corners pins figures {limit ""}} {
     variable limit_pct
+    if {$limit eq ""} {
+        set limit $limit_pct
+    }
     lassign $axes slews loads
     set found {}
     foreach corner $corners {
@@ -319,7 +321,7 @@ proc escal::sweep::misses {axes corners pins figures} {
                             error "$group at $corner from $pin is 0 at slew $slew ns, load $load pF, so no share can be taken"
                         }
                         set percent [expr {100.0 * $difference / abs($value)}]
-                        if {$percent > $limit_pct} {
+                        if {$percent > $limit} {
                             lappend found [list $percent $group $corner $pin $row $column $slew $load]
                         }
                     }
@@ -594,14 +596,7 @@ proc escal::sweep::additions {axes items figures} {
 # the largest share at the midpoints at each corner, with its item, missed
 # or not
 proc escal::sweep::largest_by_corner {axes corners pins figures} {
-    variable limit_pct
-    set saved $limit_pct
-    set limit_pct -1.0
-    try {
-        set items [misses $axes $corners $pins $figures]
-    } finally {
-        set limit_pct $saved
-    }
+    set items [misses $axes $corners $pins $figures -1.0]
     set found {}
     foreach corner $corners {
         dict set found $corner [worst [lmap item $items {expr {[lindex $item 2] eq $corner ? $item : [continue]}}]]
