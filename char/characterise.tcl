@@ -1,5 +1,5 @@
 set here [file dirname [file normalize [info script]]]
-foreach part {spice cells measure liberty} {
+foreach part {spice cells measure liberty held compare} {
     source [file join $here $part.tcl]
 }
 
@@ -150,6 +150,59 @@ proc escal::char::find_holds {corner nets} {
     return $holds
 }
 
+# the holds of an arc's two states, in ns, from find_holds' record
+proc escal::char::held_record {holds name pin} {
+    set record [dict get $holds $name $pin]
+    return [dict create high [lindex [dict get $record high] 0] low [lindex [dict get $record low] 0]]
+}
+
+# The table points that a one-run deck checks in each arc: the first, where
+# a delay is shortest and the hold matters most, and the last, where an
+# edge run's own hold past the hold run's is longest.
+proc escal::char::check_points {name} {
+    lassign [axes $name] slews loads
+    return [list [list [lindex $slews 0] [lindex $loads 0]] [list [lindex $slews end] [lindex $loads end]]]
+}
+
+# the kind of entry that a figure of timing_figures makes
+proc escal::char::figure_kind {key} {
+    switch -glob -- $key {
+        delay_* - slew_* {return time}
+        capacitance_* {return capacitance}
+        internal_* {return energy}
+    }
+    error "no kind of entry is known for figure $key"
+}
+
+# Every Liberty figure of one point of the held tables against the same
+# point's one-run deck, a row a figure: the cell, arc input, slew, load,
+# Liberty group, the held figure, the one-run figure, the share in percent
+# and whether it agrees. columns maps each group to its figure.
+proc escal::char::check_full {name pin slew load columns held full} {
+    set rows {}
+    dict for {group key} $columns {
+        foreach side {held full} {
+            if {![dict exists [set $side] $key]} {
+                error "$name from $pin at slew $slew ns, load $load pF: the $side run gives no $key"
+            }
+        }
+        lassign [escal::compare::agrees [figure_kind $key] [dict get $held $key] [dict get $full $key]] \
+            - percent holds
+        lappend rows [list $name $pin $slew $load $group [dict get $held $key] [dict get $full $key] $percent $holds]
+    }
+    return $rows
+}
+
+proc escal::char::check_text {corner rows} {
+    set lines [list [corner_line $corner] [join {cell pin slew load figure held full difference_pct agrees} \t]]
+    foreach row $rows {
+        lassign $row name pin slew load group held full percent holds
+        lappend lines [join [list $name $pin $slew $load $group [number $held] [number $full] \
+            [format %.5f $percent] $holds] \t]
+    }
+    return "[join $lines \n]\n"
+}
+
 proc escal::char::characterise {corner_name cells} {
     variable config
     variable lef
@@ -164,7 +217,8 @@ proc escal::char::characterise {corner_name cells} {
     set midpoint_file [file join $results midpoints.tsv]
     set grid_file [file join $results grid.tsv]
     set hold_file [file join $results holds.tsv]
-    file delete $target $midpoint_file $grid_file $hold_file
+    set check_file [file join $results full.tsv]
+    file delete $target $midpoint_file $grid_file $hold_file $check_file
     set areas [sizes $lef]
 
     set nets {}
@@ -182,48 +236,105 @@ proc escal::char::characterise {corner_name cells} {
         set netlist [file join $extracted $name.spice]
         set ports [subckt_ports $netlist $name]
         dict set nets $name [list $netlist $ports]
+        # no run of an earlier characterisation stays to be counted
+        file delete -force [file join $results $name]
         dict set supplies $name [cell_supplies $name $ports]
     }
 
     # holds first, because every timing run takes them
     set holds [find_holds $corner $nets]
 
-    # leakage, the grid and the log-midpoint of every grid cell, one run
-    # folder a point
-    set runs {}
+    # leakage, the hold run of each arc, and the one-run decks that the
+    # held tables are checked against
     set folders {}
     set leaks {}
+    set hold_runs {}
+    set full_runs {}
     dict for {name net} $nets {
         lassign $net netlist ports
         set folder [run_path $corner_name $name leakage]
         run_folder $folder [leakage_deck $name $corner $netlist $ports]
         dict set leaks $name $folder
         lappend folders $folder
+        if {![dict size [arcs $name]]} {
+            continue
+        }
+        set nodes [held_nodes $name $ports [internal_nets $netlist $name]]
         foreach pin [dict keys [arcs $name]] {
-            lassign [axes $name] slews loads
-            set record [dict get $holds $name $pin]
-            set held [dict create high [lindex [dict get $record high] 0] low [lindex [dict get $record low] 0]]
-            foreach {kind slew_axis load_axis} [list grid $slews $loads midpoint [midpoints $slews] [midpoints $loads]] {
+            set held [held_record $holds $name $pin]
+            lassign [axes $name] slews
+            set read [concat $slews [midpoints $slews]]
+            set folder [run_path $corner_name $name [arc_leaf $name $pin held]]
+            run_folder $folder [hold_deck $name $corner $netlist $ports $pin $held $nodes $read]
+            dict set hold_runs [list $name $pin] [list $folder $nodes $read]
+            lappend folders $folder
+            foreach point [check_points $name] {
+                lassign $point slew load
+                set folder [run_path $corner_name $name [arc_leaf $name $pin full_s${slew}_l$load]]
+                run_folder $folder [timing_deck $name $corner $netlist $ports $slew $load $held {} $pin]
+                lappend full_runs [list $name $pin $slew $load $folder]
+                lappend folders $folder
+            }
+        }
+    }
+    run_all $folders $simulator
+
+    # every table point from the held states: the grid, and the log-midpoint
+    # of every grid cell
+    set edge_runs {}
+    set folders {}
+    dict for {key run} $hold_runs {
+        lassign $key name pin
+        lassign $run folder nodes read
+        lassign [dict get $nets $name] netlist ports
+        set voltages [held_voltages $folder $nodes $read]
+        lassign [axes $name] slews loads
+        foreach {kind slew_axis load_axis} [list grid $slews $loads midpoint [midpoints $slews] [midpoints $loads]] {
+            foreach state {high low} {
                 foreach slew $slew_axis {
-                    foreach load $load_axis {
-                        set folder [run_path $corner_name $name [arc_leaf $name $pin s${slew}_l$load]]
-                        run_folder $folder [timing_deck $name $corner $netlist $ports $slew $load $held {} $pin]
-                        lappend runs [list $kind $name $pin $slew $load $folder]
-                        lappend folders $folder
-                    }
+                    set points [lmap load $load_axis {list $slew $load}]
+                    set folder [run_path $corner_name $name [arc_leaf $name $pin ${kind}_${state}_s$slew]]
+                    run_folder $folder [edge_deck $name $corner $netlist $ports $pin $state \
+                        [dict get $voltages $state $slew] $points]
+                    lappend edge_runs [list $kind $name $pin $state $points $folder]
+                    lappend folders $folder
                 }
             }
         }
     }
     run_all $folders $simulator
 
-    set tables {grid {} midpoint {}}
-    foreach run $runs {
-        lassign $run kind name pin slew load folder
+    set measured {}
+    foreach run $edge_runs {
+        lassign $run kind name pin state points folder
         set ports [lindex [dict get $nets $name] 1]
-        check_settled $name $corner $slew $load [measures $folder {out_set out_low out_high}] $pin
+        foreach point $points values [edge_measures $folder [edge_names $name $ports $pin $state] $points] {
+            dict set measured $kind $name $pin $point $state $values
+        }
+    }
+    set tables {grid {} midpoint {}}
+    dict for {kind by_cell} $measured {
+        dict for {name arcs} $by_cell {
+            set ports [lindex [dict get $nets $name] 1]
+            dict for {pin points} $arcs {
+                dict for {point states} $points {
+                    lassign $point slew load
+                    set values [dict merge [dict get $states high] [dict get $states low]]
+                    dict set tables $kind $name $pin $point [timing_figures $name $corner $ports $slew $load $values $pin]
+                }
+            }
+        }
+    }
+
+    # each held table against its one-run decks
+    set checks {}
+    foreach run $full_runs {
+        lassign $run name pin slew load folder
+        set ports [lindex [dict get $nets $name] 1]
         set values [measures $folder [measure_names $name $ports $pin]]
-        dict set tables $kind $name $pin "$slew $load" [timing_figures $name $corner $ports $slew $load $values $pin]
+        set full [timing_figures $name $corner $ports $slew $load $values $pin]
+        lappend checks {*}[check_full $name $pin $slew $load [result_columns $name $ports] \
+            [dict get $tables grid $name $pin "$slew $load"] $full]
     }
     set leakages {}
     dict for {name folder} $leaks {
@@ -251,6 +362,13 @@ proc escal::char::characterise {corner_name cells} {
     set columns {}
     dict for {name net} $nets {
         dict set columns $name [result_columns $name [lindex $net 1]]
+    }
+    write_whole $check_file [check_text $corner $checks]
+    set failed [lmap row $checks {expr {[lindex $row end] ? [continue] : $row}}]
+    if {[llength $failed]} {
+        error "[llength $failed] of [llength $checks] figures of the held tables differ from their one-run decks past\
+            $escal::compare::share_pct % and the floor (see $check_file), the first\
+            [lrange [lindex $failed 0] 0 4]: [number [lindex $failed 0 5]] against [number [lindex $failed 0 6]]"
     }
     write_whole $midpoint_file [results_text $corner $columns [dict get $tables midpoint]]
     write_whole $grid_file [results_text $corner $columns [dict get $tables grid]]

@@ -87,8 +87,9 @@ proc escal::kit::tables {path name} {
     return $result
 }
 
-# The kit's cell through the characteriser's own deck at every point of
-# the kit's table, one run a point; returns each point's figures.
+# The kit's cell through the characteriser's own decks at every point of
+# the kit's table, from held states as the ESCAL cells are, each held for
+# the energy window; returns each point's figures.
 proc escal::kit::simulate {corner_name slews loads} {
     variable cell
     variable record
@@ -100,20 +101,39 @@ proc escal::kit::simulate {corner_name slews loads} {
     set corner [escal::char::corner $escal::char::config $corner_name]
     set source [path $netlist $corner_name]
     set ports [escal::char::subckt_ports $source $cell]
+    set folder [file normalize [file join $work kit_$corner_name $cell]]
+    file delete -force $folder
+    set holds [dict create high $escal::char::settle low $escal::char::settle]
+    set nodes [escal::char::held_nodes $cell $ports [escal::char::internal_nets $source $cell]]
+    set held [file join $folder held]
+    escal::char::run_folder $held [escal::char::hold_deck $cell $corner $source $ports "" $holds $nodes $slews]
+    escal::char::run_all [list $held] $escal::char::simulator
+    set voltages [escal::char::held_voltages $held $nodes $slews]
+
     set runs {}
-    foreach slew $slews {
-        foreach load $loads {
-            set folder [file normalize [file join $work $corner_name $cell s${slew}_l$load]]
-            escal::char::run_folder $folder [escal::char::timing_deck $cell $corner $source $ports $slew $load]
-            lappend runs [list $slew $load $folder]
+    foreach state {high low} {
+        foreach slew $slews {
+            set points [lmap load $loads {list $slew $load}]
+            set run [file join $folder grid_${state}_s$slew]
+            escal::char::run_folder $run [escal::char::edge_deck $cell $corner $source $ports "" $state \
+                [dict get $voltages $state $slew] $points]
+            lappend runs [list $state $points $run]
         }
     }
     escal::char::run_all [lmap run $runs {lindex $run 2}] $escal::char::simulator
-    set found {}
+    set measured {}
     foreach run $runs {
-        lassign $run slew load folder
-        set values [escal::char::measures $folder [escal::char::measure_names $cell $ports]]
-        dict set found "$slew $load" [escal::char::timing_figures $cell $corner $ports $slew $load $values]
+        lassign $run state points folder
+        set names [escal::char::edge_names $cell $ports "" $state]
+        foreach point $points values [escal::char::edge_measures $folder $names $points] {
+            dict set measured $point $state $values
+        }
+    }
+    set found {}
+    dict for {point states} $measured {
+        lassign $point slew load
+        set values [dict merge [dict get $states high] [dict get $states low]]
+        dict set found $point [escal::char::timing_figures $cell $corner $ports $slew $load $values]
     }
     return $found
 }
@@ -188,7 +208,6 @@ proc escal::kit::reproduce {corner_name} {
     file mkdir [file dirname $target]
     escal::char::write_text $target.part [text $corner $rows]
     file rename -force $target.part $target
-    file delete -force [file join $work $corner_name $cell]
     return $target
 }
 

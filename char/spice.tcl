@@ -163,17 +163,17 @@ proc escal::char::log_errors {text} {
         if {[regexp -nocase {^\s*error: measure } $line]} {
             continue
         }
-        if {[regexp -nocase {^\s*(error\M|fatal\M)|simulation\(s\) aborted|timestep too small|no such command|unable to open} $line]} {
+        if {[regexp -nocase {^\s*(error\M|fatal\M)|simulation\(s\) aborted|timestep too small|no such command|unable to open|ic on non-existent node} $line]} {
             lappend found [string trim $line]
         }
     }
     return $found
 }
 
-# The named measures of a run, each a number. A missing, failed or
-# garbled measure stops the job.
-proc escal::char::measures {folder names} {
-    set log [file join $folder run.log]
+# The named measures of a run, each a number, from its log (run.log unless
+# named). A missing, failed or garbled measure stops the job.
+proc escal::char::measures {folder names {leaf run.log}} {
+    set log [file join $folder $leaf]
     if {![file readable $log]} {
         error "no ngspice log in $folder"
     }

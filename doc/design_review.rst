@@ -580,7 +580,10 @@ models.
      - The characterise step of ``.ci/run`` held to 2 cores (``taskset -c
        0,1``) on a clean clone: 1145 s at revision bc7dc17 and
        1706 s at revision 7ef2501, with the placed tables, while the other
-       cores ran only short tests.
+       cores ran only short tests; ``make lib verilog`` at revision
+       b8aa77e with nothing else running, 1625 s, and with held states
+       (see the review below); the time tables of ``doc/liberty.rst``,
+       "Characterisation time".
    * - The counting booked the whole output charge on the rise (inv_1: 3.713
        and -0.568 fJ against the kit's 1.518 and 1.549 fJ), took the input
        capacitance at one point (3.069 fF) where the kit gives 2.576 to
@@ -601,9 +604,14 @@ models.
    * - ngspice's snapshots hold charges, so a load changed after loading
        one steps OUT and couples into ls_dl_1's slow nodes.
      - wrong figure
-     - Not built yet: every table point still simulates its own holds. The
-       snapshots belong to the characterisation budget's change.
-     - none yet
+     - Snapshots are not used. Resumed in a fresh ngspice, a snapshot of
+       ls_dl_1 at the typical corner gave its first point's delay 1.5 %
+       off the uninterrupted run, at the same load. The held state is
+       given as initial conditions on every net instead, so a load
+       changed after it is a voltage source's load, not a step of charge.
+     - ``make held-trial`` (the snapshot against the held state); the
+       one-run checks of every arc and corner at its first and heaviest
+       point, in every ``make lib`` (tests/char.test char-5.14 and 5.15).
    * - yosys-abc aborts in its Liberty reader when a table's own index_1
        has another count than its template's, and ORFS hands every Liberty
        file to ABC.
@@ -618,3 +626,89 @@ models.
 Not taken: a floor of 0.01 fJ on the 2 % midpoint limit for energy, which
 would ease the specification's limit. The even split of each supply's energy
 removes the sign change that made inv_1's falling energy ill-posed.
+
+Review of the held-state characterisation
+-----------------------------------------
+
+The change simulates each arc's hold once a corner and starts every table
+point's edges from the voltages it leaves, given as initial conditions, in
+one ngspice a held state and slew that runs every load in a control loop.
+It replaces the plan's ngspice snapshots. It was given with the requirements
+and the plan to one reviewer who had no part in it, who ran small ngspice
+trials on ls_dl_1 at the typical corner. The last row was found afterwards,
+by the comparison of every entry with the one-run characteriser's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A transient that stops partway in the control loop ("Timestep too
+       small") still prints its point's measures, over a window cut short,
+       and ngspice exits 0; an initial condition on a net that ngspice
+       does not know is a warning.
+     - wrong figure
+     - Each point prints its transient's last time, which must be the end
+       it was given; "Timestep too small" and "IC on non-existent node" in
+       a log fail the run; a failed measure leaves its name unread, which
+       fails the reader.
+     - tests/held.test (held-4.2 a failed measure, held-4.3 a transient
+       ended short, held-4.6 the warning); tests/char.test (char-5.11 a
+       missing measure, char-5.12 a transient stopped in the loop, char-5.13
+       a hold run missing a voltage).
+   * - ls_dl_1 at the typical corner is still settling at the end of its
+       200 ns energy window: the reviewer read 12.85 nA of VDD current there
+       after IN falls against 1.26 nA settled, and 4.82 fC more after the
+       window, so the standing current taken off over the window makes the
+       VDD energy 38.4 fJ against 48.2 fJ settled (the reviewer's trial,
+       not repeated here).
+     - wrong figure
+     - Not fixed in this change, which must keep every entry of the
+       one-run characteriser within 0.1 %; both count alike. The Liberty's
+       leakage is not taken from the window's end but from the leakage
+       run, whose states are held 50 us and checked to 1 %. Stays open for
+       the counting.
+     - none yet
+   * - A window's average current is read with its end snapped to ngspice's
+       time points (206.049 ns where 205.667 ns was asked), so a leakage
+       figure read from it would differ between the two characterisers.
+     - minor
+     - The Liberty's leakage comes from the leakage run, which both
+       characterisers run alike; the window's average only takes the
+       standing current off the energy, where it moved no entry past the
+       floor.
+     - ``make compare``: every leakage entry agrees to 0.0000 %.
+   * - Three long decks an arc and corner (the hold run and two one-run
+       checks, about 16 s for ls_dl_1 at the typical corner), and every
+       edge run at 50 ns holding 250 ns before its edge to match the
+       one-run deck's hold.
+     - costs budget
+     - The hold run reads each slew's state at its own moment, three of
+       its ramps past the first slew's later, so no edge run holds more
+       than the lead. The two one-run checks stay: they are the comparison
+       with a full run.
+     - tests/held.test (held-2.3 every edge follows the one-run deck's
+       hold at every slew); the time tables of ``doc/liberty.rst``.
+   * - The comparison and the built-in check are checks the project writes
+       and need tests; two Liberty files on other axes cannot be paired.
+     - minor
+     - Both have tests, and a table on other axes is a disagreement.
+     - tests/compare.test (a pair one step past each limit and floor,
+       the largest difference first and last, a table missing from either
+       file, other axes, a garbled entry, a missing file);
+       tests/held.test (held-5.x).
+   * - The one-run characteriser's own entries are not settled to 0.1 %
+       where a figure is a small difference of large ones: inv_1's internal
+       energy at 0.72 ns and 0.3 pF is about 2 fJ left from some 430 fJ of
+       C V^2, and that entry moves 2.3 % when the deck's relative tolerance
+       goes from 1e-4 to 1e-6.
+     - wrong figure
+     - The held tables are kept at the one-run deck's tolerance, and the
+       210 entries that differ past 0.1 % stay listed
+       (``plan:char:one_run_agreement``). At 1e-6 the two ways agree within
+       0.15 % (0.003 fJ) there.
+     - ``make held-trial`` and ``make compare``.
+

@@ -305,7 +305,7 @@ proc char_test::leakage {values} {
     char_test::characterise [file join $char_test::cases char_ngspice_midpoint_garbled.sh]
 } -cleanup {
     file delete -force $char_test::scratch
-} -match glob -result {1 {*s0.173205_l0.173205/run.log gives delay_rise as '4.6e-0x9', which is no number} 0 0}
+} -match glob -result {1 {*midpoint_low_s0.173205/run.log gives p0_delay_rise as '4.6e-0x9', which is no number} 0 0}
 
 ::tcltest::test char-5.8 {a delay that never settles over the hold series stops the characteriser} -body {
     char_test::characterise [file join $char_test::cases char_ngspice_drifting.sh]
@@ -319,6 +319,34 @@ proc char_test::leakage {values} {
     file delete -force $char_test::scratch
 } -match glob -result {1 {ls_cc_1 at typ_1p20V_25C, held high: the delay still moved from 11 ns to 12 ns between holds of 6400 and 12800 ns*} 0 0}
 
+::tcltest::test char-5.11 {an edge run that prints no measure for one load stops the characteriser and leaves no Liberty file} -body {
+    char_test::characterise [file join $char_test::cases char_ngspice_edge_missing.sh]
+} -cleanup {
+    file delete -force $char_test::scratch
+} -match glob -result {1 {*grid_low_s0.3/run.log has no value for p1_slew_rise} 0 0}
+
+::tcltest::test char-5.12 {an edge run whose transient stops and whose loop goes on stops the characteriser} -body {
+    char_test::characterise [file join $char_test::cases char_ngspice_edge_timestep.sh]
+} -cleanup {
+    file delete -force $char_test::scratch
+} -match glob -result {1 {ngspice reported errors in *grid_high_s0.1/run.log: doAnalyses: TRAN:  Timestep too small*} 0 0}
+
+::tcltest::test char-5.13 {a hold run that gives no voltage of a node stops the characteriser} -body {
+    char_test::characterise [file join $char_test::cases char_ngspice_hold_missing.sh]
+} -cleanup {
+    file delete -force $char_test::scratch
+} -match glob -result {1 {*held/run.log has no value for low_0_2} 0 0}
+
+::tcltest::test char-5.14 {a held table 0.2 % off its one-run deck stops the characteriser and leaves no Liberty file} -body {
+    set outcome [char_test::characterise [file join $char_test::cases char_ngspice_full_off.sh]]
+    set checks [escal::char::read_results $char_test::scratch/char/typ_1p20V_25C/full.tsv]
+    list $outcome [lmap row [dict get $checks rows] {
+        expr {[dict get $row agrees] ? [continue] : [list [dict get $row slew] [dict get $row figure] [format %.2f [dict get $row difference_pct]]]}
+    }]
+} -cleanup {
+    file delete -force $char_test::scratch
+} -match glob -result {{1 {1 of * figures of the held tables differ from their one-run decks past 0.1 % and the floor*} 0 0} {{0.1 cell_fall 0.20}}}
+
 ::tcltest::test char-5.9 {a characterisation leaves its Liberty file, midpoints and holds} -body {
     set outcome [char_test::characterise ngspice]
     set midpoints [escal::char::read_results $char_test::scratch/char/typ_1p20V_25C/midpoints.tsv]
@@ -328,6 +356,16 @@ proc char_test::leakage {values} {
 } -cleanup {
     file delete -force $char_test::scratch
 } -match glob -result {{0 * 1 1} 1 {{high 200 400} {low 200 400}}}
+
+::tcltest::test char-5.15 {the held tables agree with their one-run decks at the first and last point of the grid} -body {
+    char_test::characterise ngspice
+    set checks [escal::char::read_results $char_test::scratch/char/typ_1p20V_25C/full.tsv]
+    set points [lsort -unique [lmap row [dict get $checks rows] {list [dict get $row slew] [dict get $row load]}]]
+    set largest [tcl::mathfunc::max {*}[lmap row [dict get $checks rows] {dict get $row difference_pct}]]
+    list $points [expr {$largest <= 0.1}] [lsort -unique [lmap row [dict get $checks rows] {dict get $row agrees}]]
+} -cleanup {
+    file delete -force $char_test::scratch
+} -result {{{0.1 0.1} {0.3 0.3}} 1 1}
 
 ::tcltest::test char-5.5 {a missing log is refused} -body {
     list [catch {escal::char::measures $char_test::scratch/nowhere {delay_rise}} message] $message

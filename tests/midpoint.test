@@ -354,20 +354,33 @@ namespace eval midpoint_test {
 # the page of the tables between grid points
 
 # a scratch build folder with the case files at the typical corner; leave
-# names a file to leave out, and holds_corner replaces the holds file's
-# corner line
-proc midpoint_test::page {{leave {}} {holds_corner {}}} {
+# names a file to leave out, holds_corner replaces the holds file's corner
+# line, and full and before replace the one-run checks and the earlier
+# time table with other texts
+proc midpoint_test::page {{leave {}} {holds_corner {}} {full {}} {before {}}} {
     variable cases
     variable scratch
     set work [file join $scratch build char]
     set output [file join $scratch build lib]
-    file mkdir [file join $work typ_1p20V_25C] $output
+    set record [file join $scratch record]
+    file delete -force $scratch
+    file mkdir [file join $work typ_1p20V_25C] $output $record
     foreach {source target} [list midpoint_results.tsv [file join $work typ_1p20V_25C midpoints.tsv] \
             midpoint_holds.tsv [file join $work typ_1p20V_25C holds.tsv] \
             midpoint_kit.tsv [file join $work typ_1p20V_25C kit.tsv] \
+            page_full.tsv [file join $work typ_1p20V_25C full.tsv] \
+            page_times.tsv [file join $work times.tsv] \
+            page_times_before.tsv [file join $record before.tsv] \
+            page_held_trial.tsv [file join $record trial.tsv] \
+            page_compare.txt [file join $record compare.txt] \
             midpoint_grid.lib [file join $output escal_typ_1p20V_25C.lib]] {
         if {[file tail $target] ne $leave} {
             file copy -force [file join $cases $source] $target
+        }
+    }
+    foreach {text target} [list $full [file join $work typ_1p20V_25C full.tsv] $before [file join $record before.tsv]] {
+        if {$text ne ""} {
+            escal::char::write_text $target $text
         }
     }
     if {$holds_corner ne ""} {
@@ -375,11 +388,20 @@ proc midpoint_test::page {{leave {}} {holds_corner {}}} {
         set lines [split [escal::char::read_text $path] \n]
         escal::char::write_text $path [join [lreplace $lines 0 0 $holds_corner] \n]
     }
+    set saved [list $escal::report::times $escal::report::record $escal::report::before_times \
+        $escal::report::trial $escal::report::comparisons]
     set escal::report::work $work
     set escal::report::output $output
+    set escal::report::times [file join $work times.tsv]
+    set escal::report::record $record
+    set escal::report::before_times before.tsv
+    set escal::report::trial trial.tsv
+    set escal::report::comparisons compare.txt
     set status [catch {escal::report::page "the test run" typ_1p20V_25C} text]
     set escal::report::work build/char
     set escal::report::output build/lib
+    lassign $saved escal::report::times escal::report::record escal::report::before_times \
+        escal::report::trial escal::report::comparisons
     return [list $status $text]
 }
 
@@ -399,6 +421,46 @@ proc midpoint_test::page {{leave {}} {holds_corner {}}} {
 } -cleanup {
     file delete -force $midpoint_test::scratch
 } -result {0 1 1}
+
+::tcltest::test midpoint-5.7 {the page's time tables: this run's, and the earlier run's hold as its one-run transients less this run's edges} -body {
+    lassign [midpoint_test::page] status text
+    list $status [regexp {This run, the test run, 2 workers:} $text] \
+        [regexp {\* - typ_1p20V_25C\s+- grid_cell\s+- 6\s+- 2\s+- 1\s+- 10\s+- 1\s+- 14} $text] \
+        [regexp {Before held states, the earlier test run, 2 workers\.} $text] \
+        [regexp {\* - typ_1p20V_25C\s+- grid_cell\s+- 9\s+- 2\s+- 15\s+- 10\s+- 1\s+- 28} $text] \
+        [regexp {\* - typ_1p20V_25C\s+- all, wall 15 s} $text]
+} -cleanup {
+    file delete -force $midpoint_test::scratch
+} -result {0 1 1 1 1 1}
+
+::tcltest::test midpoint-5.8 {an earlier time table with a cell that this run has no edges of stops the page} -body {
+    set before [string map {grid_cell other_cell} [escal::char::read_text [file join $midpoint_test::cases page_times_before.tsv]]]
+    midpoint_test::page {} {} {} $before
+} -cleanup {
+    file delete -force $midpoint_test::scratch
+} -result {1 {no edge time of other_cell at typ_1p20V_25C to split the one-run transients by}}
+
+::tcltest::test midpoint-5.9 {the one-run checks' largest difference, found where it comes first and where it comes last} -body {
+    set lines [split [string trim [escal::char::read_text [file join $midpoint_test::cases page_full.tsv]]] \n]
+    set found {}
+    foreach rows [list [lrange $lines 2 end] [lreverse [lrange $lines 2 end]]] {
+        lassign [midpoint_test::page {} {} "[join [concat [lrange $lines 0 1] $rows] \n]\n"] status text
+        lappend found $status [regexp {\* - typ_1p20V_25C\s+- grid_cell\s+- A\s+- 2\s+- 0.0300\s+- cell_fall \(slew 1 ns, load 0.01 pF\)\s+- yes} $text]
+    }
+    set found
+} -cleanup {
+    file delete -force $midpoint_test::scratch
+} -result {0 1 0 1}
+
+::tcltest::test midpoint-5.10 {a missing one-run check file, time table or trial stops the page} -body {
+    set found {}
+    foreach name {full.tsv times.tsv trial.tsv} {
+        lappend found [lindex [midpoint_test::page $name] 0]
+    }
+    set found
+} -cleanup {
+    file delete -force $midpoint_test::scratch
+} -result {1 1 1}
 
 ::tcltest::test midpoint-5.6 {a missing file of the kit's entries stops the page} -body {
     midpoint_test::page kit.tsv

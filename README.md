@@ -18,7 +18,9 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make gds CELL=NAME` | redraws one cell's GDS and nothing else |
-| `make lib` | characterises the extracted netlists at typ_1p20V_25C and slow_1p08V_125C into build/lib, with a run at the log-midpoint of every grid cell, runs the kit's sg13g2_inv_1 through the same deck at every point of the kit's own table, and rewrites doc/liberty.rst, the page of the counting and of the tables' differences from ngspice |
+| `make lib` | characterises the extracted netlists at typ_1p20V_25C and slow_1p08V_125C into build/lib, with a run at the log-midpoint of every grid cell, runs the kit's sg13g2_inv_1 through the same decks at every point of the kit's own table, and rewrites doc/liberty.rst, the page of the counting, of the tables' differences from ngspice and of the characterisation's time |
+| `make compare REFERENCE=DIR REFERENCE_RUN=TEXT` | compares every entry of the built Liberty files with those in DIR within 0.1 % (or 0.1 ps, 0.01 fF, 0.01 fJ) and writes the reports to doc/results/characterisation |
+| `make held-trial` | runs the first table point of ls_dl_1 at the typical corner as a one-run deck, from an ngspice snapshot and from held voltages, into doc/results/characterisation/held_trial.tsv |
 | `make axes` | sweeps each cell's slews and loads on its extracted netlist at both corners, places its table axes and refines them at the midpoints, into char/axes.tcl and doc/axes.rst (both committed); `CELL=NAME` sweeps one cell and keeps the others' axes |
 | `make verilog` | generates build/verilog/escal.v from the typical Liberty file |
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, which are committed |
@@ -27,7 +29,7 @@ Other targets:
 | `make results` | runs the specification's benches (`signoff run signoff/escal.toml --only spec`), writes doc/results from their values and draws delay and energy against VDDL into build/results |
 | `make stretch` | regenerates the stretch rows (signoff/escal.stretch.toml) from bench/stretch.tcl |
 
-CI (.ci/run) installs what the flow needs, runs the same steps on a clean clone and prints the wall time of each, the characterisation among them. The characteriser runs one ngspice a core; ESCAL_JOBS sets another number of workers.
+CI (.ci/run) installs what the flow needs, runs the same steps on a clean clone and prints the wall time of each, the characterisation among them. The characteriser runs one ngspice a core, each on one thread; ESCAL_JOBS sets another number of workers. Each arc's hold is simulated once a corner, and every table point's edges start from the voltages it leaves (doc/liberty.rst, "Characterisation time").
 
 ## Tools
 
@@ -45,8 +47,8 @@ signoff/pending lists every figure not yet met, with its reason, and every cell,
 |---|---|
 | cells/CELL | schematic, symbol and Magic layout script of each cell |
 | layout | the template and drawing procedures, the LEF writer, the KLayout LVS runner |
-| char | the characteriser, the placed table axes (char/axes.tcl) and their sweep, the run of the kit's sg13g2_inv_1 against its Liberty, the Verilog generator and the generator of doc/liberty.rst |
-| bench | the stepped and vmin benches, the recomputation script, the clamp's sweep and its recomputation, the clamp behind ls_cc_1, the command benches of the tables between grid points and of inv_1's input capacitance, and the generators of the stretch rows and the results tables |
+| char | the characteriser and its held-state runs, the placed table axes (char/axes.tcl) and their sweep, the run of the kit's sg13g2_inv_1 against its Liberty, the comparison of two Liberty files, the time table of a characterisation, the Verilog generator and the generator of doc/liberty.rst |
+| bench | the stepped and vmin benches, the recomputation script, the clamp's sweep and its recomputation, the clamp behind ls_cc_1, the command benches of the tables between grid points and of inv_1's input capacitance, the trial of snapshots against held states, and the generators of the stretch rows and the results tables |
 | lef, lib, verilog | the committed LEF, Liberty and Verilog views, copied from build/ by `make views` |
 | signoff | escal.toml, escal.limits.toml (the specification's corners and limits), escal.stretch.toml (generated stretch rows) and pending |
 | tests | tcltest files, with inputs written by the project in tests/cases and planted faults in tests/faults |
