@@ -59,12 +59,13 @@ proc escal::report::run_name {line} {
     return "$run, $workers workers"
 }
 
-# this run's edge seconds by corner and cell, the ESCAL cells' and the kit's
+# this run's edge seconds by corner and cell, the kit's left out
 proc escal::report::edge_seconds {rows} {
     set found {}
     foreach row $rows {
-        set corner [regsub {^kit_} [dict get $row corner] ""]
-        dict set found $corner [dict get $row cell] [dict get $row edges_s]
+        if {![string match kit_* [dict get $row corner]]} {
+            dict set found [dict get $row corner] [dict get $row cell] [dict get $row edges_s]
+        }
     }
     return $found
 }

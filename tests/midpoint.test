@@ -422,16 +422,17 @@ proc midpoint_test::page {{leave {}} {holds_corner {}} {full {}} {before {}}} {
     file delete -force $midpoint_test::scratch
 } -result {0 1 1}
 
-::tcltest::test midpoint-5.7 {the page's time tables: this run's, and the earlier run's hold as its one-run transients less this run's edges} -body {
+::tcltest::test midpoint-5.7 {the page's time tables: this run's, and the earlier run's hold as its one-run transients less this run's edges, the kit's left out} -body {
     lassign [midpoint_test::page] status text
     list $status [regexp {This run, the test run, 2 workers:} $text] \
         [regexp {\* - typ_1p20V_25C\s+- grid_cell\s+- 6\s+- 2\s+- 1\s+- 10\s+- 1\s+- 14} $text] \
         [regexp {Before held states, the earlier test run, 2 workers\.} $text] \
         [regexp {\* - typ_1p20V_25C\s+- grid_cell\s+- 9\s+- 2\s+- 15\s+- 10\s+- 1\s+- 28} $text] \
-        [regexp {\* - typ_1p20V_25C\s+- all, wall 15 s} $text]
+        [regexp {\* - typ_1p20V_25C\s+- all, wall 15 s\s+- 9\s+- 2\s+- 15\s+- 10\s+- 1\s+- 28} $text] \
+        [regexp {\* - kit_typ_1p20V_25C\s+- sg13g2_inv_1\s+- 2} $text] [regexp {kit_typ_1p20V_25C\s+- all} $text]
 } -cleanup {
     file delete -force $midpoint_test::scratch
-} -result {0 1 1 1 1 1}
+} -result {0 1 1 1 1 1 1 0}
 
 ::tcltest::test midpoint-5.8 {an earlier time table with a cell that this run has no edges of stops the page} -body {
     set before [string map {grid_cell other_cell} [escal::char::read_text [file join $midpoint_test::cases page_times_before.tsv]]]
