@@ -20,7 +20,7 @@ Other targets:
 | `make gds CELL=NAME` | redraws one cell's GDS and nothing else |
 | `make lib` | characterises the extracted netlists at typ_1p20V_25C and slow_1p08V_125C into build/lib, with a run at the log-midpoint of every grid cell, runs the kit's sg13g2_inv_1 through the same decks at every point of the kit's own table, and rewrites doc/liberty.rst, the page of the counting, of the tables' differences from ngspice and of the characterisation's time |
 | `make compare REFERENCE=DIR REFERENCE_RUN=TEXT` | compares every entry of the built Liberty files with those in DIR within 0.1 % (or 0.1 ps, 0.01 fF, 0.01 fJ) and writes the reports to doc/results/characterisation |
-| `make held-trial` | runs the first table point of ls_dl_1 at the typical corner as a one-run deck, from an ngspice snapshot and from held voltages, into doc/results/characterisation/held_trial.tsv |
+| `make held-trial` | runs the first table point of ls_dl_1 at the typical corner as a one-run deck, from an ngspice snapshot and from held voltages, and inv_1's point of the largest difference from the one-run characteriser both ways at two solver tolerances, into doc/results/characterisation/held_trial.tsv |
 | `make axes` | sweeps each cell's slews and loads on its extracted netlist at both corners, places its table axes and refines them at the midpoints, into char/axes.tcl and doc/axes.rst (both committed); `CELL=NAME` sweeps one cell and keeps the others' axes |
 | `make verilog` | generates build/verilog/escal.v from the typical Liberty file |
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, which are committed |
