@@ -4,27 +4,33 @@ package require tcltest
 ::tcltest::configure -testdir [file dirname [file normalize [info script]]] \
     -singleproc true -verbose {e}
 
-set passed 0
-set failed 0
-set skipped 0
+# the counts live in a namespace of their own, because test bodies run at
+# the global level and may set any global name
+namespace eval ::all_tests {
+    variable passed 0
+    variable failed 0
+    variable skipped 0
+}
 proc ::tcltest::cleanupTestsHook {} {
     variable numTests
-    incr ::passed $numTests(Passed)
-    incr ::failed $numTests(Failed)
-    incr ::skipped $numTests(Skipped)
+    incr ::all_tests::passed $numTests(Passed)
+    incr ::all_tests::failed $numTests(Failed)
+    incr ::all_tests::skipped $numTests(Skipped)
 }
 
 foreach file [lsort [glob -directory [::tcltest::testsDirectory] *.test]] {
     puts "== [file tail $file]"
     if {[catch {source $file} message]} {
         puts "$file: $message"
-        incr failed
+        incr ::all_tests::failed
     }
 }
 
-if {$skipped} {
-    puts "$passed passed, $failed failed, $skipped skipped"
-} else {
-    puts "$passed passed, $failed failed"
+namespace eval ::all_tests {
+    if {$skipped} {
+        puts "$passed passed, $failed failed, $skipped skipped"
+    } else {
+        puts "$passed passed, $failed failed"
+    }
+    exit [expr {$failed > 0}]
 }
-exit [expr {$failed > 0}]

@@ -47,13 +47,13 @@ proc compare_test::without {group} {
 # line of one kind
 proc compare_test::outcome {pairs kind} {
     variable reference
-    lassign [escal::compare::report $reference [variant $pairs]] lines passed
+    lassign [escal::compare::report $reference [variant $pairs]] lines agreed
     foreach line $lines {
         if {[lindex $line 0] eq $kind} {
-            return [list $passed $line]
+            return [list $agreed $line]
         }
     }
-    return [list $passed "no line of $kind"]
+    return [list $agreed "no line of $kind"]
 }
 
 ::tcltest::test compare-1.1 {a delay 0.0999 % from the reference agrees} -body {
@@ -104,13 +104,13 @@ proc compare_test::outcome {pairs kind} {
 } -match glob -result {time *1 disagree; largest 0.2000 % (1.002 against 1)*cell_rise 0.1 0.01}
 
 ::tcltest::test compare-3.1 {a table missing from the rebuilt file disagrees} -body {
-    lassign [escal::compare::report $compare_test::reference [compare_test::without rise_power]] lines passed
-    list $passed [llength [lsearch -all $lines {only in the reference file: *rise_power*}]] [lindex $lines end]
+    lassign [escal::compare::report $compare_test::reference [compare_test::without rise_power]] lines agreed
+    list $agreed [llength [lsearch -all $lines {only in the reference file: *rise_power*}]] [lindex $lines end]
 } -result {0 4 DISAGREE}
 
 ::tcltest::test compare-3.2 {a table that only the rebuilt file holds disagrees} -body {
-    lassign [escal::compare::report [compare_test::without rise_power] $compare_test::reference] lines passed
-    list $passed [llength [lsearch -all $lines {only in the rebuilt file: *rise_power*}]]
+    lassign [escal::compare::report [compare_test::without rise_power] $compare_test::reference] lines agreed
+    list $agreed [llength [lsearch -all $lines {only in the rebuilt file: *rise_power*}]]
 } -result {0 4}
 
 ::tcltest::test compare-3.3 {an energy table on another slew axis disagrees} -body {
@@ -119,8 +119,8 @@ proc compare_test::outcome {pairs kind} {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 1");} {input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.1, 2");}}]] lines passed
-    list $passed [lindex $lines end]
+    index_1 ("0.1, 2");}}]] lines agreed
+    list $agreed [lindex $lines end]
 } -result {0 DISAGREE}
 
 ::tcltest::test compare-3.4 {a garbled entry stops the comparison} -body {
