@@ -178,7 +178,7 @@ proc escal::compare::report {reference_path ours_path} {
     variable share_pct
     variable floors
     lassign [compare [entries $reference_path] [entries $ours_path]] summary only
-    set lines [list "reference $reference_path" "ours $ours_path" \
+    set lines [list "reference [file tail $reference_path]" "rebuilt [file tail $ours_path]" \
         "limit $share_pct % or the floor ([join [lmap {kind floor} $floors {expr {$floor > 0 ? "$kind $floor" : [continue]}}] {, }])"]
     set passed 1
     foreach kind [lsort [dict keys $summary]] {
