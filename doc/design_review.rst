@@ -580,9 +580,11 @@ models.
      - The characterise step of ``.ci/run`` held to 2 cores (``taskset -c
        0,1``) on a clean clone: 1145 s at revision bc7dc17 and
        1706 s at revision 7ef2501, with the placed tables, while the other
-       cores ran only short tests; ``make lib verilog`` at revision
-       b8aa77e with nothing else running, 1625 s, and with held states
-       (see the review below); the time tables of ``doc/liberty.rst``,
+       cores ran only short tests; ``make lib verilog`` with nothing else
+       running, 1625 s at revision b8aa77e and, with held states (see the
+       review below), 547 s at revision 56da3bf; the characterise step of
+       ``.ci/run`` held to 2 cores at revision 5c70519, 703 s of a whole
+       CI of 1140 s; the time tables of ``doc/liberty.rst``,
        "Characterisation time".
    * - The counting booked the whole output charge on the rise (inv_1: 3.713
        and -0.568 fJ against the kit's 1.518 and 1.549 fJ), took the input
