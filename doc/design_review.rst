@@ -711,6 +711,14 @@ by the comparison of every entry with the one-run characteriser's.
      - The held tables are kept at the one-run deck's tolerance, and the
        210 entries that differ past 0.1 % stay listed
        (``plan:char:one_run_agreement``). At 1e-6 the two ways agree within
-       0.15 % (0.003 fJ) there.
-     - ``make held-trial`` and ``make compare``.
+       0.15 % (0.003 fJ) there. The midpoint bench of inv_1 at the typical
+       corner stops on such a figure, its largest at 92.7 fF, which a
+       one-run deck on signoff's netlist gives 0.668 % apart against the
+       bench's 0.5 %; the row stays listed with that reason. Measuring each
+       supply's charge on an integrator node, as the input's already is,
+       would keep that charge to the solver's own sums instead of the
+       trapezoid rule over its time points; it changes the counting and is
+       left to it.
+     - ``make held-trial`` and ``make compare``; ``midpoint_inv_1`` in
+       every ``signoff run``.
 
