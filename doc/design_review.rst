@@ -716,9 +716,10 @@ by the comparison of every entry with the one-run characteriser's.
        one-run deck on signoff's netlist gives 0.668 % apart against the
        bench's 0.5 %; the row stays listed with that reason. Measuring each
        supply's charge on an integrator node, as the input's already is,
-       would keep that charge to the solver's own sums instead of the
-       trapezoid rule over its time points; it changes the counting and is
-       left to it.
+       gave VDD's charge of that rise as -363.440 fC at both tolerances in
+       a one-run deck, where the trapezoid rule over the time points gives
+       -363.350 and -363.435 fC (a scratch trial, not committed); it
+       changes the counting and is left to it.
      - ``make held-trial`` and ``make compare``; ``midpoint_inv_1`` in
        every ``signoff run``.
 
