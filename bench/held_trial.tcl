@@ -60,19 +60,18 @@ proc trial::figures {cell corner_name slew load reltol} {
     set whole [file join $folder one-run]
     escal::char::run_folder $whole [string map $tolerance \
         [escal::char::timing_deck $cell $setting $netlist $ports $slew $load $holds]]
-    set runs [list $whole]
     set nodes [escal::char::held_nodes $cell $ports [escal::char::internal_nets $netlist $cell]]
     set hold [file join $folder held]
     escal::char::run_folder $hold [string map $tolerance \
         [escal::char::hold_deck $cell $setting $netlist $ports "" $holds $nodes [list $slew]]]
     escal::char::run_all [list $whole $hold]
     set voltages [escal::char::held_voltages $hold $nodes [list $slew]]
-    set edges {}
-    foreach state {high low} {
-        set edge [file join $folder $state]
-        escal::char::run_folder $edge [string map $tolerance [escal::char::edge_deck $cell $setting $netlist $ports "" \
-            $state [dict get $voltages $state $slew] [list [list $slew $load]]]]
-        lappend edges $edge
+    set runs [escal::char::edge_runs $cell $setting $netlist $ports "" $voltages [list $slew] [list $load] \
+        [file join $folder edge]]
+    set edges [lmap run $runs {lindex $run 2}]
+    foreach edge $edges {
+        set deck [file join $edge run.sp]
+        escal::char::write_text $deck [string map $tolerance [escal::char::read_text $deck]]
     }
     escal::char::run_all $edges
     foreach folder [list $whole $hold {*}$edges] {
@@ -81,12 +80,7 @@ proc trial::figures {cell corner_name slew load reltol} {
 
     set values [escal::char::measures $whole [escal::char::measure_names $cell $ports]]
     set found [dict create one-run [escal::char::timing_figures $cell $setting $ports $slew $load $values]]
-    set values {}
-    foreach state {high low} edge $edges {
-        set values [dict merge $values [lindex [escal::char::edge_measures $edge \
-            [escal::char::edge_names $cell $ports "" $state] [list [list $slew $load]]] 0]]
-    }
-    dict set found held [escal::char::timing_figures $cell $setting $ports $slew $load $values]
+    dict set found held [dict get [escal::char::edge_figures $cell $setting $ports "" $runs] [list $slew $load]]
     return $found
 }
 

@@ -157,8 +157,8 @@ proc escal::char::held_record {holds name pin} {
 }
 
 # The table points that a one-run deck checks in each arc: the first, where
-# a delay is shortest and the hold matters most, and the last, where an
-# edge run's own hold past the hold run's is longest.
+# a delay is shortest and the hold matters most, and the last, whose load
+# lies farthest from the hold run's and whose state is read latest.
 proc escal::char::check_points {name} {
     lassign [axes $name] slews loads
     return [list [list [lindex $slews 0] [lindex $loads 0]] [list [lindex $slews end] [lindex $loads end]]]
@@ -290,40 +290,19 @@ proc escal::char::characterise {corner_name cells} {
         set voltages [held_voltages $folder $nodes $read]
         lassign [axes $name] slews loads
         foreach {kind slew_axis load_axis} [list grid $slews $loads midpoint [midpoints $slews] [midpoints $loads]] {
-            foreach state {high low} {
-                foreach slew $slew_axis {
-                    set points [lmap load $load_axis {list $slew $load}]
-                    set folder [run_path $corner_name $name [arc_leaf $name $pin ${kind}_${state}_s$slew]]
-                    run_folder $folder [edge_deck $name $corner $netlist $ports $pin $state \
-                        [dict get $voltages $state $slew] $points]
-                    lappend edge_runs [list $kind $name $pin $state $points $folder]
-                    lappend folders $folder
-                }
-            }
+            set runs [edge_runs $name $corner $netlist $ports $pin $voltages $slew_axis $load_axis \
+                [run_path $corner_name $name [arc_leaf $name $pin $kind]]]
+            dict set edge_runs [list $kind $name $pin] $runs
+            lappend folders {*}[lmap run $runs {lindex $run 2}]
         }
     }
     run_all $folders $simulator
 
-    set measured {}
-    foreach run $edge_runs {
-        lassign $run kind name pin state points folder
-        set ports [lindex [dict get $nets $name] 1]
-        foreach point $points values [edge_measures $folder [edge_names $name $ports $pin $state] $points] {
-            dict set measured $kind $name $pin $point $state $values
-        }
-    }
     set tables {grid {} midpoint {}}
-    dict for {kind by_cell} $measured {
-        dict for {name arcs} $by_cell {
-            set ports [lindex [dict get $nets $name] 1]
-            dict for {pin points} $arcs {
-                dict for {point states} $points {
-                    lassign $point slew load
-                    set values [dict merge [dict get $states high] [dict get $states low]]
-                    dict set tables $kind $name $pin $point [timing_figures $name $corner $ports $slew $load $values $pin]
-                }
-            }
-        }
+    dict for {key runs} $edge_runs {
+        lassign $key kind name pin
+        set ports [lindex [dict get $nets $name] 1]
+        dict set tables $kind $name $pin [edge_figures $name $corner $ports $pin $runs]
     }
 
     # each held table against its one-run decks

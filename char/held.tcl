@@ -342,3 +342,43 @@ proc escal::char::edge_measures {folder names points} {
     }
     return $found
 }
+
+# The edge runs of one arc from its hold run's voltages: for each held state
+# and slew, one folder, named base_STATE_sSLEW, that runs every load.
+# Returns the runs, each {state points folder}, for edge_figures.
+proc escal::char::edge_runs {name corner netlist ports pin voltages slews loads base} {
+    set runs {}
+    foreach state {high low} {
+        foreach slew $slews {
+            set points [lmap load $loads {list $slew $load}]
+            set folder ${base}_${state}_s$slew
+            run_folder $folder [edge_deck $name $corner $netlist $ports $pin $state \
+                [dict get $voltages $state $slew] $points]
+            lappend runs [list $state $points $folder]
+        }
+    }
+    return $runs
+}
+
+# Each point's figures, from the edge runs of both its held states.
+proc escal::char::edge_figures {name corner ports pin runs} {
+    set measured {}
+    foreach run $runs {
+        lassign $run state points folder
+        foreach point $points values [edge_measures $folder [edge_names $name $ports $pin $state] $points] {
+            dict set measured $point $state $values
+        }
+    }
+    set found {}
+    dict for {point states} $measured {
+        lassign $point slew load
+        foreach state {high low} {
+            if {![dict exists $states $state]} {
+                error "$name at slew $slew ns, load $load pF has no edge run from the held $state state"
+            }
+        }
+        set values [dict merge [dict get $states high] [dict get $states low]]
+        dict set found $point [timing_figures $name $corner $ports $slew $load $values $pin]
+    }
+    return $found
+}

@@ -110,31 +110,9 @@ proc escal::kit::simulate {corner_name slews loads} {
     escal::char::run_all [list $held] $escal::char::simulator
     set voltages [escal::char::held_voltages $held $nodes $slews]
 
-    set runs {}
-    foreach state {high low} {
-        foreach slew $slews {
-            set points [lmap load $loads {list $slew $load}]
-            set run [file join $folder grid_${state}_s$slew]
-            escal::char::run_folder $run [escal::char::edge_deck $cell $corner $source $ports "" $state \
-                [dict get $voltages $state $slew] $points]
-            lappend runs [list $state $points $run]
-        }
-    }
+    set runs [escal::char::edge_runs $cell $corner $source $ports "" $voltages $slews $loads [file join $folder grid]]
     escal::char::run_all [lmap run $runs {lindex $run 2}] $escal::char::simulator
-    set measured {}
-    foreach run $runs {
-        lassign $run state points folder
-        set names [escal::char::edge_names $cell $ports "" $state]
-        foreach point $points values [escal::char::edge_measures $folder $names $points] {
-            dict set measured $point $state $values
-        }
-    }
-    set found {}
-    dict for {point states} $measured {
-        lassign $point slew load
-        set values [dict merge [dict get $states high] [dict get $states low]]
-        dict set found $point [escal::char::timing_figures $cell $corner $ports $slew $load $values]
-    }
+    set found [escal::char::edge_figures $cell $corner $ports "" $runs]
     return $found
 }
 

@@ -161,6 +161,13 @@ proc held_test::log {text} {
     escal::char::log_errors "Warning : IC on non-existent node - xdut.bogus, ignored\n"
 } -result {{Warning : IC on non-existent node - xdut.bogus, ignored}}
 
+::tcltest::test held-4.7 {a point with the edge run of only one held state stops the reader} -body {
+    set names [escal::char::edge_names inv_1 {A Y VDD VSS} "" high]
+    set stop [expr {[escal::char::edge_stop 0.1] * 1e-9}]
+    set folder [held_test::log "[join [lmap name $names {string cat "p0_$name = 1.0"}] \n]\np0_end = $stop\n"]
+    list [catch {escal::char::edge_figures inv_1 [held_test::corner] {A Y VDD VSS} "" [list [list high {{0.1 0.001}} $folder]]} message] $message
+} -result {1 {inv_1 at slew 0.1 ns, load 0.001 pF has no edge run from the held low state}}
+
 # the full-run check
 
 ::tcltest::test held-5.1 {a held figure 0.0999 % from its one-run deck agrees, 0.1001 % does not} -body {
