@@ -23,9 +23,9 @@ export PDK := ihp-sg13g2
 
 SHELL := bash
 .SECONDEXPANSION:
-.PHONY: all netlist layouts gds lef extract axes lib verilog compare held-trial views lvs-klayout test check stretch results clean
+.PHONY: all netlist layouts gds lef extract axes lib verilog compare held-trial views block block-without lvs-klayout test check stretch results clean
 
-all: netlist layouts lef lib verilog
+all: netlist layouts lef lib verilog block
 
 # schematics
 
@@ -139,6 +139,55 @@ views: lef lib verilog
 	cp build/lef/escal.lef lef/escal.lef
 	cp $(CORNERS:%=build/lib/escal_%.lib) lib/
 	cp build/verilog/escal.v verilog/escal.v
+
+# test block
+
+# ORFS's own Makefile on flow/ls_block, with the committed LEF and Liberty and
+# the GDS just drawn. The shifters' columns and taps and the netlist's masters
+# are checked on the routed database before it is copied to build/block with
+# the GDS and the flow's picture of the block.
+BLOCK_WORK := build/block/work
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/ls_block/base
+BLOCK_CORES ?= $(shell nproc)
+
+block: build/block/6_final.odb
+
+build/block/6_final.odb: $(CELLS:%=build/gds/%.gds) lef/escal.lef $(CORNERS:%=lib/escal_%.lib) \
+		$(wildcard flow/ls_block/*) flow/check_columns.tcl flow/check_netlist.tcl
+	@test -n "$(FLOW_HOME)" -a -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME must name OpenROAD-flow-scripts' flow folder"; exit 1; }
+	@rm -rf $(BLOCK_WORK) build/block/6_final.odb build/block/6_final.gds
+	@mkdir -p build/block build/log
+	@echo "ORFS on flow/ls_block, $(BLOCK_CORES) cores"
+	@start=$$(date +%s); \
+	env -u MAKEFLAGS -u MAKELEVEL $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/ls_block/config.mk) \
+	    WORK_HOME=$(abspath $(BLOCK_WORK)) NUM_CORES=$(BLOCK_CORES) >build/log/block.log 2>&1 \
+	    || { tail -n 30 build/log/block.log; exit 1; }; \
+	echo "ORFS wall time $$(( $$(date +%s) - start )) s"
+	cp $(BLOCK_RESULTS)/6_final.gds build/block/6_final.gds
+	cp $(BLOCK_WORK)/reports/ihp-sg13g2/ls_block/base/final_all.webp.png build/block/ls_block.png
+	CHECK_ODB=$(BLOCK_RESULTS)/6_final.odb openroad -exit -no_init -no_splash -threads 1 flow/check_columns.tcl
+	NETLIST_ODB=$(BLOCK_RESULTS)/1_synth.odb CHECK_ODB=$(BLOCK_RESULTS)/6_final.odb PHYSICAL_CELLS="tap_1 $(FILLERS)" \
+	    openroad -exit -no_init -no_splash -threads 1 flow/check_netlist.tcl
+	cp $(BLOCK_RESULTS)/6_final.odb build/block/6_final.odb
+
+# The same flow with one or more hooks put back to the platform's defaults
+# (HOOK="NAME ..."), into build/block_without/NAME+..., for the user guide's
+# account of what each hook prevents (doc/use.rst). A flow that stops is a
+# result here, so the target does not fail on it.
+HOOK_DEFAULTS := PRE_FLOORPLAN_TCL= POST_FLOORPLAN_TCL= \
+	TAPCELL_TCL=$(FLOW_HOME)/platforms/ihp-sg13g2/tapcell.tcl \
+	PDN_TCL=$(FLOW_HOME)/platforms/ihp-sg13g2/pdn.tcl \
+	MAKE_TRACKS= PLACE_PINS_ARGS=
+WITHOUT = build/block_without/$(subst $(eval) ,+,$(strip $(HOOK)))
+
+block-without: $(CELLS:%=build/gds/%.gds)
+	@test -n "$(strip $(HOOK))" -a "$(words $(HOOK))" = "$(words $(filter $(addsuffix =%,$(HOOK)),$(HOOK_DEFAULTS)))" \
+	    || { echo "HOOK must name one or more of: $(foreach d,$(HOOK_DEFAULTS),$(firstword $(subst =, ,$(d))))"; exit 1; }
+	@rm -rf $(WITHOUT) && mkdir -p $(WITHOUT)
+	-env -u MAKEFLAGS -u MAKELEVEL $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/ls_block/config.mk) \
+	    WORK_HOME=$(abspath $(WITHOUT)) NUM_CORES=$(BLOCK_CORES) $(filter $(addsuffix =%,$(HOOK)),$(HOOK_DEFAULTS)) \
+	    >$(WITHOUT)/flow.log 2>&1; echo "ORFS exit $$?" >>$(WITHOUT)/flow.log
+	@tail -n 3 $(WITHOUT)/flow.log
 
 # bench
 

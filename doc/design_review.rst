@@ -105,7 +105,8 @@ First review of the plan
        technology LEF.
      - minor
      - The block flow reads sg13g2_stdcell.lef for the site.
-     - Not built yet: the test block (pending).
+     - The test block (``make block``): the platform's SC_LEF gives the
+       site, and flow/ls_block adds only lef/escal.lef.
 
 Second review of the plan
 -------------------------
@@ -271,8 +272,8 @@ The change that moved the test block onto OpenROAD-flow-scripts, set 7 x 7
 Liberty tables with a limit between grid points and a footprint for each
 topology, and widened the critical-charge search was given with the
 requirements and the changed plan to one reviewer who had no part in it. Its
-findings on the Liberty tables and the budget are kept here. The findings on
-the critical-charge bench and the test block are added with those parts.
+findings on the Liberty tables, the budget and the test block are kept here.
+The findings on the critical-charge bench are added with that bench.
 
 .. list-table::
    :header-rows: 1
@@ -313,6 +314,43 @@ the critical-charge bench and the test block are added with those parts.
        3.6 ns, load 0.037 pF), run again alone, takes 6.8 s of one core at the
        typical corner (8.3 us simulated, for its 1.6 and 6.4 us holds) and
        2.0 s at the slow one.
+   * - A tap column on the island side of a shifter column leaves the
+       shifter's VDD band, which opens to one side only, more than 20 um from
+       any VDD tie (LU.a), and a VDD side that meets another island leaves the
+       band untied.
+     - blocks the release
+     - Each two-row shifter holds an ntap1 under its middle VDD rail. The
+       block's tap hook puts a tap_1 column on both sides of every group of
+       shifter columns and more between them, no two more than 20 um apart.
+     - The faults ``ls_cc_1_vdd_tap_cut`` and ``ls_dl_1_vdd_tap_cut`` in every
+       ``signoff run``. ``make block`` runs ``flow/check_columns.tcl`` on the
+       routed database, which finds a tap_1 within 20 um on both rows of every
+       two-row instance (tests/columns.test), and signoff's routed check runs
+       the kit's DRC on the block.
+   * - A cell whose function is OUT = IN qualifies as a buffer, so a resizer
+       may insert a shifter or iso_lo_1 as one.
+     - wrong figure
+     - ``dont_use : true`` on every shifter and on iso_lo_1; each topology has
+       its own ``cell_footprint``.
+     - tests/footprint.test (OpenROAD's equivalence and buffer reports on the
+       built Liberty files).
+   * - The platform matches cell footprints, so a kit inverter could replace
+       inv_1; repair_timing could swap one shifter for another, and
+       buffer_ports could put a VDD buffer between a VDDL-level port and IN.
+     - breaks a requirement
+     - The block's PRE_FLOORPLAN_TCL puts dont_touch on every ESCAL instance.
+     - ``make block`` runs ``flow/check_netlist.tcl``, which fails when an
+       instance of the synthesised netlist reaches the routed block under
+       another master or the flow adds any cell other than tap_1 and the
+       fillers (tests/block_netlist.test). The block's log shows buffer_ports
+       declining each VDDL-level input (RSZ-0085).
+   * - A power via stack that lands on a VDDL or VDDH bar shorts VDD to the
+       second supply.
+     - blocks the release
+     - The block's PDN_TCL puts its TopMetal1 straps at least 2 um clear of
+       every shifter column, so no Metal1-to-TopMetal1 stack reaches Metal2
+       there.
+     - signoff's routed LVS, where such a short merges two supply nets.
 
 Review of the 9 x 7 Liberty tables for the re-sized shifters
 ------------------------------------------------------------
