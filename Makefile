@@ -171,9 +171,11 @@ build/block/6_final.odb: $(CELLS:%=build/gds/%.gds) lef/escal.lef $(CORNERS:%=li
 	cp $(BLOCK_RESULTS)/6_final.odb build/block/6_final.odb
 
 # The same flow with one or more hooks put back to the platform's defaults
-# (HOOK="NAME ..."), into build/block_without/NAME+..., for the user guide's
-# account of what each hook prevents (doc/use.rst). A flow that stops is a
-# result here, so the target does not fail on it.
+# (HOOK="NAME ..."), into build/block_without/NAME+..., with the column and
+# netlist checks on the last database it wrote and signoff's routed check on
+# its GDS, for the user guide's account of what each hook prevents
+# (doc/use.rst). A flow or check that fails is a result here, so the target
+# does not fail on it.
 HOOK_DEFAULTS := PRE_FLOORPLAN_TCL= POST_FLOORPLAN_TCL= \
 	TAPCELL_TCL=$(FLOW_HOME)/platforms/ihp-sg13g2/tapcell.tcl \
 	PDN_TCL=$(FLOW_HOME)/platforms/ihp-sg13g2/pdn.tcl \
@@ -188,6 +190,19 @@ block-without: $(CELLS:%=build/gds/%.gds)
 	    WORK_HOME=$(abspath $(WITHOUT)) NUM_CORES=$(BLOCK_CORES) $(filter $(addsuffix =%,$(HOOK)),$(HOOK_DEFAULTS)) \
 	    >$(WITHOUT)/flow.log 2>&1; echo "ORFS exit $$?" >>$(WITHOUT)/flow.log
 	@tail -n 3 $(WITHOUT)/flow.log
+	@results=$(WITHOUT)/results/ihp-sg13g2/ls_block/base; \
+	last=$$(ls -t $$results/*.odb 2>/dev/null | head -n 1); \
+	if [ -n "$$last" ]; then \
+	    echo "checks on $$last"; \
+	    CHECK_ODB=$$last openroad -exit -no_init -no_splash -threads 1 flow/check_columns.tcl; \
+	    NETLIST_ODB=$$results/1_synth.odb CHECK_ODB=$$last PHYSICAL_CELLS="tap_1 $(FILLERS)" \
+	        openroad -exit -no_init -no_splash -threads 1 flow/check_netlist.tcl; \
+	fi; \
+	if [ -f $$results/6_final.gds ]; then \
+	    config=$(WITHOUT)/without_$(subst +,_,$(notdir $(WITHOUT))).toml; \
+	    sed -e 's|build/block/6_final|$(WITHOUT)/results/ihp-sg13g2/ls_block/base/6_final|' signoff/escal.toml > $$config; \
+	    signoff run $$config --only routed -v | grep -v '^        pass'; \
+	fi; true
 
 # bench
 
