@@ -234,5 +234,14 @@ check: lvs-klayout test
 	@echo "open items (signoff/pending):"
 	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending || true
 
+# The kit's LVS deck on the routed block in flat mode, once on a copy with
+# only the top cell's labels and once as ORFS wrote it, each against the
+# block's schematic and against one with in_b and in_c swapped, into
+# doc/results/block_kit_lvs.txt. The copy must match its schematic and must
+# not match the swapped one. The runs on the GDS as written are only reported.
+.PHONY: block-kit-lvs
+block-kit-lvs: build/block/6_final.odb $(CELLS:%=build/netlist/%.spice)
+	tclsh flow/kit_lvs.tcl doc/results/block_kit_lvs.txt "\`\`make block-kit-lvs\`\` at revision $(REVISION)" $(CELLS)
+
 clean:
 	rm -rf build

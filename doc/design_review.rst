@@ -352,6 +352,32 @@ The findings on the critical-charge bench are added with that bench.
        there.
      - signoff's routed LVS, where such a short merges two supply nets.
 
+The reviewer also checked, and the test block's run bore out, that
+PRE_FLOORPLAN_TCL runs before the floorplan's buffer removal and timing
+repair, that the installed flow reads every hook name above, and that the
+platform makes Metal2 tracks 0.42 um apart. One more case was found while the
+block was built:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The plan had the kit's KLayout LVS deck compare the flat routed layout
+       with the top ports matched loosely (``--ignore_top_ports_mismatch``).
+       So matched, the deck paired in_b with in_c and also matched a
+       schematic with in_b and in_c swapped.
+     - wrong figure
+     - The user guide runs the deck in flat mode with its strict port check
+       on a copy of the GDS that keeps only the top cell's labels. The
+       block's sign-off is signoff's routed check.
+     - ``make block-kit-lvs`` (``doc/results/block_kit_lvs.txt``), which fails
+       when that copy does not match the block's netlist or matches the
+       swapped one; tests/kit_lvs.test.
+
 Review of the 9 x 7 Liberty tables for the re-sized shifters
 ------------------------------------------------------------
 
