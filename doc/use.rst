@@ -221,5 +221,8 @@ VDDL pin                      Metal2 at x = 6.24 um, lower edge
 Signal wiring                 166 um, 43 vias (detailed route)
 signoff routed                11 of 11 items passed: 82 devices match, no DRC
                               violation
-ORFS wall time                TIME8 s on 8 cores, TIME2 s on 2 cores
+ORFS wall time                51 s on 8 cores, 45 s held to 2 cores (``taskset -c
+                              0,1``), ``make block`` at revision 4587aac; the flow's
+                              steps are short and run one after another, so more
+                              cores do not shorten it
 ============================  =====================================================
