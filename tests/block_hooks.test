@@ -41,10 +41,10 @@ proc block_hooks_test::openroad {settings} {
     list $status {*}$lines
 }
 
-# the test block's own floorplan from its DEF
+# the test block's own floorplan from its description
 proc block_hooks_test::block {args} {
     variable cases
-    openroad [concat [list DEF=[file join $cases block_hooks_block.def]] $args]
+    openroad [concat [list LAYOUT=[file join $cases block_hooks_block.tcl]] $args]
 }
 
 # a core of the given sites and rows, the first row R0 unless told

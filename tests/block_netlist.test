@@ -88,9 +88,16 @@ set block_netlist_test::channel {u_tie tie_1 u_shift ls_cc_1 u_clamp iso_lo_1 u_
     block_netlist_test::user [list NETLIST_ODB=/nonexistent/1_synth.odb CHECK_ODB=/nonexistent/6_final.odb PHYSICAL_CELLS=tap_1]
 } -result {1 {netlist fail: missing database /nonexistent/1_synth.odb}}
 
-::tcltest::test block_netlist-2.4 {a garbled database fails} -body {
-    set path [file join $block_netlist_test::cases block_netlist_garbled.odb]
+::tcltest::test block_netlist-2.4 {a garbled database fails} -setup {
+    file mkdir $block_netlist_test::scratch
+    set path [file join $block_netlist_test::scratch block_netlist_garbled.odb]
+    set output [open $path w]
+    puts $output "this is not an OpenROAD database"
+    close $output
+} -body {
     block_netlist_test::user [list NETLIST_ODB=$path CHECK_ODB=$path PHYSICAL_CELLS=tap_1]
+} -cleanup {
+    file delete -force $block_netlist_test::scratch
 } -match glob -result {1 {netlist fail: cannot read *block_netlist_garbled.odb*}}
 
 ::tcltest::test block_netlist-2.5 {without its databases the check gives its usage and fails} -body {

@@ -28,8 +28,8 @@ proc columns_test::block {name {tap tap_1}} {
     variable root
     variable cases
     variable script
-    openroad [list DEF=[file join $cases columns_$name.def] LEF=[file join $root lef escal.lef] \
-        SCRIPT=$script TAP=$tap] [file join $cases columns_block.tcl]
+    openroad [list CASE=$name LEF=[file join $root lef escal.lef] SCRIPT=$script TAP=$tap] \
+        [file join $cases columns_block.tcl]
 }
 
 # the script run as a user runs it, on a database file
@@ -44,11 +44,22 @@ proc columns_test::write_database {name} {
     variable scratch
     file mkdir $scratch
     set path [file join $scratch $name.odb]
-    set result [openroad [list DEF=[file join $cases columns_$name.def] LEF=[file join $root lef escal.lef] \
-        ODB=$path] [file join $cases columns_block.tcl]]
+    set result [openroad [list CASE=$name LEF=[file join $root lef escal.lef] ODB=$path] \
+        [file join $cases columns_block.tcl]]
     if {[lindex $result 0] || ![file exists $path]} {
         error "openroad wrote no database for $name"
     }
+    return $path
+}
+
+# a file with an ODB tag and then text and stray bytes
+proc columns_test::write_garbled {} {
+    variable scratch
+    file mkdir $scratch
+    set path [file join $scratch columns_garbled.odb]
+    set channel [open $path wb]
+    puts -nonewline $channel "ODB\nthis is no OpenROAD database\n\x00\x01\x02garbled\n"
+    close $channel
     return $path
 }
 
@@ -89,8 +100,10 @@ proc columns_test::write_database {name} {
 } -result [list 1 "columns fail: cannot read database [file join $columns_test::scratch none.odb]"]
 
 ::tcltest::test columns-4.2 {a garbled database file fails} -body {
-    columns_test::database [file join $columns_test::cases columns_garbled.odb]
-} -result [list 1 "columns fail: [file join $columns_test::cases columns_garbled.odb] is not a readable OpenROAD database"]
+    columns_test::database [columns_test::write_garbled]
+} -cleanup {
+    file delete -force $columns_test::scratch
+} -result [list 1 "columns fail: [file join $columns_test::scratch columns_garbled.odb] is not a readable OpenROAD database"]
 
 ::tcltest::test columns-4.3 {a database cut short fails} -body {
     set path [columns_test::write_database pass]

@@ -3,29 +3,34 @@ read_lef $platform/sg13g2_tech.lef
 read_lef $platform/sg13g2_stdcell.lef
 read_lef $env(LEF)
 
-# a DEF, or SITES by ROWS rows built as initialize_floorplan leaves them,
-# the first row FIRST and SHIFTERS two-row instances unplaced
-if {[info exists env(DEF)]} {
-    read_def $env(DEF)
+# the block described in LAYOUT, or SITES by ROWS rows with the first row
+# FIRST and SHIFTERS two-row instances, built as initialize_floorplan leaves them
+if {[info exists env(LAYOUT)]} {
+    source $env(LAYOUT)
 } else {
-    set database [ord::get_db]
-    set block [odb::dbBlock_create [odb::dbChip_create $database [$database getTech]] ls_block]
-    $block setDefUnits 1000
-    set site [[$database findMaster tap_1] getSite]
-    set width [expr {$env(SITES) * [$site getWidth]}]
-    set height [expr {$env(ROWS) * [$site getHeight]}]
-    set orient $env(FIRST)
-    for {set index 0} {$index < $env(ROWS)} {incr index} {
-        odb::dbRow_create $block ROW_$index $site 4800 [expr {7560 + $index * [$site getHeight]}] \
-            $orient HORIZONTAL $env(SITES) [$site getWidth]
-        set orient [expr {$orient eq "R0" ? "MX" : "R0"}]
-    }
-    $block setDieArea [odb::Rect x 0 0 [expr {$width + 9600}] [expr {$height + 15120}]]
-    $block setCoreArea [odb::Rect x 4800 7560 [expr {4800 + $width}] [expr {7560 + $height}]]
+    set floorplan [list sites $env(SITES) rows $env(ROWS) first $env(FIRST)]
+    set instances {}
     for {set index 0} {$index < $env(SHIFTERS)} {incr index} {
-        set master [expr {$index % 2 ? "ls_dl_1" : "ls_cc_1"}]
-        odb::dbInst_create $block [$database findMaster $master] u_shift_[format %c [expr {97 + $index}]]
+        lappend instances u_shift_[format %c [expr {97 + $index}]] [expr {$index % 2 ? "ls_dl_1" : "ls_cc_1"}]
     }
+}
+set database [ord::get_db]
+set block [odb::dbBlock_create [odb::dbChip_create $database [$database getTech]] ls_block]
+$block setDefUnits 1000
+set site [[$database findMaster tap_1] getSite]
+set sites [dict get $floorplan sites]
+set width [expr {$sites * [$site getWidth]}]
+set height [expr {[dict get $floorplan rows] * [$site getHeight]}]
+set orient [dict get $floorplan first]
+for {set index 0} {$index < [dict get $floorplan rows]} {incr index} {
+    odb::dbRow_create $block ROW_$index $site 4800 [expr {7560 + $index * [$site getHeight]}] \
+        $orient HORIZONTAL $sites [$site getWidth]
+    set orient [expr {$orient eq "R0" ? "MX" : "R0"}]
+}
+$block setDieArea [odb::Rect x 0 0 [expr {$width + 9600}] [expr {$height + 15120}]]
+$block setCoreArea [odb::Rect x 4800 7560 [expr {4800 + $width}] [expr {7560 + $height}]]
+foreach {name master} $instances {
+    odb::dbInst_create $block [$database findMaster $master] $name
 }
 
 # the hooks as the flow sources them, at the global level
