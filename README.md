@@ -23,7 +23,8 @@ Other targets:
 | `make held-trial` | runs the first table point of ls_dl_1 at the typical corner as a one-run deck, from an ngspice snapshot and from held voltages, and inv_1's point of the largest difference from the one-run characteriser both ways at two solver tolerances, into doc/results/characterisation/held_trial.tsv |
 | `make axes` | sweeps each cell's slews and loads on its extracted netlist at both corners, places its table axes and refines them at the midpoints, into char/axes.tcl and doc/axes.rst (both committed); `CELL=NAME` sweeps one cell and keeps the others' axes |
 | `make block` | places and routes the test block flow/ls_block with OpenROAD-flow-scripts (`$FLOW_HOME`), checks its shifter columns, taps and netlist on the routed database, and copies 6_final.odb, 6_final.gds and a picture of the block to build/block; `BLOCK_CORES` sets the flow's cores |
-| `make block-without HOOK=NAME` | the same flow with one of the block's hooks put back to the platform's default, into build/block_without/NAME (doc/use.rst) |
+| `make block-without HOOK=NAME` | the same flow with one or more of the block's hooks put back to the platform's defaults, into build/block_without/NAME, with the block's checks on what it wrote (doc/use.rst, "Hooks") |
+| `make block-kit-lvs` | runs the kit's KLayout LVS deck on the routed block four ways into doc/results/block_kit_lvs.txt (doc/use.rst, "The kit's LVS deck on a block") |
 | `make verilog` | generates build/verilog/escal.v from the typical Liberty file |
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, which are committed |
 | `make lvs-klayout` | the kit's KLayout LVS on every cell with devices, abutted to tap_1, and on each filler between tap_1 and inv_1 |
@@ -53,6 +54,6 @@ signoff/pending lists every figure not yet met, with its reason, and every cell,
 | bench | the stepped and vmin benches, the recomputation script, the clamp's sweep and its recomputation, the clamp behind ls_cc_1, the command benches of the tables between grid points and of inv_1's input capacitance, the trial of snapshots against held states, and the generators of the stretch rows and the results tables |
 | lef, lib, verilog | the committed LEF, Liberty and Verilog views, copied from build/ by `make views` |
 | signoff | escal.toml, escal.limits.toml (the specification's corners and limits), escal.stretch.toml (generated stretch rows) and pending |
-| flow | the test block flow/ls_block (an OpenROAD-flow-scripts design with its hooks) and the checks of a routed block's shifter columns, taps and netlist |
+| flow | the test block flow/ls_block (an OpenROAD-flow-scripts design with its hooks), the checks of a routed block's shifter columns, taps and netlist, and the run of the kit's LVS deck on it |
 | tests | tcltest files, with inputs written by the project in tests/cases and planted faults in tests/faults |
 | doc | the reference manual: the user guide (doc/use.rst), the template, the bench, a page a cell (doc/cells), the Liberty counting and tables between grid points (doc/liberty.rst, generated), the placement of the table axes (doc/axes.rst, generated), the results (doc/results, generated), the records of sizing attempts that a spec row names as out of reach (doc/attempts) and the design review |
