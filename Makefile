@@ -23,7 +23,7 @@ export PDK := ihp-sg13g2
 
 SHELL := bash
 .SECONDEXPANSION:
-.PHONY: all netlist layouts gds lef extract axes lib verilog compare held-trial views block block-without lvs-klayout test check stretch results clean
+.PHONY: all netlist layouts gds lef extract axes lib verilog compare held-trial views block block-without block-kit-lvs lvs-klayout test check stretch results clean
 
 all: netlist layouts lef lib verilog block
 
@@ -149,6 +149,13 @@ views: lef lib verilog
 BLOCK_WORK := build/block/work
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/ls_block/base
 BLOCK_CORES ?= $(shell nproc)
+# ORFS on the block into the WORK_HOME given after it
+ORFS_BLOCK = env -u MAKEFLAGS -u MAKELEVEL $(MAKE) -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(abspath flow/ls_block/config.mk) NUM_CORES=$(BLOCK_CORES)
+# the column and netlist checks on a database $(1) of the flow's results $(2)
+CHECK_BLOCK = CHECK_ODB=$(1) openroad -exit -no_init -no_splash -threads 1 flow/check_columns.tcl; \
+	check=$$?; NETLIST_ODB=$(2)/1_synth.odb CHECK_ODB=$(1) PHYSICAL_CELLS="tap_1 $(FILLERS)" \
+	    openroad -exit -no_init -no_splash -threads 1 flow/check_netlist.tcl && exit $$check
 
 block: build/block/6_final.odb
 
@@ -159,15 +166,12 @@ build/block/6_final.odb: $(CELLS:%=build/gds/%.gds) lef/escal.lef $(CORNERS:%=li
 	@mkdir -p build/block build/log
 	@echo "ORFS on flow/ls_block, $(BLOCK_CORES) cores"
 	@start=$$(date +%s); \
-	env -u MAKEFLAGS -u MAKELEVEL $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/ls_block/config.mk) \
-	    WORK_HOME=$(abspath $(BLOCK_WORK)) NUM_CORES=$(BLOCK_CORES) >build/log/block.log 2>&1 \
+	$(ORFS_BLOCK) WORK_HOME=$(abspath $(BLOCK_WORK)) >build/log/block.log 2>&1 \
 	    || { tail -n 30 build/log/block.log; exit 1; }; \
 	echo "ORFS wall time $$(( $$(date +%s) - start )) s"
 	cp $(BLOCK_RESULTS)/6_final.gds build/block/6_final.gds
 	cp $(BLOCK_WORK)/reports/ihp-sg13g2/ls_block/base/final_all.webp.png build/block/ls_block.png
-	CHECK_ODB=$(BLOCK_RESULTS)/6_final.odb openroad -exit -no_init -no_splash -threads 1 flow/check_columns.tcl
-	NETLIST_ODB=$(BLOCK_RESULTS)/1_synth.odb CHECK_ODB=$(BLOCK_RESULTS)/6_final.odb PHYSICAL_CELLS="tap_1 $(FILLERS)" \
-	    openroad -exit -no_init -no_splash -threads 1 flow/check_netlist.tcl
+	@($(call CHECK_BLOCK,$(BLOCK_RESULTS)/6_final.odb,$(BLOCK_RESULTS)))
 	cp $(BLOCK_RESULTS)/6_final.odb build/block/6_final.odb
 
 # The same flow with one or more hooks put back to the platform's defaults
@@ -186,17 +190,14 @@ block-without: $(CELLS:%=build/gds/%.gds)
 	@test -n "$(strip $(HOOK))" -a "$(words $(HOOK))" = "$(words $(filter $(addsuffix =%,$(HOOK)),$(HOOK_DEFAULTS)))" \
 	    || { echo "HOOK must name one or more of: $(foreach d,$(HOOK_DEFAULTS),$(firstword $(subst =, ,$(d))))"; exit 1; }
 	@rm -rf $(WITHOUT) && mkdir -p $(WITHOUT)
-	-env -u MAKEFLAGS -u MAKELEVEL $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/ls_block/config.mk) \
-	    WORK_HOME=$(abspath $(WITHOUT)) NUM_CORES=$(BLOCK_CORES) $(filter $(addsuffix =%,$(HOOK)),$(HOOK_DEFAULTS)) \
+	-$(ORFS_BLOCK) WORK_HOME=$(abspath $(WITHOUT)) $(filter $(addsuffix =%,$(HOOK)),$(HOOK_DEFAULTS)) \
 	    >$(WITHOUT)/flow.log 2>&1; echo "ORFS exit $$?" >>$(WITHOUT)/flow.log
 	@tail -n 3 $(WITHOUT)/flow.log
 	@results=$(WITHOUT)/results/ihp-sg13g2/ls_block/base; \
 	last=$$(ls -t $$results/*.odb 2>/dev/null | head -n 1); \
 	if [ -n "$$last" ]; then \
 	    echo "checks on $$last"; \
-	    CHECK_ODB=$$last openroad -exit -no_init -no_splash -threads 1 flow/check_columns.tcl; \
-	    NETLIST_ODB=$$results/1_synth.odb CHECK_ODB=$$last PHYSICAL_CELLS="tap_1 $(FILLERS)" \
-	        openroad -exit -no_init -no_splash -threads 1 flow/check_netlist.tcl; \
+	    ($(call CHECK_BLOCK,$$last,$$results)); \
 	fi; \
 	if [ -f $$results/6_final.gds ]; then \
 	    config=$(WITHOUT)/without_$(subst +,_,$(notdir $(WITHOUT))).toml; \
@@ -239,7 +240,6 @@ check: lvs-klayout test
 # block's schematic and against one with in_b and in_c swapped, into
 # doc/results/block_kit_lvs.txt. The copy must match its schematic and must
 # not match the swapped one. The runs on the GDS as written are only reported.
-.PHONY: block-kit-lvs
 block-kit-lvs: build/block/6_final.odb $(CELLS:%=build/netlist/%.spice)
 	tclsh flow/kit_lvs.tcl doc/results/block_kit_lvs.txt "\`\`make block-kit-lvs\`\` at revision $(REVISION)" $(CELLS)
 

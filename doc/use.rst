@@ -131,7 +131,7 @@ strap 2.5 um below the core, joins the columns of one supply with that strap,
 and runs the leftmost column on to a block pin at the die's lower edge (Metal2,
 1 um tall, FIRM). The extensions stay below the core, so no supply wire
 crosses a cell; inside the core the abutting bars carry the supply. The same
-code serves VDDH.
+code connects and extends VDDH, which no cell of the test block carries yet.
 
 The VDD and VSS straps on TopMetal1 stand at least 2 um clear of every shifter
 column, so no Metal1-to-TopMetal1 via stack reaches Metal2 at a bar, where it

@@ -31,25 +31,13 @@ proc kit_lvs::block_cdl {odb masters cdl} {
     }
 }
 
-proc kit_lvs::join_continuations {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string trimleft [string range $line 1 end]]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
 # the control: two nets exchanged on every instance of the top subcircuit,
 # while its own port list stays as it was
 proc kit_lvs::swap_nets {text top first second} {
     set inside 0
     set counts [dict create $first 0 $second 0]
     set output {}
-    foreach line [join_continuations $text] {
+    foreach line [klayout_lvs::join_continuations $text] {
         set words [regexp -all -inline {\S+} $line]
         set keyword [string tolower [lindex $words 0]]
         if {$keyword eq ".subckt"} {

@@ -22,6 +22,19 @@ proc klayout_lvs::write_text {path text} {
     close $channel
 }
 
+# SPICE lines with their + continuations joined
+proc klayout_lvs::join_continuations {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string trimleft [string range $line 1 end]]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
 # schematic netlist for the deck
 #
 # xschem writes kit transistors as subcircuit calls (XM1 ... sg13_lv_nmos),
@@ -29,14 +42,7 @@ proc klayout_lvs::write_text {path text} {
 # vanish from the schematic side.  They are rewritten as M elements.
 proc klayout_lvs::deck_netlist {source cell target} {
     variable mos_models
-    set lines {}
-    foreach line [split [read_text $source] \n] {
-        if {[string match +* $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [join_continuations [read_text $source]]
 
     set ports {}
     set found 0

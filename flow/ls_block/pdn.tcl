@@ -5,17 +5,27 @@ set tech [[ord::get_db] getTech]
 set core [$block getCoreArea]
 set die [$block getDieArea]
 
-# global connections; global_connect skips dont_touch instances
-foreach net {VDDL} {
-    if {[$block findNet $net] eq "NULL"} {
-        set created [odb::dbNet_create $block $net]
+# global connections, a second supply's net only where a cell has its pin;
+# global_connect skips dont_touch instances
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+foreach supply {VDDL VDDH} {
+    set used 0
+    foreach inst [escal_instances] {
+        if {[[$inst getMaster] findMTerm $supply] ne "NULL"} {
+            set used 1
+        }
+    }
+    if {!$used} {
+        continue
+    }
+    if {[$block findNet $supply] eq "NULL"} {
+        set created [odb::dbNet_create $block $supply]
         $created setSpecial
         $created setSigType POWER
     }
+    add_global_connection -net $supply -pin_pattern "^$supply\$" -power
 }
-add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
-add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
-add_global_connection -net {VDDL} -pin_pattern {^VDDL$} -power
 set touched {}
 foreach inst [[ord::get_db_block] getInsts] {
     if {[$inst isDoNotTouch]} {
@@ -83,7 +93,7 @@ foreach x $straps {
 add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}
 puts "escal: power straps at [lmap x $straps {format %.2f [expr {($x - [$core xMin]) / double([$block getDefUnits])}]}] um from the core's edge"
 
-# each VDDL column continues on Metal2 below the core, a strap below the
+# each VDDL or VDDH column continues on Metal2 below the core, a strap below the
 # core joins the columns, and the leftmost column runs on to the block pin
 set metal2 [$tech findLayer Metal2]
 foreach supply {VDDL VDDH} {
