@@ -441,6 +441,11 @@ who had no part in it.
      - wrong figure (next corner)
      - Left to the cold slow Liberty corner, an open item.
      - ``plan:corner:slow_cold_liberty`` in ``signoff/pending``.
+   * - Found afterwards: driven by sg13g2_inv_1 on VDDL, neither shifter
+       converts on a slow die at -40 C, nor ls_dl_1 at 0.20 V.
+     - wrong figure
+     - The cell pages tie these rows to the bench's 10 ns edges.
+     - the cell pages.
    * - ls_dl_1's input capacitance was not quoted; a larger input would
        leave the axis unnoticed.
      - wrong figure

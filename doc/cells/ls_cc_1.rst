@@ -170,7 +170,10 @@ straight ramp. The load axis reaches the kit's 0.3 pF. The slew axis reaches
 the slowest edge of a VDDL driver: the kit's sg13g2_inv_1 on VDDL = 0.40 V
 into IN's capacitance gives 36.7 ns at the typical corner and 26.9 ns at the
 slow one (test char-8.1, in ``make test`` on the Liberty files of revision
-622e581).
+622e581). The cold rows hold with the bench's 10 ns input edges, which this
+inverter does not give on a slow die at -40 C. Driven by it at -40 C and
+VDDL = 0.40 V, ls_cc_1 does not convert on an ss or an sf die (scratch runs
+of the extracted cell, with iso_lo_1 and inv_1 on OUT as in the test block).
 
 OpenSTA interpolates a table linearly in the index values between grid points,
 so the points crowd where the figures bend, and no two neighbours are more

@@ -24,9 +24,12 @@ VSS    ground     0 V            Metal1 rails
 The Liberty files hold the cell at VDDL = 0.40 V. Their
 ``input_voltage_range`` of 0.20 to 0.50 V is the range over which the
 specification holds ls_dl_1 (least convertible VDDL at most 200 mV, bench up
-to 500 mV). On the bench its least convertible VDDL is 183.1 mV at the
+to 500 mV), and its 0.20 V end holds at the two Liberty corners. At
+VDDL = 0.20 V the cell does not convert on a slow die at 25 C, nor on a
+typical, slow or fast die at -40 C (scratch runs of the extracted cell with
+the bench's stimulus). The bench's least convertible VDDL is 183.1 mV at the
 typical corner, 87.5 mV at the slow one and 350 mV on a slow die at -40 C
-(results page of ls_dl_1).
+(results page of ls_dl_1), and no bench runs a slow die at 25 C.
 
 Circuit
 -------
@@ -234,7 +237,13 @@ with load. Into 0.3 pF its rise time at the typical corner (30 ns) is about
 twenty times that of the kit's sg13g2_inv_1 (1.2 to 1.7 ns in the kit's typical
 Liberty file), so a net with a heavy load should be buffered after the
 shifter. IN loads its VDDL driver with 23 fF, about eight sg13g2_inv_1 inputs
-(2.87 fF each), most of it the gates of M11, M1 and M12.
+(2.87 fF each), most of it the gates of M11, M1 and M12. The cold rows and
+the 0.20 V end are measured with the bench's 10 ns input edges, which the
+kit's sg13g2_inv_1 on VDDL does not give into IN on a slow die at -40 C or at
+VDDL = 0.20 V. Driven by that inverter, the cell does not convert on a slow
+die at -40 C and VDDL = 0.40 V, nor at VDDL = 0.20 V at either Liberty
+corner (scratch runs of the extracted cell, with iso_lo_1 and inv_1 on OUT as
+in the test block).
 
 The leakage is read after each state has been held for 50 us, because the
 diode-connected devices let N1 to N6 settle over microseconds. With IN low the
